@@ -1,0 +1,52 @@
+PYTHON311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) $(shell command -v python3.11))
+VENV := .venv
+PY := $(VENV)/bin/python
+WISTICK := $(VENV)/bin/wistick
+export PDK_ROOT ?= /opt/pdk
+
+# cells in sign-off, and the committed views built for them
+CELLS := wi_maj3_1
+VIEWS := lef cdl
+CONFIG := signoff/wistick.toml
+
+.PHONY: venv build views drive2 check drc lvs pex signoff test clean
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	test -n "$(PYTHON311)" || { echo "no python3.11 found"; exit 1; }
+	$(PYTHON311) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e ".[test]"
+	touch $@
+
+build: venv
+	rm -rf build/views build/gds build/netlist
+	for cell in $(CELLS); do $(WISTICK) build $$cell --out build || exit 1; done
+
+views: build
+	for view in $(VIEWS); do cp build/views/$$view/* $$view/; done
+
+drive2: venv
+	$(WISTICK) build wi_maj3_1 --drive 2 --out build/drive2
+
+check: venv
+	for stk in cells/*.stk; do $(WISTICK) stick $$stk --check || exit 1; done
+
+drc: build
+	signoff run $(CONFIG) --only drc
+
+lvs: build
+	signoff run $(CONFIG) --only lvs
+
+pex: build
+	signoff extract $(CONFIG)
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: venv
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+Design review
+=============
+
+Each finding of the plan's design review, with the case that fails without its fix, and the test or run that covers it in this repository. A part that does not exist yet is named with "not built yet" and the item of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R1
+     - the block flow deletes or swaps library cells
+     - high
+     - remove_buffers deletes wi_dlyflt_1 (Y = A); repair_timing may swap equivalent cells
+     - set_dont_touch on every wistick instance, every wistick cell in DONT_USE_CELLS, the Tcl shipped
+     - not built yet: the routed block and its instance count (``plan:block:wi_block``, ``wistick:routed``)
+   * - R2
+     - the shortened-chain fault is not caught at the CI corners
+     - high
+     - a chain two stages short still lies inside 250 ps to 700 ps at tt and ss
+     - a typical band for the threshold and a fault that removes half the chain's delay
+     - not built yet: window rows (``wistick:spec:dlyflt1_threshold_typ`` and the others) and
+       ``plan:fault:dlyflt_short_chain``
+   * - R3
+     - a drive-2 width does not fit the template
+     - medium
+     - 2 x 1.12 um in one p finger is wider than the row holds
+     - drive sets the number of output fingers
+     - ``tests/cases/check/fit_n_past.stk`` (0.965 um, one step past the 0.96 um n finger) and
+       ``fit_p_past.stk`` in ``tests/test_check.py``; the CI stage ``drive2`` runs
+       ``wistick build wi_maj3_1 --drive 2``, and ``tests/test_build.py`` checks its two fingers
+   * - R4
+     - characterisation does not fit its time
+     - high
+     - 14,148 transients and 415 CPU-minutes for ten cells at two corners
+     - one job per table, one queue, two-transient constraint searches, capped counts
+     - not built yet: the characteriser (``plan:view:liberty``, ``plan:budget:two_cores``)
+   * - R5
+     - a time step tied to the input slew breaks the arcs agreement
+     - high
+     - a slew/10 step moves a dfrbp clock-to-Q delay by 19.6 ps
+     - a fixed 5 ps step
+     - not built yet: the characteriser and its 1 ps second deck (``wistick:arcs``)
+   * - R6
+     - committed views cannot be compared with rebuilt ones
+     - high
+     - views written in place make each [[rebuilt]] entry name one file twice
+     - views built under ``build/views/`` and copied by ``make views``
+     - signoff's rebuilt check in CI on ``lef/*.lef`` and ``cdl/*.cdl``; ``make build`` never writes the
+       committed folders, and CI never runs ``make views``
+   * - R7
+     - the hold bench cannot catch the removed keeper
+     - high
+     - a floating node between off devices keeps its level for 20 us at ss 125 C
+     - 2 ms stop, every gate-driving net judged, rows at 25 C and 125 C
+     - not built yet: the hold bench and the keeper fault (``wistick:spec:hold``,
+       ``plan:fault:detff_no_keeper``)
+   * - R8
+     - keepers are sized at the wrong corner
+     - medium
+     - a minimum pmos keeper loses to a stacked nmos writer at mos_sf, 1.08 V, -40 C
+     - keepers sized at sf and fs, held there by ``make corners``
+     - not built yet: the write bench and the corner run (``wistick:spec:write``, ``plan:corners``)
+   * - R9
+     - the qcrit search cannot bracket on many nets
+     - medium
+     - 1000 fC on a transparent master's input never flips Q
+     - both ends first; a net above 1000 fC is recorded as such
+     - not built yet: the qcrit bench (``plan:bench:qcrit``)
+   * - R10
+     - the seu net list is wrong when read from the extracted netlist
+     - medium
+     - x1's output is named after the voter input; shared nets would be struck
+     - the list from the schematic hierarchy, each net present after extraction
+     - not built yet: the seu bench (``wistick:spec:seu_flips``, ``wistick:spec:seu_unstruck``)
+   * - R11
+     - a fault's build can crash instead of failing its check
+     - medium
+     - a re-characterised wi_detffs_1 with D and SE swapped stops at an unbracketed setup search
+     - a fault's build remakes netlist, layout and extraction only
+     - not built yet: the [[fault]] entries (``plan:fault:*``)
+
+Second review
+-------------
+
+Cases found by reading the plan a second time. All four concern parts that are not built yet, so each rule is written here and its case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - case
+     - failing case
+     - rule for the part
+     - pending item
+   * - S1
+     - a wi_tmrdet_1 whose voter input C is fed from x2 passes every seu row, because strikes land on x1 only
+       and maj(x1, x2, x2) follows x2; wi_tmrdff_1 has no seu row at all
+     - the seu bench strikes the stored nets and outputs of all three copies, in wi_tmrdet_1 and wi_tmrdff_1,
+       and counts them in the same flip and unstruck figures; a fault feeds one voter input from another copy
+     - ``plan:review:seu_other_copies``
+   * - S2
+     - a strike on the voter of one register just before a clock edge is sampled by all three copies of the
+       next register, whose D is shared
+     - the seu bench also strikes the voter's nets with a second register as load, and the register design
+       must keep at most one copy able to sample a voter transient
+     - ``plan:review:voter_transient``
+   * - S3
+     - a filter that blocks high pulses can pass shorter low pulses, since rising and falling delays differ
+     - the window bench applies high pulses from 0 and low pulses from 1, and both thresholds are held to the
+       same rows
+     - ``plan:review:filter_polarity``
+   * - S4
+     - a dual-edge Verilog model Q = CLK ? IQ1 : IQ2 races in zero-delay simulation of a shift register
+     - the Verilog model keeps one state register loaded with a nonblocking assignment on both edges and drives
+       Q from it; the Liberty keeps the two-ff form
+     - ``plan:review:verilog_race``

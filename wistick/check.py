@@ -1,0 +1,154 @@
+from collections import Counter
+
+from . import compiler
+from .compiler import Conflict, CompileError
+from .template import nm, rule, template
+
+
+def fmt(value_nm):
+    return f"{value_nm / 1000:.3f}"
+
+
+def widths(stick, found):
+    tmpl = template()
+    least = rule("Act.a")
+    contacted = rule("Cnt.a") + 2 * rule("Cnt.c")
+    most = {"n": tmpl.n_top_max - tmpl.n_bottom, "p": tmpl.p_top - tmpl.p_bottom_min}
+    for group in stick.groups:
+        for row in ("p", "n"):
+            width = nm(group.w[row])
+            line = group.line[row]
+            if width < least:
+                found.append(Conflict(line, 1, "Act.a", fmt(least), fmt(width)))
+            if width > most[row]:
+                found.append(Conflict(line, 1, "fit", f"{row} finger at most {fmt(most[row])}", fmt(width)))
+            has_contact = any(c.kind == "diff" and c.entry(row).contacted for c in group.columns)
+            first = stick.groups.index(group)
+            if first > 0:
+                previous = stick.groups[first - 1].columns[-1]
+                has_contact = has_contact or previous.entry(row).contacted
+            if has_contact and width < contacted:
+                found.append(Conflict(line, 1, "Cnt.c", fmt(contacted), fmt(width)))
+
+
+def lengths(stick, found):
+    least = rule("Gat.a")
+    for group in stick.groups:
+        values = {row: group.l[row] for row in ("p", "n") if group.l[row] is not None}
+        for row, value in values.items():
+            if nm(value) < least:
+                found.append(Conflict(group.line[row], 1, "Gat.a", fmt(least), fmt(nm(value))))
+        if len(values) == 2 and values["p"] != values["n"]:
+            found.append(Conflict(group.line["n"], 1, "lengths", f"p and n gate lengths equal",
+                                  f"{values['p']} and {values['n']}"))
+
+
+def tracks(stick, found):
+    usable = template().usable_tracks()
+    for item in list(stick.gates) + list(stick.straps):
+        if item.track not in usable:
+            found.append(Conflict(item.line, item.col, "fit", f"tracks {usable[0]} to {usable[-1]}", str(item.track)))
+
+
+def strap_pitches(stick, found):
+    """Straps of different nets on one track and layer must keep the metal space."""
+    try:
+        comp = compiler.Compiler(stick)
+        places = comp.place()
+    except CompileError as err:
+        found.extend(err.conflicts)
+        return
+    xs = {p.column.index: p.x for p in places if p.copy == 0}
+    half = rule("M1.a") // 2
+    spaces = {"m1": rule("M1.b"), "m2": rule("Mn.b")}
+    straps = [s for s in stick.straps if s.start in xs and s.end in xs]
+    for i, first in enumerate(straps):
+        for second in straps[i + 1:]:
+            if first.layer != second.layer or first.track != second.track or first.net == second.net:
+                continue
+            a0, a1 = sorted((xs[first.start], xs[first.end]))
+            b0, b1 = sorted((xs[second.start], xs[second.end]))
+            gap = max(b0 - a1, a0 - b1) - 2 * half
+            space = spaces[first.layer]
+            if gap < space:
+                later = max(first, second, key=lambda s: s.line)
+                found.append(Conflict(later.line, later.col, "M1.b" if first.layer == "m1" else "Mn.b",
+                                      fmt(space), f"{fmt(gap)} between {first.net} and {second.net} on track {first.track}"))
+
+
+def connectivity(stick, found):
+    count = Counter({"VDD": 1, "VSS": 1})
+    in_rows = set()
+    for column in stick.columns:
+        for row in ("p", "n"):
+            entry = column.entry(row)
+            if entry.net:
+                count[entry.net] += 1
+                in_rows.add(entry.net)
+    for index, column in enumerate(stick.columns):
+        if column.kind != "diff":
+            continue
+        for row in ("p", "n"):
+            entry = column.entry(row)
+            if not entry.contacted:
+                continue
+            neighbours = [stick.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(stick.columns)]
+            if not any(c.kind == "gate" and not c.entry(row).empty for c in neighbours):
+                found.append(Conflict(entry.line, entry.column, "connectivity", "a contact beside a device",
+                                      f"{entry.text} with no gate beside it"))
+    reached = {c.entry(r).net for c in stick.columns for r in ("p", "n") if c.kind == "diff" and c.entry(r).contacted}
+    reached |= {s.net for s in stick.straps} | {g.net for g in stick.gates}
+    for item in list(stick.gates) + list(stick.straps):
+        count[item.net] += 1
+        if item.net not in in_rows:
+            found.append(Conflict(item.line, item.col, "connectivity", "a net of the rows", item.net))
+    for column in (c for c in stick.columns if c.kind == "gate"):
+        net = column.p.net or column.n.net
+        if net and not any(g.column == column.index for g in stick.gates):
+            found.append(Conflict(column.n.line, column.n.column, "connectivity", "a contact on every gate net",
+                                  f"{net} gate at column {column.index} has none"))
+    for pin in stick.pins:
+        if pin.net not in in_rows:
+            found.append(Conflict(pin.line, pin.col, "connectivity", "a net of the rows", pin.net))
+        elif pin.net not in reached:
+            found.append(Conflict(pin.line, pin.col, "connectivity", "a pin net reached by metal", pin.net))
+    stacked = set()
+    for index, column in enumerate(stick.columns):
+        for row in ("p", "n"):
+            entry = column.entry(row)
+            sides = [stick.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(stick.columns)]
+            if column.kind == "diff" and entry.net and not entry.contacted and len(sides) == 2 and \
+                    all(c.kind == "gate" and not c.entry(row).empty for c in sides):
+                stacked.add(entry.net)
+    for net, number in sorted(count.items()):
+        if number == 1 and net not in stacked:
+            where = next((c.entry(r) for c in stick.columns for r in ("p", "n") if c.entry(r).net == net), None)
+            line, col = (where.line, where.column) if where else (1, 1)
+            found.append(Conflict(line, col, "connectivity", "a net that appears twice or more", f"{net} appears once"))
+
+
+def grid(stick, built, found):
+    for pin in stick.pins:
+        shapes = [s.box for s in built.shapes if s.layer == "Metal1" and s.net == pin.net]
+        crossings = compiler.pin_crossings(shapes)
+        if crossings < 2:
+            found.append(Conflict(pin.line, pin.col, "grid", "2 routing-grid crossings", str(crossings)))
+
+
+def check(stick):
+    """Every rule conflict that the stick diagram shows, sorted by place."""
+    found = []
+    widths(stick, found)
+    lengths(stick, found)
+    tracks(stick, found)
+    connectivity(stick, found)
+    strap_pitches(stick, found)
+    if not found:
+        try:
+            built = compiler.build(stick)
+        except CompileError as err:
+            found.extend(err.conflicts)
+        else:
+            grid(stick, built, found)
+    unique = {(c.line, c.column, c.rule, c.kit_value, c.stick_value): c for c in found}
+    return sorted(unique.values(), key=lambda c: (c.line, c.column, c.rule))

@@ -1,0 +1,74 @@
+import argparse
+import sys
+
+from . import check, compiler, lib, stick
+from . import kit
+from .kit import KitError
+
+
+def stick_command(args):
+    try:
+        kit.kit_dir(args.kit)
+    except KitError as err:
+        print(f"{args.file}:1:1: error: {err}")
+        return 2
+    try:
+        diagram = stick.read(args.file, args.drive)
+    except stick.StickError as err:
+        print(f"{args.file}:{err.line}:{err.column}: error: {err.message}")
+        return 2
+    except KitError as err:
+        print(f"{args.file}:1:1: error: {err}")
+        return 2
+    if not args.check:
+        print(f"{args.file}: {diagram.name}, {len(diagram.columns)} columns, {len(diagram.straps)} straps")
+        return 0
+    try:
+        conflicts = check.check(diagram)
+    except KitError as err:
+        print(f"{args.file}:1:1: error: {err}")
+        return 2
+    for conflict in conflicts:
+        print(f"{args.file}:{conflict.line}:{conflict.column}: {conflict.rule} kit={conflict.kit_value} "
+              f"stick={conflict.stick_value}")
+    return 1 if conflicts else 0
+
+
+def build_command(args):
+    name = args.cell
+    if args.drive is not None:
+        family = name.rpartition("_")[0]
+        name = f"{family}_{args.drive}"
+    try:
+        paths = lib.write_cell(name, args.out)
+    except KeyError as err:
+        print(f"error: {err.args[0]}")
+        return 2
+    except (stick.StickError, compiler.CompileError, KitError) as err:
+        print(f"error: {name}: {err}")
+        return 1
+    for kind, path in paths.items():
+        print(f"{kind}: {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wistick")
+    commands = parser.add_subparsers(dest="command", required=True)
+    stick_parser = commands.add_parser("stick", help="read a stick diagram")
+    stick_parser.add_argument("file")
+    stick_parser.add_argument("--check", action="store_true", help="report rule conflicts against the kit")
+    stick_parser.add_argument("--drive", type=int, default=1)
+    stick_parser.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT")
+    build_parser = commands.add_parser("build", help="write netlist, layout, CDL and LEF of a cell")
+    build_parser.add_argument("cell")
+    build_parser.add_argument("--drive", type=int)
+    build_parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    if args.command == "stick":
+        return stick_command(args)
+    return build_command(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

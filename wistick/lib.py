@@ -1,0 +1,100 @@
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+
+from . import compiler, lef, schematic, stick
+
+ROOT = Path(__file__).resolve().parent.parent
+LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+# family: stick diagram, schematic module and generator
+FAMILIES = {
+    "wi_maj3": ("cells/wi_maj3_1.stk", "cells/wi_maj3.py", "wi_maj3"),
+}
+DRIVES = {"wi_maj3": (1, 2)}
+
+
+def known():
+    return sorted(f"{family}_{drive}" for family, drives in DRIVES.items() for drive in drives)
+
+
+def split(name):
+    family, _, drive = name.rpartition("_")
+    if family not in FAMILIES or not drive.isdigit() or int(drive) not in DRIVES[family]:
+        raise KeyError(f"unknown cell '{name}'; known cells: {', '.join(known())}")
+    return family, int(drive)
+
+
+def load_module(path):
+    spec = importlib.util.spec_from_file_location(Path(path).stem, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Cell:
+    def __init__(self, name):
+        self.family, self.drive = split(name)
+        self.name = name
+        stick_path, module_path, generator = FAMILIES[self.family]
+        self.stick_path = ROOT / stick_path
+        self.source = load_module(module_path)
+        self.generator = getattr(self.source, generator)
+
+    def module(self):
+        return self.generator(self.drive)
+
+    def directions(self):
+        return dict(self.source.DIRECTIONS)
+
+    def netlist(self):
+        return schematic.spice(self.module())
+
+    def cdl(self):
+        return schematic.cdl(self.module(), self.directions())
+
+    def stick(self):
+        return stick.read(self.stick_path, self.drive)
+
+    def built(self):
+        return compiler.build(self.stick())
+
+    def layout(self):
+        layout, top = compiler.write_layout(self.built())
+        top.name = self.name
+        return layout
+
+    def lef(self):
+        layout = self.layout()
+        top = layout.cell(self.name)
+        directions = {p: LEF_DIRECTIONS[d] for p, d in self.directions().items()}
+        return lef.write(layout, top, directions)
+
+
+def cell(name):
+    return Cell(name)
+
+
+def write_cell(name, out):
+    """Netlist, CDL, GDS and LEF of one cell under the build folder."""
+    item = cell(name)
+    out = Path(out)
+    paths = {
+        "netlist": out / "netlist" / f"{name}.spice",
+        "cdl": out / "views" / "cdl" / f"{name}.cdl",
+        "gds": out / "gds" / f"{name}.gds",
+        "lef": out / "views" / "lef" / f"{name}.lef",
+    }
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+    paths["netlist"].write_text(item.netlist())
+    paths["cdl"].write_text(item.cdl())
+    layout = item.layout()
+    top = layout.cell(name)
+    layout.write(str(paths["gds"]))
+    directions = {p: LEF_DIRECTIONS[d] for p, d in item.directions().items()}
+    reread = db.Layout()
+    reread.read(str(paths["gds"]))
+    paths["lef"].write_text(lef.library([lef.write(reread, reread.cell(name), directions)]))
+    return paths

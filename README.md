@@ -1,0 +1,54 @@
+# wistick
+
+wistick is a cell library for the IHP SG13G2 1.2 V core row and the stick-diagram generator that draws it. Its cells are majority voters, dual-edge flip-flops, transient filters and triple-redundant registers for space payloads. They use the 3.78 um CoreSite of sg13g2_stdcell and abut its cells.
+
+Each cell is built from two sources written apart from each other: an Hdl21 schematic in `cells/*.py` and a stick diagram in `cells/*.stk`. The stick compiler places the project's own KLayout PCells and wires them, and the kit's DRC and LVS decks judge the result through the `signoff` command.
+
+## Set-up
+
+A fresh machine needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3.11, KLayout, Magic, Netgen, ngspice and the machine's `signoff` command. Two commands do the rest:
+
+| command | what it does |
+|---|---|
+| `make signoff` | makes the venv (Hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, pytest), builds every cell of the library under `build/` and runs `signoff run signoff/wistick.toml` |
+| `make test` | makes the venv and runs the unit tests |
+
+`signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, which CI prints.
+
+Hdl21 installs with the project, so the netlists come from Hdl21 and not from the klayout.db fallback.
+
+## Cells
+
+| cell | function | size | area | drawn checks |
+|---|---|---|---|---|
+| wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 3.84 um x 3.78 um (8 sites) | 14.515 um2 | drc, abutment, lvs, pex, lef, original pass |
+
+The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
+
+## Commands
+
+| command | result |
+|---|---|
+| `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
+| `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
+| `make build` | every signed-off cell into `build/` |
+| `make views` | `make build`, then the views copied to `lef/` and `cdl/` for commit |
+| `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
+| `make pex` | `signoff extract`, the netlists in `build/extracted/` |
+| `make check` | the stick check of every diagram in `cells/` |
+
+In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCell `wi_mosrow`; `scripts/pcell_demo.py` shows it under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
+
+The stick format and the compiler are described in `doc/stick.rst`, the cells in their datasheets under `doc/`, and the review findings with their tests in `doc/design_review.rst`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `wistick/` | stick parser and check, compiler, PCells, schematic and LEF writers, command line |
+| `cells/` | stick diagrams and schematic modules |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lef/`, `cdl/` | committed views, compared with the rebuilt ones by signoff |
+| `doc/` | datasheets, the stick format, the design review table |
+| `scripts/` | the PCell demonstration for KLayout |
+| `tests/` | unit tests; `tests/cases/` holds inputs written for them |
