@@ -278,43 +278,63 @@ class Compiler:
             for row, (entry, slots, rail) in reach.items():
                 targets.setdefault(entry.net, []).append(row)
             for net, rows in targets.items():
-                ys = []
+                spans = []
                 for row in rows:
-                    entry, slots, rail = reach[row]
-                    if rail:
-                        ys.append(0 if row == "n" else tmpl.height)
-                if len(rows) == 2:
-                    pass
+                    if reach[row][2]:
+                        rail_y = 0 if row == "n" else tmpl.height
+                        spans.append((rail_y, rail_y))
                 if place.copy == 0:
-                    for strap in self.straps_at(column.index, net):
-                        ys.append(tmpl.track_y(strap.track))
-                self.draw_column_metal(place, net, rows, reach, ys)
+                    half = self.m1_width // 2
+                    spans += [(tmpl.track_y(s.track) - half, tmpl.track_y(s.track) + half)
+                              for s in self.straps_at(column.index, net)]
+                self.draw_column_metal(place, net, rows, reach, spans)
 
-    def draw_column_metal(self, place, net, rows, reach, ys):
+    def foreign_tracks(self, place, net):
+        """y of Metal1 of other nets that crosses the column: straps, and beside a rail column the gate contacts."""
         tmpl = self.tmpl
-        x0, x1 = place.x - self.contact // 2, place.x + self.contact // 2
-        foreign = []
-        for strap in self.straps_at(place.column.index):
-            if strap.net != net:
-                foreign.append(tmpl.track_y(strap.track))
-        rail_net = net in RAILS.values()
-        for index in (place.column.index - 1, place.column.index + 1) if rail_net else ():
-            for gate in self.stick.gates:
-                if gate.column == index and gate.net != net:
+        originals = self.originals()
+        found = []
+        for strap in self.stick.straps:
+            if strap.layer != "m1" or strap.net == net or strap.start not in originals or strap.end not in originals:
+                continue
+            if place.copy == 0:
+                crossing = min(strap.start, strap.end) <= place.column.index <= max(strap.start, strap.end)
+            else:
+                low, high = sorted((originals[strap.start].x, originals[strap.end].x))
+                crossing = low <= place.x <= high
+            if crossing:
+                found.append(tmpl.track_y(strap.track))
+        if net in RAILS.values():
+            for index in (place.column.index - 1, place.column.index + 1):
+                for gate in self.stick.gates:
+                    if gate.column != index or gate.net == net:
+                        continue
                     tracks = [gate.track] + [s.track for s in self.stick.straps
                                              if s.net == gate.net and index in (s.start, s.end) and s.layer == "m1"]
-                    foreign += [tmpl.track_y(t) for t in range(min(tracks), max(tracks) + 1)]
+                    found += [tmpl.track_y(t) for t in range(min(tracks), max(tracks) + 1)]
+        return found
+
+    def draw_column_metal(self, place, net, rows, reach, spans):
+        """Contacts of one net in a diffusion column and the Metal1 bar that joins them to their spans."""
+        x0, x1 = place.x - self.contact // 2, place.x + self.contact // 2
+        foreign = self.foreign_tracks(place, net)
+        half = self.m1_width // 2
+
+        def clashes(low, high):
+            return any(low - self.m1_space < t + half and t - half < high + self.m1_space for t in foreign)
+
         kept = {}
         for row in rows:
             entry, slots, rail = reach[row]
+            fixed = list(spans)
+            for other in rows:
+                if other != row:
+                    nearest = reach[other][1][0]
+                    fixed.append((nearest - self.m1_end, nearest + self.contact + self.m1_end))
             chosen = []
             for y in slots:
-                lo, hi = y - self.m1_end, y + self.contact + self.m1_end
-                span = [lo, hi] + ys + [v for r in rows if r != row for v in ([reach[r][1][0], reach[r][1][0] + self.contact])]
-                bar_lo, bar_hi = min(span), max(span)
-                clash = any(bar_lo - self.m1_space < t + self.m1_width // 2 and t - self.m1_width // 2 < bar_hi + self.m1_space
-                            for t in foreign)
-                if clash:
+                bar = fixed + [(y - self.m1_end, y + self.contact + self.m1_end)]
+                if clashes(min(b[0] for b in bar), max(b[1] for b in bar)):
                     break
                 chosen.append(y)
             if not chosen:
@@ -322,18 +342,15 @@ class Compiler:
                               f"{net} column crossed by a strap of another net")
                 continue
             kept[row] = chosen
-            origin = (entry.line, entry.column)
             for y in chosen:
-                self.add("Cont", db.Box(x0, y, x1, y + self.contact), net, origin)
+                self.add("Cont", db.Box(x0, y, x1, y + self.contact), net, (entry.line, entry.column))
         if not kept:
             return
-        span = list(ys)
-        for row, chosen in kept.items():
-            span += [min(chosen) - self.m1_end, max(chosen) + self.contact + self.m1_end]
+        bar = list(spans)
+        for chosen in kept.values():
+            bar += [(min(chosen) - self.m1_end, max(chosen) + self.contact + self.m1_end)]
         entry = reach[rows[0]][0]
-        self.add("Metal1", db.Box(x0, min(span) - (self.m1_width // 2 if min(span) in ys and min(span) > 0 else 0),
-                                  x1, max(span) + (self.m1_width // 2 if max(span) in ys and max(span) < tmpl.height else 0)),
-                 net, (entry.line, entry.column))
+        self.add("Metal1", db.Box(x0, min(b[0] for b in bar), x1, max(b[1] for b in bar)), net, (entry.line, entry.column))
 
     def obstacles(self, layer, extra=()):
         """Shapes of a layer by net, with the provisional straps."""
