@@ -6,10 +6,11 @@ export PDK_ROOT ?= /opt/pdk
 
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1
-VIEWS := lef cdl
+VIEWS := lef cdl lib verilog
 CONFIG := signoff/wistick.toml
+LIMITS := signoff/wistick.limits.toml
 
-.PHONY: venv build views drive2 check drc lvs pex signoff test clean
+.PHONY: venv build pex lib views drive2 check drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -21,10 +22,17 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build: venv
-	rm -rf build/views build/gds build/netlist
+	rm -rf build/views/lef build/views/cdl build/gds build/netlist build/extracted
 	for cell in $(CELLS); do $(WISTICK) build $$cell --out build || exit 1; done
 
-views: build
+pex: build
+	signoff extract $(CONFIG) $(CELLS)
+
+lib: pex
+	rm -rf build/views/lib build/views/verilog build/char
+	$(WISTICK) lib $(CELLS) --limits $(LIMITS) --out build
+
+views: lib
 	for view in $(VIEWS); do cp build/views/$$view/* $$view/; done
 
 drive2: venv
@@ -39,13 +47,10 @@ drc: build
 lvs: build
 	signoff run $(CONFIG) --only lvs
 
-pex: build
-	signoff extract $(CONFIG)
-
-signoff: build
+signoff: lib
 	signoff run $(CONFIG)
 
-test: venv
+test: pex
 	$(PY) -m pytest -q
 
 clean:

@@ -5,6 +5,7 @@ from wistick.schematic import nmos, pmos
 CORE_N, CORE_P = 0.56, 0.96
 OUT_N, OUT_P = 0.56, 0.96
 DIRECTIONS = {"A": "I", "B": "I", "C": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+FUNCTION = {"Y": "(A&B)|(B&C)|(A&C)"}
 
 
 def wi_maj3(drive=1):

@@ -39,13 +39,17 @@ Each finding of the plan's design review, with the case that fails without its f
      - high
      - 14,148 transients and 415 CPU-minutes for ten cells at two corners
      - one job per table, one queue, two-transient constraint searches, capped counts
-     - not built yet: the characteriser (``plan:view:liberty``, ``plan:budget:two_cores``)
+     - the characteriser's job queue (one job per table, cell and corner) and its printed transient and
+       CPU counts in the CI stage ``views``; the two-core CI run is not measured yet
+       (``plan:budget:two_cores``)
    * - R5
      - a time step tied to the input slew breaks the arcs agreement
      - high
      - a slew/10 step moves a dfrbp clock-to-Q delay by 19.6 ps
      - a fixed 5 ps step
-     - not built yet: the characteriser and its 1 ps second deck (``wistick:arcs``)
+     - the characteriser's fixed 5 ps step; ``tests/test_characterise.py`` compares one table point of
+       wi_maj3_1 (A to Y, 1.263 ns, 64.8 fF) with the hand-written deck ``tests/cases/maj3_a_1ps.sp`` at a
+       1 ps step within 2 %, at a point where rise and fall differ by more than 6 %; signoff's arcs check
    * - R6
      - committed views cannot be compared with rebuilt ones
      - high

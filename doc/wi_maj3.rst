@@ -50,4 +50,16 @@ pins            A, B, C on tracks 4 and 5;      two or more routing-grid crossin
                 Y on a vertical at the right
 =============== =============================== ============================================
 
-A transient run of the extracted wi_maj3_1 at mos_tt and 1.2 V stepped through the eight input vectors and gave Y at its rail for each, as a majority gate should. Timing and power come with the Liberty views.
+Timing
+------
+
+The Liberty views ``lib/wistick_typ_1p20V_25C.lib`` and ``lib/wistick_slow_1p08V_125C.lib`` hold 5 by 5 delay, slew and energy tables for A, B and C to Y. Each point is the slower of the two side states that let Y follow the input. The values below are at 96.6 ps input slew and 23.4 fF load, from ``make lib`` on 2026-12-19.
+
+=============== ============ ============ ======= ======= =======
+corner          A to Y rise  A to Y fall  A (fF)  B (fF)  C (fF)
+=============== ============ ============ ======= ======= =======
+typ_1p20V_25C   190.0 ps     196.1 ps     5.25    5.75    2.83
+slow_1p08V_125C 287.8 ps     301.0 ps     5.06    5.55    2.73
+=============== ============ ============ ======= ======= =======
+
+C drives one device in each network and A and B two, so C has about half their capacitance. signoff's logic check runs the extracted cell through every input vector against the Verilog model and the Liberty function, and its arcs check simulates the tables, pin capacitances, energies and leakage again.

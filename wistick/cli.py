@@ -52,6 +52,21 @@ def build_command(args):
     return 0
 
 
+def lib_command(args):
+    from .characterise import CharacteriseError
+    from .liberty import LibertyError
+
+    try:
+        lib.characterise_library(args.cells, args.limits, args.out, args.workers)
+    except KeyError as err:
+        print(f"error: {err.args[0]}")
+        return 2
+    except (CharacteriseError, LibertyError, OSError, ValueError) as err:
+        print(f"error: {err}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wistick")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -64,9 +79,16 @@ def main(argv=None):
     build_parser.add_argument("cell")
     build_parser.add_argument("--drive", type=int)
     build_parser.add_argument("--out", default="build")
+    lib_parser = commands.add_parser("lib", help="characterise cells into Liberty and Verilog views")
+    lib_parser.add_argument("cells", nargs="+")
+    lib_parser.add_argument("--limits", default="signoff/wistick.limits.toml", help="file whose corners are run")
+    lib_parser.add_argument("--out", default="build")
+    lib_parser.add_argument("--workers", type=int, help="ngspice sessions at once (default: cores)")
     args = parser.parse_args(argv)
     if args.command == "stick":
         return stick_command(args)
+    if args.command == "lib":
+        return lib_command(args)
     return build_command(args)
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -97,4 +98,57 @@ def write_cell(name, out):
     reread = db.Layout()
     reread.read(str(paths["gds"]))
     paths["lef"].write_text(lef.library([lef.write(reread, reread.cell(name), directions)]))
+    return paths
+
+
+def lef_area(path, name):
+    text = Path(path).read_text()
+    found = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not found:
+        raise ValueError(f"{path} has no SIZE for {name}")
+    return round(float(found.group(1)) * float(found.group(2)), 4)
+
+
+def characterise_library(names, limits, out, workers=None, report=print):
+    """Liberty of every CI corner and the Verilog of every cell, from the extracted netlists under out."""
+    from . import characterise as ch
+    from . import liberty
+
+    out = Path(out)
+    specs = []
+    for name in names:
+        item = cell(name)
+        netlist = out / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise ch.CharacteriseError(f"{netlist} is missing; run signoff extract first")
+        function = item.source.FUNCTION
+        (output, expression), = function.items()
+        inputs = [p for p, d in item.directions().items() if d == "I"]
+        spec = ch.CellSpec(name, inputs, output, expression,
+                           lef_area(out / "views" / "lef" / f"{name}.lef", name), netlist)
+        spec.ports = ch.subckt_ports(netlist, name)
+        specs.append(spec)
+    corner_list = ch.corners(limits)
+    results = ch.characterise(specs, corner_list, out / "char", workers)
+    paths = []
+    (out / "views" / "lib").mkdir(parents=True, exist_ok=True)
+    (out / "views" / "verilog").mkdir(parents=True, exist_ok=True)
+    total_transients, total_cpu = 0, 0.0
+    for corner in corner_list:
+        mine = [results[(s.name, corner.name)] for s in specs]
+        for result in mine:
+            report(f"characterised {result.cell.name} at {corner.name}: {result.transients} transients, "
+                   f"{result.cpu:.1f} CPU-s")
+            total_transients += result.transients
+            total_cpu += result.cpu
+        path = out / "views" / "lib" / f"wistick_{corner.name}.lib"
+        path.write_text(liberty.library(f"wistick_{corner.name}", corner, mine, "wistick lib"))
+        paths.append(path)
+    report(f"characterised {len(specs)} cells at {len(corner_list)} corners: {total_transients} transients, "
+           f"{total_cpu / 60:.1f} CPU-minutes")
+    typical = liberty.read(paths[0].read_text())
+    for spec in specs:
+        path = out / "views" / "verilog" / f"{spec.name}.v"
+        path.write_text(liberty.verilog(spec.name, typical[spec.name], spec.inputs, spec.output))
+        paths.append(path)
     return paths

@@ -1,0 +1,75 @@
+import shutil
+import subprocess
+
+import pytest
+
+from wistick import characterise as ch
+from wistick import liberty
+
+CORNER = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def result(skip_point=None, bad=None):
+    spec = ch.CellSpec("wi_test_1", ["A", "B"], "Y", "!(A&B)", 5.4432, "unused.spice")
+    table = {}
+    for i in range(len(ch.SLEWS_NS)):
+        for j in range(len(ch.LOADS_PF)):
+            if (i, j) == skip_point:
+                continue
+            base = (i + 1) * 1e-10 + (j + 1) * 1e-11
+            table[(i, j)] = {"rise": {"delay": base, "slew": base / 2, "energy": base * 1e-5},
+                             "fall": {"delay": base * 1.5, "slew": base / 3, "energy": base * 2e-5}}
+    if bad:
+        table[(0, 0)]["rise"]["delay"] = bad
+    arcs = {pin: {"sense": "negative_unate", "table": table} for pin in ("A", "B")}
+    capacitance = {"A": {"rise": 2.0e-15, "fall": 2.2e-15}, "B": {"rise": 2.4e-15, "fall": 2.6e-15}}
+    leakage = [({"A": a, "B": b}, not (a and b), (10 + a + 2 * b) * 1e-12) for a in (0, 1) for b in (0, 1)]
+    return ch.Result(spec, CORNER, arcs, capacitance, leakage, 50, 1.0)
+
+
+def test_tables_round_trip_through_the_reader():
+    text = liberty.library("wistick_typ_1p20V_25C", CORNER, [result()], "a test")
+    cell = liberty.read(text)["wi_test_1"]
+    assert cell["area"] == pytest.approx(5.4432)
+    assert cell["pins"]["Y"]["function"] == "!(A&B)"
+    assert cell["pins"]["A"]["capacitance"] == pytest.approx(0.0021)
+    arc = cell["arcs"][("Y", "B")]
+    assert arc["cell_rise"][2][3] == pytest.approx((3e-10 + 4e-11) * 1e9)
+    assert arc["cell_fall"][4][0] == pytest.approx((5e-10 + 1e-11) * 1.5e9)
+    assert arc["rise_transition"][0][4] == pytest.approx((1e-10 + 5e-11) / 2 * 1e9)
+    assert arc["sense"] == "negative_unate"
+
+
+def test_opensta_reads_it_without_warning(tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    path = tmp_path / "test.lib"
+    path.write_text(liberty.library("wistick_typ_1p20V_25C", CORNER, [result()], "a test"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    done = subprocess.run([sta, "-no_init", "-no_splash", str(script)], capture_output=True, text=True, timeout=120)
+    out = done.stdout + done.stderr
+    assert "cells 1" in out
+    assert "Warning" not in out and "Error" not in out
+
+
+def test_missing_table_point_fails():
+    with pytest.raises(liberty.LibertyError, match="misses table points"):
+        liberty.library("x", CORNER, [result(skip_point=(3, 1))], "a test")
+
+
+def test_value_that_is_not_finite_fails():
+    with pytest.raises(liberty.LibertyError):
+        liberty.library("x", CORNER, [result(bad=float("nan"))], "a test")
+
+
+def test_garbled_liberty_fails_to_read():
+    with pytest.raises(liberty.LibertyError):
+        liberty.read("library (x) { cell (y) { area : ; ")
+
+
+def test_verilog_takes_its_delays_from_the_tables():
+    cell = liberty.read(liberty.library("x", CORNER, [result()], "a test"))["wi_test_1"]
+    text = liberty.verilog("wi_test_1", cell, ["A", "B"], "Y", point=(1, 1))
+    assert "assign Y = ~(A&B);" in text
+    assert "(A -=> Y) = (0.2200, 0.3300);" in text

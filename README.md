@@ -25,6 +25,21 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
+Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-19 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
+
+| cell | corner | A to Y rise | A to Y fall | A | B | C |
+|---|---|---|---|---|---|---|
+| wi_maj3_1 | typ_1p20V_25C | 190.0 ps | 196.1 ps | 5.25 fF | 5.75 fF | 2.83 fF |
+| wi_maj3_1 | slow_1p08V_125C | 287.8 ps | 301.0 ps | 5.06 fF | 5.55 fF | 2.73 fF |
+
+The last three columns are the input pin capacitances.
+
+## Characterisation
+
+`make lib` characterises every signed-off cell at the two CI corners of `signoff/wistick.limits.toml` on the netlists that `signoff extract` writes. Each job is one table of one cell at one corner and runs as its own ngspice session with one thread, in its own folder under `build/char/`. As many sessions run at once as there are cores. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, delays are taken at 50 %, slews from 20 % to 80 %, and the time step is at most 5 ps. The delay tables use 5 of the kit's 7 slews and loads, with its end points. An arc whose output depends on other inputs is simulated in every side state that lets the output follow, and each table point keeps the slowest state. Internal energy is the supply energy of each edge less leakage and, on a rising output, the load's CV2. Leakage is the power of every source in each input state.
+
+The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-19, on 8 cores, `make lib` ran 153 transients for wi_maj3_1 at each corner, 306 in all, in 4.3 CPU-minutes.
+
 ## Commands
 
 | command | result |
@@ -32,9 +47,10 @@ The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml
 | `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
 | `make build` | every signed-off cell into `build/` |
-| `make views` | `make build`, then the views copied to `lef/` and `cdl/` for commit |
+| `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
+| `make lib` | the Liberty of each CI corner and the Verilog models under `build/views/` |
 | `make check` | the stick check of every diagram in `cells/` |
 
 In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCell `wi_mosrow`; `scripts/pcell_demo.py` shows it under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
@@ -45,10 +61,10 @@ The stick format and the compiler are described in `doc/stick.rst`, the cells in
 
 | path | contents |
 |---|---|
-| `wistick/` | stick parser and check, compiler, PCells, schematic and LEF writers, command line |
+| `wistick/` | stick parser and check, compiler, PCells, schematic, LEF and Liberty writers, characteriser, command line |
 | `cells/` | stick diagrams and schematic modules |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `lef/`, `cdl/` | committed views, compared with the rebuilt ones by signoff |
+| `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by signoff |
 | `doc/` | datasheets, the stick format, the design review table |
 | `scripts/` | the PCell demonstration for KLayout |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them |
