@@ -6,6 +6,8 @@ export PDK_ROOT ?= /opt/pdk
 
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1
+# cells whose schematic exists, checked for floating gate-driving nets
+SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2
 VIEWS := lef cdl lib verilog
 CONFIG := signoff/wistick.toml
 LIMITS := signoff/wistick.limits.toml
@@ -40,6 +42,7 @@ drive2: venv
 
 check: venv
 	for stk in cells/*.stk; do $(WISTICK) stick $$stk --check || exit 1; done
+	$(WISTICK) floating $(SCHEMATICS)
 
 drc: build
 	signoff run $(CONFIG) --only drc

@@ -52,6 +52,26 @@ def build_command(args):
     return 0
 
 
+def floating_command(args):
+    from .floating import NetlistError
+
+    status = 0
+    for name in args.cells:
+        try:
+            findings, states = lib.cell(name).floating()
+        except KeyError as err:
+            print(f"error: {err.args[0]}")
+            return 2
+        except NetlistError as err:
+            print(f"error: {name}: {err}")
+            return 2
+        for finding in findings:
+            print(f"{name}: {finding}")
+        print(f"{name}: {len(findings)} floating gate-driving nets in {states} input vectors and stored states")
+        status = max(status, 1 if findings else 0)
+    return status
+
+
 def lib_command(args):
     from .characterise import CharacteriseError
     from .liberty import LibertyError
@@ -84,7 +104,11 @@ def main(argv=None):
     lib_parser.add_argument("--limits", default="signoff/wistick.limits.toml", help="file whose corners are run")
     lib_parser.add_argument("--out", default="build")
     lib_parser.add_argument("--workers", type=int, help="ngspice sessions at once (default: cores)")
+    floating_parser = commands.add_parser("floating", help="switch-level check for floating gate-driving nets")
+    floating_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
+    if args.command == "floating":
+        return floating_command(args)
     if args.command == "stick":
         return stick_command(args)
     if args.command == "lib":

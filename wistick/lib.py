@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import compiler, lef, schematic, stick
+from . import compiler, floating, lef, schematic, stick
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -12,8 +12,9 @@ LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 # family: stick diagram, schematic module and generator
 FAMILIES = {
     "wi_maj3": ("cells/wi_maj3_1.stk", "cells/wi_maj3.py", "wi_maj3"),
+    "wi_detff": (None, "cells/wi_detff.py", "wi_detff"),
 }
-DRIVES = {"wi_maj3": (1, 2)}
+DRIVES = {"wi_maj3": (1, 2), "wi_detff": (1, 2)}
 
 
 def known():
@@ -39,7 +40,7 @@ class Cell:
         self.family, self.drive = split(name)
         self.name = name
         stick_path, module_path, generator = FAMILIES[self.family]
-        self.stick_path = ROOT / stick_path
+        self.stick_path = ROOT / stick_path if stick_path else None
         self.source = load_module(module_path)
         self.generator = getattr(self.source, generator)
 
@@ -56,7 +57,17 @@ class Cell:
         return schematic.cdl(self.module(), self.directions())
 
     def stick(self):
+        if self.stick_path is None:
+            raise stick.StickError(1, 1, f"{self.name} has no stick diagram yet")
         return stick.read(self.stick_path, self.drive)
+
+    def inputs(self):
+        return [p for p, d in self.directions().items() if d == "I"]
+
+    def floating(self):
+        """Gate-driving nets of the schematic that float in some input vector and stored state."""
+        circuit = floating.parse(self.cdl(), self.name)
+        return floating.check(circuit, self.inputs())
 
     def built(self):
         return compiler.build(self.stick())
