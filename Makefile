@@ -12,7 +12,9 @@ VIEWS := lef cdl lib verilog
 CONFIG := signoff/wistick.toml
 LIMITS := signoff/wistick.limits.toml
 
-.PHONY: venv build pex lib views drive2 check drc lvs signoff test clean
+BENCHES := benches/function.sp benches/hold.sp benches/write.sp
+
+.PHONY: venv build pex lib views drive2 check benches decks drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -43,6 +45,12 @@ drive2: venv
 check: venv
 	for stk in cells/*.stk; do $(WISTICK) stick $$stk --check || exit 1; done
 	$(WISTICK) floating $(SCHEMATICS)
+
+benches: venv
+	$(WISTICK) bench $(BENCHES) --cell wi_detff_1 --limits $(LIMITS) --out build
+
+decks: venv
+	for maker in benches/make_*.py; do $(PY) $$maker || exit 1; done
 
 drc: build
 	signoff run $(CONFIG) --only drc

@@ -11,8 +11,8 @@ KEEP_W, KEEP_L = 0.15, 0.30
 IN_N, IN_P = 0.42, 0.64
 OUT_N, OUT_P = 0.74, 1.12
 
-NETS = ("Db", "X", "MID", "Y", "Xn", "MIDn", "Yn", "QT", "hx", "hm", "kf", "fy", "fq", "fxn", "fmn", "k5",
-        "hyn", "hqn")
+NETS = ("Db", "X", "MID", "MIDb", "Y", "Xn", "MIDn", "MIDnb", "Yn", "QT", "hx", "hm", "kf", "fy", "fq", "fxn",
+        "fmn", "k5", "hyn", "hqn")
 
 
 def wi_detff(drive=1, keepers=True):
@@ -70,21 +70,26 @@ def wi_detff(drive=1, keepers=True):
     nfet("N12", "QT", "Yn", "VSS", DATA_N)
 
     if keepers:
-        # upper master: X and MID held while CLK is high
+        # upper master: X and MID held while CLK is high; MIDb follows MID at once, where Y may still hold the
+        # old value just after the rising edge
+        pfet("PMB", "MIDb", "MID", "VDD", KEEP_W)
+        nfet("NMB", "MIDb", "MID", "VSS", KEEP_W)
         nfet("N3", "kf", "CLK", "VSS", KEEP_W, KEEP_L)
         nfet("N14", "X", "MID", "kf", KEEP_W, KEEP_L)
-        nfet("N15", "MID", "Y", "kf", KEEP_W, KEEP_L)
+        nfet("N15", "MID", "MIDb", "kf", KEEP_W, KEEP_L)
         pfet("PKX", "hx", "MID", "VDD", KEEP_W, KEEP_L)
-        pfet("PKM", "hm", "Y", "VDD", KEEP_W, KEEP_L)
+        pfet("PKM", "hm", "MIDb", "VDD", KEEP_W, KEEP_L)
         # upper slave: Y held while CLK is low
         nfet("NKY", "fy", "QT", "VSS", KEEP_W, KEEP_L)
         pfet("PKY", "Y", "QT", "VDD", KEEP_W, KEEP_L)
         # lower master: Xn and MIDn held while CLK is low
+        pfet("PMNB", "MIDnb", "MIDn", "VDD", KEEP_W)
+        nfet("NMNB", "MIDnb", "MIDn", "VSS", KEEP_W)
         pfet("P5", "k5", "CLK", "VDD", KEEP_W, KEEP_L)
         pfet("P16", "Xn", "MIDn", "k5", KEEP_W, KEEP_L)
-        pfet("P17", "MIDn", "Yn", "k5", KEEP_W, KEEP_L)
+        pfet("P17", "MIDn", "MIDnb", "k5", KEEP_W, KEEP_L)
         nfet("NKX", "fxn", "MIDn", "VSS", KEEP_W, KEEP_L)
-        nfet("NKM", "fmn", "Yn", "VSS", KEEP_W, KEEP_L)
+        nfet("NKM", "fmn", "MIDnb", "VSS", KEEP_W, KEEP_L)
         # lower slave: Yn held while CLK is high
         pfet("PKYN", "hyn", "QT", "VDD", KEEP_W, KEEP_L)
         nfet("NKYN", "Yn", "QT", "VSS", KEEP_W, KEEP_L)

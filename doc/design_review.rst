@@ -62,14 +62,20 @@ Each finding of the plan's design review, with the case that fails without its f
      - high
      - a floating node between off devices keeps its level for 20 us at ss 125 C
      - 2 ms stop, every gate-driving net judged, rows at 25 C and 125 C
-     - not built yet: the hold bench and the keeper fault (``wistick:spec:hold``,
-       ``plan:fault:detff_no_keeper``)
+     - ``benches/hold.sp`` (2 ms stop, D resting at the opposite value, every gate-driving net and Q judged
+       against the rail that the switch-level model expects), run on the wi_detff_1 schematic by
+       ``make benches`` in CI at 25 C and 125 C of both CI corners and at the keeper corners;
+       ``tests/test_faults.py`` applies ``tests/faults/detff_no_keeper.patch`` and shows hold failing on the
+       schematic; the signoff rows on the extracted netlist are not run yet (``wistick:spec:hold``)
    * - R8
      - keepers are sized at the wrong corner
      - medium
      - a minimum pmos keeper loses to a stacked nmos writer at mos_sf, 1.08 V, -40 C
      - keepers sized at sf and fs, held there by ``make corners``
-     - not built yet: the write bench and the corner run (``wistick:spec:write``, ``plan:corners``)
+     - ``benches/write.sp`` run on the wi_detff_1 schematic by ``make benches`` in CI at mos_sf and mos_fs at
+       1.08 V, -40 C and 125 C, at ss -40 C and at both CI corners; keepers are 0.15 um wide and 0.30 um long;
+       the signoff rows on the extracted netlist and ``make corners`` are not built yet
+       (``wistick:spec:write``, ``plan:corners``)
    * - R9
      - the qcrit search cannot bracket on many nets
      - medium

@@ -22,16 +22,16 @@ Circuit
 
 The inverting core is a mirror network. Its pull-down has A and B in series, in parallel with C in series with A and B in parallel, and the pull-up is the same network to VDD. The core node nY drives an output inverter. The output stage of wi_maj3_2 has two fingers.
 
-========== ============== =========== ===============================
-device     type           W (um)      L (um)
-========== ============== =========== ===============================
-na1, nb1   sg13_lv_nmos   0.56        0.13 (series A-B to VSS)
-na2, nb2   sg13_lv_nmos   0.56        0.13 (A, B in parallel to n2)
-nc         sg13_lv_nmos   0.56        0.13 (C from n2 to nY)
-pa1 .. pc  sg13_lv_pmos   0.96        0.13 (the same network to VDD)
-ny         sg13_lv_nmos   0.56 x drive 0.13, drive fingers
-py         sg13_lv_pmos   0.96 x drive 0.13, drive fingers
-========== ============== =========== ===============================
+========== ============== ============== ===============================
+device     type           W (um)         L (um)
+========== ============== ============== ===============================
+na1, nb1   sg13_lv_nmos   0.56           0.13 (series A-B to VSS)
+na2, nb2   sg13_lv_nmos   0.56           0.13 (A, B in parallel to n2)
+nc         sg13_lv_nmos   0.56           0.13 (C from n2 to nY)
+pa1 .. pc  sg13_lv_pmos   0.96           0.13 (the same network to VDD)
+ny         sg13_lv_nmos   0.56 x drive   0.13, drive fingers
+py         sg13_lv_pmos   0.96 x drive   0.13, drive fingers
+========== ============== ============== ===============================
 
 The core devices are as wide as the rows allow where poly contacts sit on tracks 3 and 5, which must keep ``Cnt.e`` from the diffusion.
 

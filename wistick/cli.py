@@ -72,6 +72,34 @@ def floating_command(args):
     return status
 
 
+def bench_command(args):
+    from pathlib import Path
+
+    from . import benches
+
+    try:
+        cell = lib.cell(args.cell)
+        netlist = Path(args.out) / "netlist" / f"{args.cell}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(cell.netlist())
+        bounds = benches.limits(args.limits)
+        bounds.setdefault("function.mismatches", []).append(("function", None, 0))
+        runs = benches.run(args.benches, [netlist], benches.DESIGN_CORNERS, Path(args.out) / "benches", args.workers)
+        verdicts = benches.judge(runs, bounds)
+    except KeyError as err:
+        print(f"error: {err.args[0]}")
+        return 2
+    except benches.BenchError as err:
+        print(f"error: {err}")
+        return 1
+    for item, row, figure, value, passed in verdicts:
+        print(f"{item.bench:10} {item.corner.name:16} {item.corner.section:7} {item.temp:5g} C  {figure} = {value:.4g}"
+              f"  {row}: {'pass' if passed else 'FAIL'}")
+    cpu = sum(item.cpu for item in runs)
+    print(f"{len(runs)} runs of {args.cell} on the schematic, {cpu / 60:.1f} CPU-minutes")
+    return 0 if all(v[4] for v in verdicts) else 1
+
+
 def lib_command(args):
     from .characterise import CharacteriseError
     from .liberty import LibertyError
@@ -104,11 +132,19 @@ def main(argv=None):
     lib_parser.add_argument("--limits", default="signoff/wistick.limits.toml", help="file whose corners are run")
     lib_parser.add_argument("--out", default="build")
     lib_parser.add_argument("--workers", type=int, help="ngspice sessions at once (default: cores)")
+    bench_parser = commands.add_parser("bench", help="run benches on a schematic at the keeper design corners")
+    bench_parser.add_argument("benches", nargs="+")
+    bench_parser.add_argument("--cell", default="wi_detff_1")
+    bench_parser.add_argument("--limits", default="signoff/wistick.limits.toml")
+    bench_parser.add_argument("--out", default="build")
+    bench_parser.add_argument("--workers", type=int)
     floating_parser = commands.add_parser("floating", help="switch-level check for floating gate-driving nets")
     floating_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     if args.command == "floating":
         return floating_command(args)
+    if args.command == "bench":
+        return bench_command(args)
     if args.command == "stick":
         return stick_command(args)
     if args.command == "lib":

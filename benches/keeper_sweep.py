@@ -1,0 +1,36 @@
+"""Write and hold figures of wi_detff_1 on the schematic for several keeper lengths, at the keeper corners."""
+import importlib.util
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wistick import benches, schematic  # noqa: E402
+
+LENGTHS = (0.13, 0.30, 0.60)
+
+
+def main():
+    spec = importlib.util.spec_from_file_location("wi_detff", ROOT / "cells" / "wi_detff.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    corners = [c for c in benches.DESIGN_CORNERS if c[0].process in ("sf", "fs", "ss")]
+    folder = Path(tempfile.mkdtemp(prefix="keeper_sweep_"))
+    print("keeper L (um)  corner            temp   write (% of phase)  hold (% of VDD)")
+    for length in LENGTHS:
+        module.KEEP_L = length
+        netlist = folder / f"wi_detff_1_{length}.spice"
+        netlist.write_text(schematic.spice(module.wi_detff(1)))
+        runs = {}
+        decks = [ROOT / "benches" / f"{bench}.sp" for bench in ("write", "hold")]
+        for item in benches.run(decks, [netlist], corners, folder / str(length), strict=False):
+            value = "fails" if item.error else f"{next(iter(item.figures.values())):.2f}"
+            runs.setdefault((item.corner.name, item.temp), {})[item.bench] = value
+        for (corner, temp), found in runs.items():
+            print(f"{length:13.2f}  {corner:16}  {temp:5g}  {found['write']:>18}  {found['hold']:>15}")
+
+
+if __name__ == "__main__":
+    main()

@@ -22,6 +22,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 3.84 um x 3.78 um (8 sites) | 14.515 um2 | drc, abutment, lvs, pex, lef, original pass |
+| wi_detff_1 | dual-edge D flip-flop | schematic only | | benches on the schematic, `doc/wi_detff.rst` |
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
@@ -51,7 +52,10 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
 | `make lib` | the Liberty of each CI corner and the Verilog models under `build/views/` |
-| `make check` | the stick check of every diagram in `cells/` |
+| `make check` | the stick check of every diagram in `cells/`, and the floating-net check of every schematic |
+| `wistick floating wi_detff_1` | the switch-level walk of every input vector and stored state; each gate-driving net without a path to a rail |
+| `make benches` | the function, hold and write benches on the wi_detff_1 schematic at the keeper corners, judged by the locked limits |
+| `make decks` | the bench decks in `benches/` written again by their generators |
 
 In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCell `wi_mosrow`; `scripts/pcell_demo.py` shows it under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
 
@@ -65,6 +69,7 @@ The stick format and the compiler are described in `doc/stick.rst`, the cells in
 | `cells/` | stick diagrams and schematic modules |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by signoff |
+| `benches/` | bench decks and the generators that write them |
 | `doc/` | datasheets, the stick format, the design review table |
 | `scripts/` | the PCell demonstration for KLayout |
-| `tests/` | unit tests; `tests/cases/` holds inputs written for them |
+| `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
