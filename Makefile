@@ -14,7 +14,7 @@ LIMITS := signoff/wistick.limits.toml
 
 BENCHES := benches/function.sp benches/hold.sp benches/write.sp
 
-.PHONY: venv build pex lib views drive2 check benches decks drc lvs signoff test clean
+.PHONY: venv build pex lib views drive2 check benches energy decks drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -48,6 +48,10 @@ check: venv
 
 benches: venv
 	$(WISTICK) bench $(BENCHES) --cell wi_detff_1 --limits $(LIMITS) --out build
+
+energy: venv
+	$(WISTICK) bench benches/energy.sp --cell wi_detff_1 --corner typ_1p20V_25C --temp 25 --report --out build \
+		--include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 decks: venv
 	for maker in benches/make_*.py; do $(PY) $$maker || exit 1; done

@@ -52,12 +52,15 @@ def source(name, node, events):
 
 
 def stage(tag, cell, clock_period_ns, bits, stop_ns):
-    """Ideal sources into kit buffers, through ammeters into the cell's pins, each part on its own supply."""
+    """Ideal sources into kit buffers that drive the cell's pins, each buffer with a twin that drives nothing, so
+    that the drivers' share is the energy of each buffer's supply less its twin's."""
     lines = [source(f"vc{tag}", f"c{tag}", clock_events(clock_period_ns, stop_ns)),
-             source(f"vd{tag}", f"d{tag}", data_events(bits)),
-             f"vb{tag} vb{tag} 0 {{vdd}}", f"vs{tag} vs{tag} 0 {{vdd}}",
-             f"xbc{tag} bc{tag} c{tag} vb{tag} 0 sg13g2_buf_1", f"xbd{tag} bd{tag} d{tag} vb{tag} 0 sg13g2_buf_1",
-             f"vac{tag} bc{tag} pc{tag} 0", f"vad{tag} bd{tag} pd{tag} 0", f"cq{tag} q{tag} 0 {LOAD_FF}f"]
+             source(f"vd{tag}", f"d{tag}", data_events(bits)), f"vs{tag} vs{tag} 0 {{vdd}}"]
+    for pin in ("c", "d"):
+        lines += [f"vb{pin}{tag} vb{pin}{tag} 0 {{vdd}}", f"vr{pin}{tag} vr{pin}{tag} 0 {{vdd}}",
+                  f"xb{pin}{tag} p{pin}{tag} {pin}{tag} vb{pin}{tag} 0 sg13g2_buf_1",
+                  f"xr{pin}{tag} r{pin}{tag} {pin}{tag} vr{pin}{tag} 0 sg13g2_buf_1"]
+    lines.append(f"cq{tag} q{tag} 0 {LOAD_FF}f")
     if cell == "wi_detff_1":
         lines.append(f"x{tag} pc{tag} pd{tag} q{tag} vs{tag} 0 wi_detff_1")
     else:
@@ -70,7 +73,7 @@ def main():
     stop_ns = (BITS + LEAD_BITS + 1) * BIT_NS
     start_ns = LEAD_BITS * BIT_NS
     lines = ["energy bench for wi_detff_1 against sg13g2_dfrbp_1",
-             "* energy: supply energy of each flip-flop and the share of its drivers that charges its pins, per bit",
+             "* energy: supply energy of each flip-flop and of its drivers beyond their unloaded twins, per bit",
              "* written by benches/make_energy.py; do not edit"]
     tags = []
     for activity in ACTIVITIES:
@@ -87,12 +90,12 @@ def main():
     lines += [".control", "set num_threads=1", f"tran 1p {stop_ns}n 0 {STEP_PS}p",
               f"meas tran vsup find v(vs{tags[0]}) at={stop_ns - 1}n"]
     for tag in tags:
-        lines += [f"meas tran qs{tag} integ i(vs{tag}) from={start_ns}n to={stop_ns}n",
-                  f"let ic = (abs(i(vac{tag})) + i(vac{tag})) / 2", f"let id = (abs(i(vad{tag})) + i(vad{tag})) / 2",
-                  f"meas tran qc{tag} integ ic from={start_ns}n to={stop_ns}n",
-                  f"meas tran qd{tag} integ id from={start_ns}n to={stop_ns}n",
-                  f"let e{tag} = vsup * (qc{tag} + qd{tag} - qs{tag}) / {BITS}",
-                  f"let k{tag} = vsup * qc{tag} / {BITS}"]
+        lines.append(f"meas tran qs{tag} integ i(vs{tag}) from={start_ns}n to={stop_ns}n")
+        for pin in ("c", "d"):
+            lines += [f"meas tran qb{pin}{tag} integ i(vb{pin}{tag}) from={start_ns}n to={stop_ns}n",
+                      f"meas tran qr{pin}{tag} integ i(vr{pin}{tag}) from={start_ns}n to={stop_ns}n"]
+        lines += [f"let k{tag} = vsup * (qrc{tag} - qbc{tag}) / {BITS}",
+                  f"let e{tag} = (vsup * (qrd{tag} - qbd{tag} - qs{tag})) / {BITS} + k{tag}"]
     lines += [f"meas tran cpdet integ i(vpdet) from={start_ns - 0.5}n to={start_ns + 2}n",
               f"meas tran cpdff integ i(vpdff) from={start_ns - 0.5}n to={start_ns + 2}n",
               "let a = cpdet / vsup * 1e15", "let b = cpdff / vsup * 1e15",

@@ -163,3 +163,20 @@ keeper L (um) corner           temp   write (% of phase)   hold (% of VDD)
 ============= ================ ====== ==================== =================
 
 At 0.13 um a keeper wins against its writer at mos_fs, 1.08 V and -40 C, so a net never reaches its new rail and the stored value is lost. 0.30 um passes at every keeper corner with the write well inside its limit. 0.60 um passes too, but a weaker keeper holds a struck node with less current, so 0.30 um is kept.
+
+Energy
+------
+
+``benches/energy.sp`` compares wi_detff_1 at a 100 MHz clock with the kit's sg13g2_dfrbp_1 at 200 MHz, so that both store 200 Mb/s. Both take the same fixed-seed sequence of 100 bits at each data activity. CLK and D of each cell come from sg13g2_buf_1 buffers, and Q of each carries 5 fF. The energy per bit counts the cell's supply and the energy that each buffer draws beyond an unloaded twin with the same input. ``make energy`` ran it on the schematic at typ_1p20V_25C, 25 C, on 2026-12-19:
+
+========== ======================= ======================= ============
+activity   wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
+========== ======================= ======================= ============
+5 %        13.7                    29.8                    0.46
+15 %       15.3                    30.8                    0.50
+50 %       31.3                    41.6                    0.75
+========== ======================= ======================= ============
+
+The clock pin is the largest share at low activity. The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 10.3 fF for wi_detff_1 and 3.74 fF for sg13g2_dfrbp_1. One rising edge every two bits at 1.2 V then gives 10.3 fF x 1.44 V2 / 2 = 7.43 fJ per bit for wi_detff_1, against 7.96 fJ measured at the clock buffer, and one edge every bit gives 5.39 fJ for sg13g2_dfrbp_1, against 5.91 fJ. Both agree within 10 %. The ten clocked gates of wi_detff_1 present almost three times the clock load of the kit's flip-flop, and at 5 % activity the clock pin is 7.96 of its 13.7 fJ per bit. Its clock toggles half as often, and the rest of its energy per bit is about a quarter of sg13g2_dfrbp_1's at that activity.
+
+These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the layout exists.

@@ -77,14 +77,26 @@ def bench_command(args):
 
     from . import benches
 
+    corners = [(corner, tuple(t for t in temps if args.temp is None or t == args.temp))
+               for corner, temps in benches.DESIGN_CORNERS if args.corner in (None, corner.name)]
+    corners = [(corner, temps) for corner, temps in corners if temps]
+    if not corners:
+        print(f"error: no design corner named {args.corner} at {args.temp} C")
+        return 2
     try:
         cell = lib.cell(args.cell)
         netlist = Path(args.out) / "netlist" / f"{args.cell}.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(cell.netlist())
+        includes = [netlist] + [Path(p) for p in args.include]
+        runs = benches.run(args.benches, includes, corners, Path(args.out) / "benches", args.workers)
+        if args.report:
+            for item in runs:
+                for figure, value in sorted(item.figures.items()):
+                    print(f"{item.bench:10} {item.corner.name:16} {item.temp:5g} C  {figure} = {value:.4g}")
+            return 0
         bounds = benches.limits(args.limits)
         bounds.setdefault("function.mismatches", []).append(("function", None, 0))
-        runs = benches.run(args.benches, [netlist], benches.DESIGN_CORNERS, Path(args.out) / "benches", args.workers)
         verdicts = benches.judge(runs, bounds)
     except KeyError as err:
         print(f"error: {err.args[0]}")
@@ -138,6 +150,10 @@ def main(argv=None):
     bench_parser.add_argument("--limits", default="signoff/wistick.limits.toml")
     bench_parser.add_argument("--out", default="build")
     bench_parser.add_argument("--workers", type=int)
+    bench_parser.add_argument("--corner", help="one design corner only")
+    bench_parser.add_argument("--temp", type=float, help="one temperature only")
+    bench_parser.add_argument("--include", action="append", default=[], help="more netlists, such as kit cells")
+    bench_parser.add_argument("--report", action="store_true", help="print every figure and judge none")
     floating_parser = commands.add_parser("floating", help="switch-level check for floating gate-driving nets")
     floating_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)

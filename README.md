@@ -55,6 +55,7 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `make check` | the stick check of every diagram in `cells/`, and the floating-net check of every schematic |
 | `wistick floating wi_detff_1` | the switch-level walk of every input vector and stored state; each gate-driving net without a path to a rail |
 | `make benches` | the function, hold and write benches on the wi_detff_1 schematic at the keeper corners, judged by the locked limits |
+| `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
 | `make decks` | the bench decks in `benches/` written again by their generators |
 
 In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCell `wi_mosrow`; `scripts/pcell_demo.py` shows it under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
