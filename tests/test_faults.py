@@ -2,8 +2,6 @@ import importlib.util
 import shutil
 import subprocess
 
-import pytest
-
 from conftest import ROOT
 from wistick import benches, floating, schematic
 from wistick.characterise import Corner

@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import kit
-from .stick import StickError
 from .template import (GRID_X, NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP_OVERHANG, PSD_OVERHANG, TRACK_PITCH,
                        nm, rule, template)
 
@@ -64,9 +63,6 @@ class Built:
     pins: list
     devices: list
     places: list
-
-    def shapes_on(self, layer, net=None):
-        return [s for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
 
 
 def expand(stick):
@@ -198,13 +194,6 @@ class Compiler:
                        "width": place.widths[row], "length": place.length}
                 devices.append(run)
         return devices
-
-    def is_end(self, index, row):
-        places = self.places
-        for j in (index - 1, index + 1):
-            if not (0 <= j < len(places)) or places[j].kind == "break" or row not in places[j].widths:
-                return True
-        return False
 
     def draw_gates(self):
         tmpl = self.tmpl
