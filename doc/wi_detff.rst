@@ -99,7 +99,7 @@ Input inverter.
    Each master and slave inverts twice and the output stage once, so D is inverted at the input to give Q = D. The paper's D'' is the same signal.
 
 One clocked device for each stage.
-   The paper shares one clocked device between the two stages of each master and slave. While that device is off, the shared head or foot joins the two stages: in the upper master, P1 and P2 connect MID to X through the head when Db and X are low, and in the upper slave N7 and N8 connect Y to QT through the foot while the lower slave drives QT. Each stage now has its own clocked device (P3 and P3b, N4 and N4b, N5 and N5b, P6 and P6b), which gives ten clocked gates in all with the keepers' N3 and P5.
+   The paper shares one clocked device between the two stages of each master and slave. While that device is off, the shared head or foot joins the two stages: in the upper master, P1 and P2 connect MID to X through the head when Db and X are low, and in the upper slave N7 and N8 connect Y to QT through the foot while the lower slave drives QT. Each stage now has its own clocked device (P3 and P3b, N4 and N4b, N5 and N5b, P6 and P6b), which gives ten clocked gates in all with the keepers' N3 and P5. ``benches/shared_clock_study.py`` runs a copy of the schematic with one shared clocked device in each master and slave and the same keepers. Its run of 2026-12-19 at typ_1p20V_25C and 25 C stored 4 of 32 edges wrongly in the function bench and gave a hold figure of 100 % of VDD.
 
 Keepers of MID and MIDn driven from MIDb and MIDnb.
    The paper holds MID from the slave's node. That node still holds its old value just after the rising edge, when the keeper foot N3 turns on. In the first hold run at typ_1p20V_25C the keeper then pulled MID low at the edge and the upper half stored the wrong value (hold figure 100 % of VDD). Two minimum inverters give MIDb and MIDnb, which follow MID and MIDn at once.
