@@ -128,5 +128,7 @@ Cases found by reading the plan a second time. All four concern parts that are n
    * - S4
      - a dual-edge Verilog model Q = CLK ? IQ1 : IQ2 races in zero-delay simulation of a shift register
      - the Verilog model keeps one state register loaded with a nonblocking assignment on both edges and drives
-       Q from it; the Liberty keeps the two-ff form
+       Q from it; the Liberty keeps the two-ff form. ``tests/test_verilog_race.py`` shows the case in Icarus
+       Verilog with two-stage shift registers of both forms: the multiplexer form stored 29 of 62 edges wrongly,
+       the one-register form none
      - ``plan:review:verilog_race``
