@@ -10,8 +10,8 @@ A fresh machine needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), 
 
 | command | what it does |
 |---|---|
-| `make signoff` | makes the venv (Hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, pytest), builds every cell of the library under `build/` and runs `signoff run signoff/wistick.toml` |
-| `make test` | makes the venv and runs the unit tests |
+| `make signoff` | makes the venv (Hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, liberty-parser, pytest), builds and characterises every cell of the library under `build/` and runs `signoff run signoff/wistick.toml` |
+| `make test` | makes the venv, builds and extracts the cells, and runs the unit tests |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, which CI prints.
 
