@@ -1,4 +1,4 @@
-"""Write and hold figures of wi_detff_1 on the schematic for several keeper lengths, at the keeper corners."""
+"""Write and hold figures of wi_detff_1 on the schematic for several keeper sizes, at the keeper corners."""
 import importlib.util
 import sys
 import tempfile
@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from wistick import benches, schematic  # noqa: E402
 
-LENGTHS = (0.13, 0.30, 0.60)
+# width and length of every keeper, in um
+SIZES = ((0.15, 0.13), (0.15, 0.30), (0.15, 0.60), (0.30, 0.30), (0.30, 0.60), (0.30, 1.00))
 
 
 def main():
@@ -18,18 +19,18 @@ def main():
     spec.loader.exec_module(module)
     corners = [c for c in benches.DESIGN_CORNERS if c[0].process in ("sf", "fs", "ss")]
     folder = Path(tempfile.mkdtemp(prefix="keeper_sweep_"))
-    print("keeper L (um)  corner            temp   write (% of phase)  hold (% of VDD)")
-    for length in LENGTHS:
-        module.KEEP_L = length
-        netlist = folder / f"wi_detff_1_{length}.spice"
+    print("keeper W/L (um)  corner            temp   write (% of phase)  hold (% of VDD)")
+    for width, length in SIZES:
+        module.KEEP_W, module.KEEP_L = width, length
+        netlist = folder / f"wi_detff_1_{width}_{length}.spice"
         netlist.write_text(schematic.spice(module.wi_detff(1)))
         runs = {}
         decks = [ROOT / "benches" / f"{bench}.sp" for bench in ("write", "hold")]
-        for item in benches.run(decks, [netlist], corners, folder / str(length), strict=False):
+        for item in benches.run(decks, [netlist], corners, folder / f"{width}_{length}", strict=False):
             value = "fails" if item.error else f"{next(iter(item.figures.values())):.2f}"
             runs.setdefault((item.corner.name, item.temp), {})[item.bench] = value
         for (corner, temp), found in runs.items():
-            print(f"{length:13.2f}  {corner:16}  {temp:5g}  {found['write']:>18}  {found['hold']:>15}")
+            print(f"{width:.2f}/{length:.2f}      {corner:16}  {temp:5g}  {found['write']:>18}  {found['hold']:>15}")
 
 
 if __name__ == "__main__":

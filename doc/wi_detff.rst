@@ -145,24 +145,23 @@ The limits are 10 % of VDD for hold and 50 % of the phase for write.
 
 The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. ``tests/test_faults.py`` applies it to a copy of the schematic, and there the switch-level check finds MID floating and the hold bench at typ_1p20V_25C and 125 C gives more than 10 % of VDD.
 
-Keeper length
--------------
+Keeper size
+-----------
 
-The keepers' length was chosen with ``benches/keeper_sweep.py``, which runs the write and hold benches on the schematic with every keeper at one length. Its run of 2026-12-19 at the corners where a writer is weakest against a keeper gave:
+The keepers' size was chosen with ``benches/keeper_sweep.py``, which runs the write and hold benches on the schematic with every keeper at one width and length (the MIDb and MIDnb inverters take the width too). Its run of 2026-12-19 at the corners where a writer is weakest against a keeper gave, as the worst over those corners:
 
-============= ================ ====== ==================== =================
-keeper L (um) corner           temp   write (% of phase)   hold (% of VDD)
-============= ================ ====== ==================== =================
-0.13          fs_1p08V         -40 C  fails                100.0
-0.13          slow_1p08V_m40C  -40 C  22.9                 0.22
-0.13          slow_1p08V_125C  25 C   19.6                 0.68
-0.30          fs_1p08V         -40 C  13.7                 0.60
-0.30          slow_1p08V_125C  25 C   11.4                 0.28
-0.60          fs_1p08V         -40 C  10.2                 0.21
-0.60          slow_1p08V_125C  25 C   10.0                 0.10
-============= ================ ====== ==================== =================
+=============== ==================== ================= ==============================================
+keeper W/L (um) write (% of phase)   hold (% of VDD)   note
+=============== ==================== ================= ==============================================
+0.15/0.13       fails                100.0             a keeper wins at mos_fs, 1.08 V, -40 C
+0.15/0.30       13.7                 0.60              the schematic's size
+0.15/0.60       10.2                 0.21
+0.30/0.30       fails                100.0             fails at mos_fs and ss, -40 C
+0.30/0.60       32.1                 0.06              mos_fs, -40 C is the worst
+0.30/1.00       16.0                 0.10
+=============== ==================== ================= ==============================================
 
-At 0.13 um a keeper wins against its writer at mos_fs, 1.08 V and -40 C, so a net never reaches its new rail and the stored value is lost. 0.30 um passes at every keeper corner with the write well inside its limit. 0.60 um passes too, but a weaker keeper holds a struck node with less current, so 0.30 um is kept.
+At 0.13 um a minimum keeper wins against its writer at mos_fs, 1.08 V and -40 C, so a net never reaches its new rail and the stored value is lost. 0.15/0.30 passes at every keeper corner with the write well inside its limit, and a longer keeper holds a struck node with less current, so 0.15/0.30 is kept on the schematic. A 0.15 um diffusion cannot hold a contact, whose least Activ width is 0.30 um. The layout must therefore either widen the diffusion at each keeper contact or use 0.30 um keepers, which need about 1 um of length for the same margin.
 
 Energy
 ------
