@@ -1,5 +1,4 @@
 """Write and hold figures of wi_detff_1 on the schematic for several keeper sizes, at the keeper corners."""
-import importlib.util
 import sys
 import tempfile
 from pathlib import Path
@@ -7,16 +6,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wistick import benches, schematic  # noqa: E402
+from wistick import benches, lib, schematic  # noqa: E402
 
 # width and length of every keeper, in um
 SIZES = ((0.15, 0.13), (0.15, 0.30), (0.15, 0.60), (0.30, 0.30), (0.30, 0.60), (0.30, 1.00))
 
 
 def main():
-    spec = importlib.util.spec_from_file_location("wi_detff", ROOT / "cells" / "wi_detff.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = lib.load_module("cells/wi_detff.py")
     corners = [c for c in benches.DESIGN_CORNERS if c[0].process in ("sf", "fs", "ss")]
     folder = Path(tempfile.mkdtemp(prefix="keeper_sweep_"))
     print("keeper W/L (um)  corner            temp   write (% of phase)  hold (% of VDD)")

@@ -1,6 +1,5 @@
 """Runs the function and hold benches on a copy of the wi_detff schematic in which both stages of each master and
 slave share one clocked device, as the paper draws them, with the keepers of wi_detff unchanged."""
-import importlib.util
 import sys
 import tempfile
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wistick import benches, schematic  # noqa: E402
+from wistick import benches, lib, schematic  # noqa: E402
 from wistick.characterise import Corner  # noqa: E402
 
 # the second clocked device of each pair goes, and what it fed moves to the first one's head or foot
@@ -35,9 +34,7 @@ def main():
     folder = Path(tempfile.mkdtemp(prefix="shared_clock_"))
     source = folder / "wi_detff.py"
     source.write_text(text)
-    spec = importlib.util.spec_from_file_location("wi_detff_shared", source)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = lib.load_module(source)
     netlist = folder / "wi_detff_1.spice"
     netlist.write_text(schematic.spice(module.wi_detff(1)))
     corners = [(Corner("typ_1p20V_25C", "tt", 1.2, 25), (25,))]

@@ -104,7 +104,7 @@ def run_hand_deck(folder):
 def test_one_table_point_against_a_second_deck_at_1ps(tmp_path):
     assert EXTRACTED.is_file(), "run make pex first"
     job = ch.delay_job(maj3(), TYPICAL, "A", {"B": 1, "C": 0}, tmp_path / "char", slews=(1.263,), loads=(0.0648,))
-    ch.Queue(tmp_path, workers=1).run([job])
+    ch.Queue(workers=1).run([job])
     point = ch.delay_results(job)[(0, 0)]
     hand_folder = tmp_path / "hand"
     hand_folder.mkdir()

@@ -1,10 +1,10 @@
-import importlib.util
 import shutil
 import subprocess
 
 from conftest import ROOT
 from wistick import benches, floating, schematic
 from wistick.characterise import Corner
+from wistick.lib import load_module as load
 
 TYPICAL_HOT = [(Corner("typ_1p20V_25C", "tt", 1.2, 25), (125,))]
 
@@ -16,13 +16,6 @@ def patched_copy(tmp_path, patch):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return copy
-
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_keeper_patch_starts_by_saying_it_is_a_test_bug():

@@ -1,7 +1,7 @@
 import pytest
 
-from conftest import CASES, ROOT
-from wistick import floating, lib
+from conftest import CASES
+from wistick import floating, lib, schematic
 
 FLOAT = CASES / "floating"
 
@@ -70,11 +70,7 @@ def test_library_flip_flop_has_no_floating_net():
 
 
 def test_flip_flop_without_keepers_floats_in_both_halves():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("wi_detff", ROOT / "cells" / "wi_detff.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    from wistick import schematic
+    module = lib.load_module("cells/wi_detff.py")
     bare = module.wi_detff(1, keepers=False)
     circuit = floating.parse(schematic.cdl(bare, module.DIRECTIONS), bare.name)
     found, _ = floating.check(circuit, ["CLK", "D"])

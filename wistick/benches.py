@@ -1,4 +1,5 @@
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,8 +60,6 @@ def figures(log):
 
 def limits(path):
     """Bounds of each figure from the [[spec]] rows of a limits file, stretch rows left out."""
-    import tomllib
-
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as err:
@@ -99,12 +98,10 @@ def run(bench, netlists, corners, folder, workers=None, strict=True):
         name = Path(path).stem
         for corner, temps in corners:
             for temp in temps:
-                job = Job(None, corner, name, deck_for(text, netlists, corner, temp), 1,
-                          folder=Path(folder) / name / f"{corner.name}_{temp:g}C")
-                job.temp = temp
-                jobs.append(job)
+                jobs.append(Job(None, corner, name, deck_for(text, netlists, corner, temp), 1,
+                                folder=Path(folder) / name / f"{corner.name}_{temp:g}C", temp=temp))
     try:
-        Queue(folder, workers).run(jobs)
+        Queue(workers).run(jobs)
     except CharacteriseError as err:
         raise BenchError(str(err)) from err
     found = []

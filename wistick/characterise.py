@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -298,6 +297,7 @@ class Job:
     folder: Path = None
     slews: tuple = SLEWS_NS
     loads: tuple = LOADS_PF
+    temp: float = None
     log: str = ""
     cpu: float = 0.0
 
@@ -305,11 +305,9 @@ class Job:
 class Queue:
     """Jobs run as ngspice sessions, one thread each, as many at once as there are cores."""
 
-    def __init__(self, folder, workers=None, timeout=1800):
-        self.folder = Path(folder)
+    def __init__(self, workers=None, timeout=1800):
         self.workers = workers or os.cpu_count() or 1
         self.timeout = timeout
-        self.lock = threading.Lock()
 
     def run_one(self, job):
         job.folder.mkdir(parents=True, exist_ok=True)
@@ -435,7 +433,7 @@ class Result:
 def characterise(specs, corner_list, folder, workers=None):
     """Every table of every cell at every corner through one queue; returns results by (cell, corner)."""
     jobs = [job for corner in corner_list for spec in specs for job in jobs_for(spec, corner, folder)]
-    Queue(folder, workers).run(jobs)
+    Queue(workers).run(jobs)
     results = {}
     for spec in specs:
         for corner in corner_list:

@@ -29,6 +29,7 @@ def split(name):
 
 
 def load_module(path):
+    """A fresh module from a Python file, its path relative to the project or absolute."""
     spec = importlib.util.spec_from_file_location(Path(path).stem, ROOT / path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -134,8 +135,7 @@ def characterise_library(names, limits, out, workers=None, report=print):
             raise ch.CharacteriseError(f"{netlist} is missing; run signoff extract first")
         function = item.source.FUNCTION
         (output, expression), = function.items()
-        inputs = [p for p, d in item.directions().items() if d == "I"]
-        spec = ch.CellSpec(name, inputs, output, expression,
+        spec = ch.CellSpec(name, item.inputs(), output, expression,
                            lef_area(out / "views" / "lef" / f"{name}.lef", name), netlist)
         spec.ports = ch.subckt_ports(netlist, name)
         specs.append(spec)
