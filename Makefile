@@ -14,7 +14,7 @@ LIMITS := signoff/wistick.limits.toml
 
 BENCHES := benches/function.sp benches/hold.sp benches/write.sp
 
-.PHONY: venv build pex lib views drive2 check benches energy decks drc lvs signoff test clean
+.PHONY: venv build pex lib views drive2 check pinaccess benches energy decks drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -45,6 +45,9 @@ drive2: venv
 check: venv
 	for stk in cells/*.stk; do $(WISTICK) stick $$stk --check || exit 1; done
 	$(WISTICK) floating $(SCHEMATICS)
+
+pinaccess: build
+	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(CELLS),build/views/lef/$(cell).lef) --cells $(CELLS) --out build/pinaccess
 
 benches: venv
 	$(WISTICK) bench $(BENCHES) --cell wi_detff_1 --limits $(LIMITS) --out build

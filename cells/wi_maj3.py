@@ -3,7 +3,7 @@ import hdl21 as h
 from wistick.schematic import nmos, pmos
 
 CORE_N, CORE_P = 0.56, 0.96
-OUT_N, OUT_P = 0.56, 0.96
+OUT_N, OUT_P = 0.74, 1.12
 DIRECTIONS = {"A": "I", "B": "I", "C": "I", "Y": "O", "VDD": "B", "VSS": "B"}
 FUNCTION = {"Y": "(A&B)|(B&C)|(A&C)"}
 

@@ -95,6 +95,77 @@ Each finding of the plan's design review, with the case that fails without its f
      - a fault's build remakes netlist, layout and extraction only
      - not built yet: the [[fault]] entries (``plan:fault:*``)
 
+Review of the first landed cells
+--------------------------------
+
+Findings from measuring the first signed-off cell and the first flip-flop schematic against the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R12
+     - a signed-off cell cannot be routed
+     - high
+     - wi_maj3_1 between sg13g2_inv_1 and sg13g2_nand2_1: OpenROAD pin access finds no access point for A and C
+     - pins grown as pads with two or more via places on the routing grid, clear of Metal2; Metal1 wiring;
+       vertical Metal2 only; antenna areas in the LEF
+     - ``tests/test_pin_access.py`` runs OpenROAD's pin access on every signed-off cell between kit cells in
+       four flips with the platform's and the kit's tracks, and shows the old LEF
+       ``tests/cases/pin_access/wi_maj3_1_r12.lef`` failing on A and C; the grid class of the rule check
+       (``tests/test_check.py``); ``tests/test_antenna.py``
+   * - R13
+     - internal energy goes negative at heavy loads
+     - high
+     - sg13g2_a21oi_1 extracted, slow_1p08V_125C, 0.18 pF and 0.3 pF: down to -44 fJ
+     - settle to 1 % of VDD and to leakage, subtract the charge the load took, refuse negative energy
+     - not built yet (``plan:review:energy_settle``)
+   * - R14
+     - the dual-edge flip-flop loads the clock more per bit than the kit's
+     - medium
+     - wi_detff_1 schematic CLK pin 10.3 fF against 3.74 fF for sg13g2_dfrbp_1
+     - a sizing study of the clocked devices before the layout
+     - not built yet (``plan:review:clock_load``)
+   * - R15
+     - the project judges locked rows itself
+     - high
+     - ``make benches`` compares hold and write figures with the locked limits
+     - hold and write as signoff benches on the schematic until the layout exists
+     - not built yet (``plan:review:own_judge``)
+   * - R16
+     - a layout fault cannot be caught by a bench that probes inner nets
+     - high
+     - under a layout fault signoff probes only nets labelled in the top cell
+     - every net with Metal1 labelled in the top cell under its schematic name, out of the LEF pins and ports
+     - ``tests/test_labels.py`` lists the labels of wi_maj3_1 and checks the LEF pins and the extracted
+       ports; the faults that need the labels are not built yet (``plan:fault:*``)
+   * - R17
+     - the three-copy cell cannot be wired in the template
+     - high
+     - CLK, D and a copy's output must cross whole placed cells
+     - horizontal Metal2 on stated tracks in the three-copy cells only; a vertical Metal2 strap for single cells
+     - the vertical strap ``strap m2 column`` and its cases ``m2_on_grid.stk``, ``m2_off_grid.stk``,
+       ``m2_clear_of_pin.stk`` and ``m2_over_pin.stk`` in ``tests/test_check.py``; the three-copy cells are
+       not built yet (``plan:cell:wi_tmrdet_1``)
+   * - R18
+     - the single-clocked-device buffer was dropped on one run
+     - medium
+     - the shared-device study kept keepers sized for split stages
+     - each shared pair tried with keepers designed for it
+     - not built yet (``plan:review:clock_load``)
+   * - R19
+     - the strike benches do not fit CI
+     - high
+     - over 1,000 strike runs of a three-copy cell in one session per corner
+     - command benches over every core, several strikes per transient, a count first
+     - not built yet (``wistick:spec:seu_flips``, ``plan:bench:qcrit``)
+
 Second review
 -------------
 

@@ -14,6 +14,8 @@ A stick diagram describes one row cell as a sequence of columns with a p row abo
    strap m1 track 5 A 1 1
    pin   A Y
 
+The same diagram is ``tests/cases/check/inv.stk``. ``wistick stick tests/cases/check/inv.stk --places`` compiles it into a cell 1.44 um (3 sites) wide and lists two access places for A and three for Y.
+
 Rows
 ----
 
@@ -32,18 +34,36 @@ A later group starts with a gate column and shares the last diffusion of the gro
 Wiring
 ------
 
-``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, and turns its Metal1 pad, where a neighbouring column needs the room.
+``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
 
-``strap LAYER track T NET FROM TO`` draws a horizontal strap on ``m1`` or ``m2``. A Metal1 strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. A Metal2 strap takes a Via1 at each end, either on a gate contact of its net on that track or on Metal1 of its net that reaches the end column.
+``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
 
-A net contacted in both rows of one column is joined by Metal1 in that column. Contacts on a rail net stack from the rail side and run to the rail. Other contacts stack from the side facing the other row. Contacts are left out where their Metal1 would come too close to a strap of another net.
+``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap over column C from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. It is meant for a cell that cannot be wired in Metal1 alone. Its column must fall on a 0.48 um routing track, and its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places. Metal2 runs vertically in a row cell, so the older horizontal form ``strap m2 track T ...`` is refused by the rule check.
 
-``pin`` names the nets that leave the cell. Each pin is drawn as all of its net's Metal1, labelled in the top cell.
+``widen COLUMN UM`` lengthens a diffusion column by UM (a multiple of 0.01 um), half on each side of its centre. It makes room for a pad or a riser where the contacted pitch leaves none. The compiler also lengthens every diffusion shared by two gates of unequal width by 0.06 um, because the wider device's Activ would otherwise come within ``Gat.d`` of the narrower gate's poly.
 
+Contacts on a rail net stack from the rail side and run to the rail. Other contacts stack from the side facing the other row. Contacts are left out where their Metal1 would come too close to a strap of another net. Where the end cover of the last contact would come too close, the 0.05 um cover of ``M1.c1`` is put on the sides of that contact instead.
+
+A net contacted in both rows of one column is joined by Metal1 in that column, unless each row reaches a strap of the net on its own side of the n-well edge. In that case each row keeps its own Metal1 and the band between the rows stays free, so that other nets can cross the column.
+
+``pin`` names the nets that leave the cell. Each pin is all of its net's Metal1, labelled in the top cell, and the compiler grows pads on it at routing-grid crossings, as described under Pins. Every other net with Metal1 is labelled in the top cell too, under its schematic name, so that a bench can probe it in a patched copy of the cell. Only the pins and rails get pin shapes, and only they become LEF pins. A stack node without Metal1 has no label.
+
+Pins
+----
+
+A router reaches a Metal1 pin with a Via1 from Metal2. An access place is a crossing of the 0.48 um vertical and 0.42 um horizontal routing tracks, in cell coordinates, where such a via fits:
+
+* the via's Metal1 enclosure (0.29 um by 0.21 um, in either direction, from ``V1.a``, ``V1.c`` and ``V1.c1``) lies inside the pin's Metal1 and keeps ``M1.b`` from the Metal1 of every other net,
+* the via's Metal2 (0.20 um by 0.29 um, long in the vertical direction, from ``Mn.a``, ``Vn.c`` and ``Vn.c1``) keeps ``Mn.b`` from every Metal2 of the cell,
+* the via keeps ``V1.b`` from every other via of the cell.
+
+Every pin must have at least two access places. ``wistick stick FILE --places`` compiles a diagram and lists the access places of each pin. After the cell is wired, the compiler grows the via enclosures as pads on the pin's Metal1 at the crossings where these rules allow, up to three a pin, keeping 0.09 um from the cell's side edges for abutment. The rule check then counts the places on the finished cell.
+
+Because the cell width is a whole number of sites, the tracks fall on the same places in every flip and every row.
 Placement
 ---------
 
-Every gate-to-diffusion step is half the contacted gate pitch (``Cnt.a`` plus twice ``Cnt.f`` plus the gate length), so that every run of equal fingers in a row is one ``wi_mosrow`` instance. The cell width is the devices' span plus the ``Act.b`` margin at each side, rounded up to whole 0.48 um sites. The compiler tries every 5 nm shift of the columns inside the cell and keeps the one nearest the centre that gives every pin two crossings of the routing grid (0.48 um in x, 0.42 um in y).
+Every gate-to-diffusion step is half the contacted gate pitch (``Cnt.a`` plus twice ``Cnt.f`` plus the gate length), and a widened diffusion adds half its widening to each of its two steps. Every run of equal fingers at the plain pitch in a row is one ``wi_mosrow`` instance, and a widened diffusion is filled with Activ between two runs. The cell width is the devices' span plus the ``Act.b`` margin at each side, rounded up to whole 0.48 um sites. The compiler tries every 5 nm shift of the columns inside the cell, draws the cell at each and keeps the shift nearest the centre whose drawing is clean and gives every pin two access places. A cell with a Metal2 strap that finds no shift on the tracks is tried once more one site wider.
 
 The rows are placed as the kit's cells place them, with every limit taken from the kit's rule file.
 
@@ -69,13 +89,18 @@ class            conflicts
 ================ =========================================================================================
 widths           a row narrower than ``Act.a``; a contacted row narrower than ``Cnt.a`` plus twice ``Cnt.c``
 lengths          a gate shorter than ``Gat.a``; p and n lengths of one group that differ
-pitches          straps of different nets on one track and layer closer than ``M1.b`` or ``Mn.b``;
-                 after compiling, any Metal1, Metal2 or poly of different nets closer than the kit allows
+pitches          straps of different nets on one track and layer closer than ``M1.b`` or ``Mn.b``, allowing
+                 for the sideways room of a contact that a strap ends on;
+                 after compiling, Metal1, Metal2 or poly closer than the kit allows, a notch, a short, or a
+                 piece of Metal1 under ``M1.d``
 fit              a finger wider than the template holds; a track outside 2 to 7; a poly contact closer to
-                 a row than ``Cnt.e``
+                 a diffusion than ``Cnt.e``
 connectivity     a contact with no device beside it; a gate net with no contact; a pin on a net that no
-                 metal reaches; a net that appears once, other than an inner stack node
-grid             a pin that covers fewer than two routing-grid crossings
+                 metal reaches; a net that appears once, other than an inner stack node; a widened column
+                 that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it
+direction        a horizontal Metal2 strap
+grid             a pin with fewer than two access places (the count names the places lost under Metal2 or
+                 beside a via); a Metal2 strap off the 0.48 um tracks in every shift
 ================ =========================================================================================
 
 A garbled line, an unknown keyword or a missing row stops the check with one error line and exit code 2. So do a missing, empty or non-text file.

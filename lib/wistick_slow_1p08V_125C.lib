@@ -38,38 +38,38 @@ library (wistick_slow_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
   cell (wi_maj3_1) {
-    area : 14.5152;
-    cell_leakage_power : 746.251;
+    area : 16.3296;
+    cell_leakage_power : 800.69;
     leakage_power () {
-      value : 486.484;
+      value : 554.309;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 600.299;
+      value : 668.125;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 587.751;
+      value : 655.615;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 917.035;
+      value : 958.076;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 598.806;
+      value : 666.624;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 1041.71;
+      value : 1082.75;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 1172.31;
+      value : 1213.36;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 565.616;
+      value : 606.658;
       when : "A&B&C";
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.132427, 0.257074, 0.466182, 1.0447, 1.64657", \
-            "0.163309, 0.287841, 0.496932, 1.07533, 1.67714", \
-            "0.248036, 0.373971, 0.583262, 1.16178, 1.7636", \
-            "0.452244, 0.595863, 0.805829, 1.38495, 1.98675", \
-            "0.6188, 0.786487, 0.997523, 1.57679, 2.17911" \
+            "0.15607, 0.268879, 0.449861, 0.948192, 1.46633", \
+            "0.186896, 0.299609, 0.480612, 0.978898, 1.49698", \
+            "0.274101, 0.387204, 0.568355, 1.06685, 1.58499", \
+            "0.496953, 0.628108, 0.810277, 1.30934, 1.82741", \
+            "0.68046, 0.835757, 1.01994, 1.5187, 2.03732" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0327964, 0.185829, 0.481851, 1.3081, 2.16889", \
-            "0.0328244, 0.18575, 0.48172, 1.30792, 2.16871", \
-            "0.0360386, 0.186138, 0.481764, 1.30788, 2.16864", \
-            "0.058715, 0.194345, 0.484837, 1.3093, 2.16919", \
-            "0.0815379, 0.208412, 0.489027, 1.31187, 2.17138" \
+            "0.0385104, 0.168134, 0.421675, 1.13289, 1.87405", \
+            "0.0384699, 0.1681, 0.421612, 1.13276, 1.87388", \
+            "0.0409039, 0.168456, 0.421658, 1.13275, 1.87386", \
+            "0.0659727, 0.180402, 0.426192, 1.13454, 1.87459", \
+            "0.0923161, 0.199707, 0.432923, 1.13795, 1.87745" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14139, 0.270829, 0.47891, 1.05286, 1.64937", \
-            "0.171677, 0.300964, 0.508802, 1.08258, 1.67903", \
-            "0.246411, 0.3782, 0.586401, 1.1606, 1.75738", \
-            "0.399689, 0.552039, 0.762604, 1.33824, 1.93534", \
-            "0.506536, 0.679433, 0.891729, 1.46704, 2.06486" \
+            "0.163584, 0.270117, 0.426051, 0.850329, 1.2908", \
+            "0.192785, 0.299196, 0.455016, 0.879156, 1.31957", \
+            "0.269945, 0.377641, 0.533795, 0.958246, 1.39883", \
+            "0.441057, 0.56915, 0.729596, 1.15596, 1.59644", \
+            "0.563139, 0.713392, 0.878068, 1.30375, 1.7449" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0351032, 0.178092, 0.453325, 1.22534, 2.02982", \
-            "0.0346919, 0.177461, 0.452412, 1.22437, 2.02882", \
-            "0.0384788, 0.178236, 0.452513, 1.22439, 2.02883", \
-            "0.0600748, 0.191251, 0.457938, 1.22657, 2.02963", \
-            "0.0820305, 0.20566, 0.463784, 1.23054, 2.03325" \
+            "0.0394413, 0.144, 0.342953, 0.908707, 1.49937", \
+            "0.0389743, 0.1435, 0.34222, 0.907906, 1.49855", \
+            "0.0421061, 0.144212, 0.342359, 0.907923, 1.49856", \
+            "0.0666003, 0.162453, 0.351196, 0.911269, 1.50023", \
+            "0.0924161, 0.183737, 0.361876, 0.916269, 1.5049" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0020013, 0.00226288, 0.00214046, 0.00175495, 0.000851124", \
-            "0.00170808, 0.00195039, 0.00198003, 0.00156438, 0.000633769", \
-            "0.00154841, 0.00175568, 0.00182582, 0.00147367, 0.000581921", \
-            "0.00192041, 0.00200727, 0.00210484, 0.00202064, 0.00141801", \
-            "0.0029831, 0.00295974, 0.00304358, 0.00310601, 0.00282809" \
+            "0.00334526, 0.00371977, 0.00371028, 0.00375683, 0.00360371", \
+            "0.00303512, 0.00339099, 0.00350335, 0.00348165, 0.00326678", \
+            "0.0028371, 0.00312817, 0.00327467, 0.00328892, 0.00308627", \
+            "0.00319126, 0.00328728, 0.00342852, 0.00354551, 0.00344817", \
+            "0.00426125, 0.00418806, 0.00429359, 0.00444106, 0.00444354" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00943172, 0.00970693, 0.0100802, 0.0102246, 0.0104198", \
-            "0.0091827, 0.00946866, 0.00961688, 0.00970046, 0.00976375", \
-            "0.00914231, 0.00939972, 0.00952935, 0.00963418, 0.00970431", \
-            "0.00975432, 0.00962783, 0.00975527, 0.00987112, 0.0099524", \
-            "0.0108278, 0.0108299, 0.0109538, 0.0110905, 0.0111678" \
+            "0.0108587, 0.0112516, 0.0116879, 0.011859, 0.0120676", \
+            "0.010613, 0.011019, 0.0112229, 0.0113198, 0.0113795", \
+            "0.0105398, 0.0108875, 0.011079, 0.0112055, 0.0112664", \
+            "0.0111168, 0.0110332, 0.0112104, 0.0113686, 0.0114393", \
+            "0.0122116, 0.0121388, 0.0122867, 0.0124639, 0.0125444" \
           );
         }
       }
@@ -158,44 +158,44 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.132914, 0.257755, 0.466962, 1.04555, 1.64744", \
-            "0.161704, 0.28631, 0.495478, 1.07394, 1.67578", \
-            "0.251358, 0.377341, 0.586612, 1.16517, 1.76699", \
-            "0.454628, 0.599947, 0.809998, 1.38969, 1.9914", \
-            "0.613463, 0.784929, 0.994971, 1.57479, 2.17786" \
+            "0.150333, 0.263185, 0.44422, 0.942629, 1.46081", \
+            "0.180014, 0.292685, 0.473732, 0.972068, 1.49018", \
+            "0.273046, 0.38593, 0.567033, 1.06559, 1.58375", \
+            "0.497412, 0.630887, 0.812241, 1.3112, 1.82914", \
+            "0.673864, 0.834573, 1.01691, 1.51499, 2.03373" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0328648, 0.18591, 0.48197, 1.3082, 2.16897", \
-            "0.0327387, 0.185782, 0.481767, 1.308, 2.1688", \
-            "0.0371834, 0.186048, 0.481694, 1.30784, 2.16861", \
-            "0.065438, 0.195154, 0.48623, 1.30993, 2.16902", \
-            "0.0905981, 0.210368, 0.48983, 1.31368, 2.17272" \
+            "0.0385134, 0.168181, 0.421756, 1.133, 1.87417", \
+            "0.0384748, 0.168133, 0.42164, 1.13281, 1.87396", \
+            "0.0418218, 0.168446, 0.421623, 1.13273, 1.87384", \
+            "0.0743805, 0.181767, 0.426624, 1.13474, 1.87449", \
+            "0.103851, 0.204151, 0.433317, 1.13864, 1.87795" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.145973, 0.275519, 0.483516, 1.05733, 1.65374", \
-            "0.172009, 0.301304, 0.509257, 1.08299, 1.6794", \
-            "0.254573, 0.385992, 0.594184, 1.16814, 1.76471", \
-            "0.42143, 0.570657, 0.781068, 1.35791, 1.95473", \
-            "0.53125, 0.703275, 0.914046, 1.49078, 2.09052" \
+            "0.160437, 0.266869, 0.422635, 0.8467, 1.28706", \
+            "0.187468, 0.293728, 0.4495, 0.873494, 1.3138", \
+            "0.273676, 0.380723, 0.536729, 0.960916, 1.40129", \
+            "0.461455, 0.588974, 0.747476, 1.17378, 1.61394", \
+            "0.587828, 0.740112, 0.901872, 1.32666, 1.76826" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0351437, 0.178188, 0.453482, 1.22551, 2.02997", \
-            "0.0351814, 0.178059, 0.453271, 1.22526, 2.02974", \
-            "0.0395268, 0.178796, 0.453318, 1.22515, 2.02957", \
-            "0.065694, 0.190309, 0.460709, 1.22911, 2.0308", \
-            "0.0899125, 0.205651, 0.46452, 1.23458, 2.03666" \
+            "0.0395572, 0.144013, 0.343025, 0.908837, 1.49952", \
+            "0.0395315, 0.143992, 0.342925, 0.908653, 1.4993", \
+            "0.0431102, 0.144715, 0.343042, 0.908611, 1.49922", \
+            "0.0747139, 0.162397, 0.351674, 0.91282, 1.50137", \
+            "0.10402, 0.187032, 0.361518, 0.91752, 1.50666" \
           );
         }
       }
@@ -205,22 +205,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00267076, 0.00294797, 0.00284783, 0.00243168, 0.00150761", \
-            "0.00231161, 0.00256125, 0.00260371, 0.00218704, 0.00125656", \
-            "0.00211938, 0.0023159, 0.00239611, 0.0020487, 0.00115661", \
-            "0.00280306, 0.00285799, 0.00295123, 0.00286578, 0.00226275", \
-            "0.00413999, 0.00406917, 0.00414289, 0.00419929, 0.00392253" \
+            "0.00399821, 0.00438434, 0.0043346, 0.0043193, 0.00411263", \
+            "0.00369842, 0.00404914, 0.00416546, 0.00414268, 0.00392659", \
+            "0.00352191, 0.00378658, 0.00393743, 0.00396159, 0.00376287", \
+            "0.00423008, 0.00427446, 0.0044053, 0.00452001, 0.00442605", \
+            "0.00561643, 0.00546556, 0.00555357, 0.00569207, 0.0056939" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00906797, 0.00937302, 0.00962767, 0.00964778, 0.00969011", \
-            "0.00885066, 0.0091385, 0.00927231, 0.0093476, 0.00940016", \
-            "0.00875079, 0.00899053, 0.0091261, 0.00923078, 0.00929393", \
-            "0.00945118, 0.00954441, 0.00968347, 0.00982057, 0.0099078", \
-            "0.0107237, 0.0106903, 0.0108161, 0.0109611, 0.0110418" \
+            "0.0101585, 0.010566, 0.0108741, 0.0109037, 0.01094", \
+            "0.010016, 0.0104057, 0.0105923, 0.0106794, 0.0107259", \
+            "0.00992614, 0.0102334, 0.0104287, 0.0105592, 0.010615", \
+            "0.0106694, 0.0107341, 0.010912, 0.0110883, 0.0111663", \
+            "0.012015, 0.0118621, 0.0120015, 0.0121844, 0.0122697" \
           );
         }
       }
@@ -232,44 +232,44 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.117988, 0.241875, 0.450442, 1.02835, 1.6299", \
-            "0.148022, 0.271769, 0.480427, 1.05837, 1.65993", \
-            "0.235237, 0.361127, 0.569853, 1.14794, 1.74954", \
-            "0.42227, 0.569308, 0.778576, 1.35742, 1.95876", \
-            "0.56659, 0.74287, 0.952686, 1.53131, 2.13379" \
+            "0.139462, 0.251794, 0.432345, 0.930221, 1.44811", \
+            "0.169564, 0.281729, 0.462359, 0.960287, 1.47818", \
+            "0.26141, 0.374285, 0.554958, 1.05312, 1.5711", \
+            "0.472624, 0.607601, 0.788561, 1.28697, 1.80457", \
+            "0.636783, 0.801127, 0.983575, 1.48088, 1.99924" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0320408, 0.185013, 0.480941, 1.30716, 2.16793", \
-            "0.0320572, 0.185021, 0.480941, 1.30716, 2.16793", \
-            "0.0376268, 0.185566, 0.480915, 1.30715, 2.16792", \
-            "0.0675307, 0.195484, 0.485284, 1.30895, 2.16823", \
-            "0.0944668, 0.213342, 0.489712, 1.31232, 2.1713" \
+            "0.037778, 0.167574, 0.421012, 1.13219, 1.87331", \
+            "0.0377912, 0.16759, 0.421013, 1.13219, 1.87331", \
+            "0.0422873, 0.167999, 0.420993, 1.13218, 1.87331", \
+            "0.0763495, 0.182618, 0.426341, 1.1341, 1.87381", \
+            "0.107405, 0.207323, 0.433866, 1.13803, 1.87714" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.129053, 0.261882, 0.469688, 1.04289, 1.639", \
-            "0.156689, 0.289352, 0.497245, 1.07054, 1.66673", \
-            "0.236988, 0.371779, 0.579921, 1.15349, 1.74993", \
-            "0.390678, 0.548835, 0.760057, 1.33597, 1.93268", \
-            "0.490503, 0.679834, 0.8945, 1.46995, 2.06903" \
+            "0.147925, 0.257127, 0.413992, 0.837735, 1.2779", \
+            "0.175588, 0.284516, 0.441448, 0.865228, 1.30541", \
+            "0.260641, 0.370172, 0.527416, 0.951387, 1.39167", \
+            "0.436817, 0.569688, 0.731954, 1.15822, 1.59823", \
+            "0.553864, 0.71613, 0.886133, 1.3113, 1.75274" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0347899, 0.179619, 0.452181, 1.22372, 2.02818", \
-            "0.0347056, 0.179658, 0.452179, 1.22372, 2.02818", \
-            "0.0400149, 0.181192, 0.452327, 1.22372, 2.02818", \
-            "0.0675914, 0.19875, 0.460355, 1.22682, 2.02896", \
-            "0.093445, 0.223303, 0.467823, 1.23155, 2.03353" \
+            "0.0389606, 0.147402, 0.343094, 0.907245, 1.49785", \
+            "0.0390243, 0.147469, 0.343107, 0.907245, 1.49785", \
+            "0.0434997, 0.148975, 0.343377, 0.907252, 1.49785", \
+            "0.0765011, 0.174685, 0.355212, 0.911343, 1.49964", \
+            "0.107248, 0.208761, 0.370844, 0.916592, 1.50458" \
           );
         }
       }
@@ -279,45 +279,45 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00273864, 0.00299148, 0.00299779, 0.00256515, 0.00163341", \
-            "0.00255549, 0.00278893, 0.00284002, 0.00242146, 0.0014921", \
-            "0.0025024, 0.00267994, 0.00275521, 0.00240579, 0.00151966", \
-            "0.00328844, 0.00332522, 0.00340543, 0.00331158, 0.00271864", \
-            "0.00469499, 0.00460016, 0.00465642, 0.00469249, 0.00441843" \
+            "0.00420273, 0.00457186, 0.00464169, 0.00460145, 0.00438504", \
+            "0.00403046, 0.0043705, 0.00449725, 0.00446188, 0.00424045", \
+            "0.00394098, 0.00419661, 0.0043436, 0.00435757, 0.00415363", \
+            "0.00472965, 0.00475563, 0.0048769, 0.00497816, 0.00488101", \
+            "0.0061686, 0.00598926, 0.00606201, 0.00618165, 0.00617714" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00702514, 0.00724628, 0.007359, 0.00737971, 0.00740681", \
-            "0.00687377, 0.00707065, 0.00715317, 0.00720074, 0.007232", \
-            "0.0068486, 0.00702929, 0.00712476, 0.00719682, 0.00724059", \
-            "0.00762573, 0.00773358, 0.00781796, 0.0079022, 0.00796486", \
-            "0.0090035, 0.00903239, 0.00908286, 0.00915462, 0.00920314" \
+            "0.00837218, 0.00863183, 0.00878616, 0.00881836, 0.00884312", \
+            "0.00822929, 0.00845201, 0.00857864, 0.00863823, 0.00866691", \
+            "0.00817056, 0.00833996, 0.00848909, 0.00858264, 0.00861904", \
+            "0.00897096, 0.00896969, 0.00908814, 0.00920652, 0.00925795", \
+            "0.0103989, 0.0102378, 0.0102947, 0.0103981, 0.0104483" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00506396;
-      rise_capacitance : 0.00510766;
-      fall_capacitance : 0.00502027;
+      capacitance : 0.0050307;
+      rise_capacitance : 0.00507383;
+      fall_capacitance : 0.00498756;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : "input";
-      capacitance : 0.00555432;
-      rise_capacitance : 0.00561479;
-      fall_capacitance : 0.00549385;
+      capacitance : 0.00494864;
+      rise_capacitance : 0.00500244;
+      fall_capacitance : 0.00489484;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : "input";
-      capacitance : 0.00273044;
-      rise_capacitance : 0.0027278;
-      fall_capacitance : 0.00273309;
+      capacitance : 0.00289024;
+      rise_capacitance : 0.00288745;
+      fall_capacitance : 0.00289302;
       max_transition : 2.5074;
     }
   }

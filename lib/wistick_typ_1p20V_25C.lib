@@ -38,38 +38,38 @@ library (wistick_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
   cell (wi_maj3_1) {
-    area : 14.5152;
-    cell_leakage_power : 168.171;
+    area : 16.3296;
+    cell_leakage_power : 179.368;
     leakage_power () {
-      value : 150.261;
+      value : 163.987;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 153.15;
+      value : 166.876;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 152.67;
+      value : 166.396;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 205.594;
+      value : 214.261;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 170.558;
+      value : 184.284;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 182.271;
+      value : 190.938;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 186.79;
+      value : 195.458;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 144.074;
+      value : 152.741;
       when : "A&B&C";
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0822417, 0.161814, 0.295285, 0.664742, 1.04923", \
-            "0.110514, 0.189984, 0.323508, 0.692955, 1.07741", \
-            "0.175848, 0.258779, 0.392644, 0.762203, 1.14668", \
-            "0.312449, 0.412049, 0.546316, 0.916359, 1.30106", \
-            "0.424751, 0.543624, 0.680396, 1.05119, 1.43602" \
+            "0.0957535, 0.16755, 0.282927, 0.600753, 0.931285", \
+            "0.123971, 0.195609, 0.311045, 0.628912, 0.959443", \
+            "0.193577, 0.268255, 0.383964, 0.701971, 1.03256", \
+            "0.343661, 0.43503, 0.551591, 0.8699, 1.20076", \
+            "0.467299, 0.577259, 0.69722, 1.01573, 1.34651" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0207635, 0.119628, 0.311161, 0.846012, 1.40327", \
-            "0.0209922, 0.119589, 0.311124, 0.845935, 1.40318", \
-            "0.0261096, 0.121096, 0.31157, 0.845994, 1.40319", \
-            "0.0447576, 0.129558, 0.314265, 0.847752, 1.40439", \
-            "0.0604999, 0.143771, 0.319956, 0.850262, 1.40632" \
+            "0.0240201, 0.107899, 0.271895, 0.731985, 1.21149", \
+            "0.0242175, 0.107937, 0.271895, 0.731951, 1.21144", \
+            "0.0293328, 0.109895, 0.272395, 0.732017, 1.21147", \
+            "0.0502936, 0.122038, 0.276735, 0.73434, 1.21306", \
+            "0.0687756, 0.140392, 0.284633, 0.7372, 1.21545" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0909289, 0.169725, 0.293604, 0.635017, 0.990088", \
-            "0.117411, 0.196085, 0.319874, 0.661208, 1.01625", \
-            "0.171392, 0.255188, 0.379782, 0.721268, 1.07638", \
-            "0.268764, 0.368404, 0.494678, 0.83694, 1.1924", \
-            "0.33248, 0.450375, 0.581087, 0.924876, 1.28046" \
+            "0.104387, 0.169982, 0.263652, 0.517338, 0.780681", \
+            "0.130058, 0.195506, 0.289142, 0.542774, 0.806106", \
+            "0.188052, 0.257899, 0.352597, 0.606384, 0.869777", \
+            "0.297793, 0.383888, 0.48207, 0.736846, 1.00079", \
+            "0.37171, 0.475075, 0.579505, 0.835977, 1.09982" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0221111, 0.107417, 0.271825, 0.734404, 1.2166", \
-            "0.0217817, 0.107101, 0.271353, 0.733954, 1.21615", \
-            "0.0273117, 0.11, 0.272238, 0.734028, 1.21619", \
-            "0.044272, 0.120766, 0.277095, 0.737102, 1.21838", \
-            "0.0593829, 0.136342, 0.285497, 0.74065, 1.22113" \
+            "0.0248051, 0.0879258, 0.207285, 0.547949, 0.903983", \
+            "0.0243996, 0.0876761, 0.206892, 0.54755, 0.903608", \
+            "0.0298711, 0.0912184, 0.20821, 0.54766, 0.903649", \
+            "0.0495871, 0.106684, 0.216532, 0.552068, 0.906852", \
+            "0.0678365, 0.126526, 0.228766, 0.556735, 0.910213" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00221814, 0.00252693, 0.00243298, 0.00257567, 0.00266866", \
-            "0.00184907, 0.0021146, 0.00219571, 0.00228863, 0.00233513", \
-            "0.00179294, 0.00198315, 0.00208748, 0.00216721, 0.00217979", \
-            "0.00349571, 0.00344005, 0.0035314, 0.00364626, 0.00368504", \
-            "0.00661561, 0.00633236, 0.00637844, 0.00648558, 0.00653633" \
+            "0.00384372, 0.004284, 0.0042951, 0.00451306, 0.00465775", \
+            "0.00341526, 0.0038144, 0.00398108, 0.00412369, 0.00419376", \
+            "0.00333824, 0.00358473, 0.00376714, 0.00391938, 0.00396792", \
+            "0.0050378, 0.00491629, 0.00503773, 0.00521654, 0.00529446", \
+            "0.00825082, 0.00777764, 0.00781449, 0.00796005, 0.00804231" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0118841, 0.0122299, 0.0126445, 0.0126825, 0.0127789", \
-            "0.011581, 0.0119058, 0.0120715, 0.0121381, 0.012187", \
-            "0.0116332, 0.0118873, 0.0120467, 0.012141, 0.0121832", \
-            "0.0137482, 0.0137488, 0.0138944, 0.0140326, 0.0140884", \
-            "0.0168997, 0.0166717, 0.0167791, 0.0169228, 0.0169881" \
+            "0.0136206, 0.0141017, 0.014614, 0.014683, 0.014798", \
+            "0.0132908, 0.0137461, 0.0140135, 0.0141279, 0.0141982", \
+            "0.0133348, 0.0136545, 0.0138902, 0.0140339, 0.0140889", \
+            "0.0154417, 0.0153505, 0.015534, 0.0157287, 0.0158074", \
+            "0.0187133, 0.0182408, 0.0183482, 0.0185322, 0.0186204" \
           );
         }
       }
@@ -158,44 +158,44 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0824793, 0.162176, 0.295714, 0.665222, 1.04972", \
-            "0.111572, 0.191017, 0.324591, 0.694062, 1.07853", \
-            "0.182534, 0.265731, 0.399586, 0.769128, 1.15361", \
-            "0.321752, 0.422266, 0.556072, 0.926624, 1.3115", \
-            "0.433333, 0.554382, 0.689849, 1.06045, 1.44557" \
+            "0.0925097, 0.164334, 0.279739, 0.597602, 0.928163", \
+            "0.122046, 0.193632, 0.309098, 0.626994, 0.957532", \
+            "0.198683, 0.273334, 0.388861, 0.706843, 1.03743", \
+            "0.352712, 0.445781, 0.561301, 0.879407, 1.21029", \
+            "0.476157, 0.589336, 0.707672, 1.0252, 1.35588" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0207366, 0.119688, 0.311238, 0.846087, 1.40334", \
-            "0.0208825, 0.119593, 0.311122, 0.845945, 1.40319", \
-            "0.0280182, 0.121499, 0.311574, 0.845946, 1.40316", \
-            "0.0489844, 0.129949, 0.314671, 0.848621, 1.40497", \
-            "0.0665327, 0.145356, 0.319912, 0.850991, 1.40743" \
+            "0.0242258, 0.107953, 0.27195, 0.732059, 1.21157", \
+            "0.0241799, 0.107942, 0.271891, 0.731958, 1.21145", \
+            "0.0313853, 0.110021, 0.272321, 0.731983, 1.21145", \
+            "0.0559142, 0.123352, 0.276722, 0.734621, 1.21325", \
+            "0.0765521, 0.144235, 0.284711, 0.737287, 1.2158" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0935155, 0.172351, 0.296196, 0.637542, 0.992574", \
-            "0.119648, 0.198295, 0.322175, 0.663474, 1.01846", \
-            "0.183396, 0.266707, 0.391459, 0.732841, 1.08784", \
-            "0.291821, 0.390956, 0.516539, 0.859996, 1.21634", \
-            "0.362674, 0.480451, 0.608938, 0.952482, 1.30872" \
+            "0.102478, 0.168015, 0.261608, 0.51518, 0.778467", \
+            "0.129072, 0.194434, 0.288073, 0.541653, 0.804916", \
+            "0.198555, 0.267735, 0.362199, 0.615861, 0.879145", \
+            "0.321404, 0.408294, 0.504943, 0.759478, 1.02391", \
+            "0.403267, 0.508442, 0.610495, 0.865177, 1.12892" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0221214, 0.107469, 0.271914, 0.734516, 1.21671", \
-            "0.022121, 0.107428, 0.271806, 0.734357, 1.21654", \
-            "0.0286294, 0.110835, 0.272927, 0.73444, 1.21655", \
-            "0.0485994, 0.120748, 0.277703, 0.739445, 1.22021", \
-            "0.0656124, 0.136855, 0.284721, 0.741871, 1.22363" \
+            "0.0248089, 0.0879441, 0.20731, 0.548011, 0.904068", \
+            "0.0248513, 0.0879701, 0.20728, 0.547931, 0.903953", \
+            "0.0316931, 0.0915084, 0.208572, 0.548047, 0.903995", \
+            "0.0559466, 0.108172, 0.216338, 0.553069, 0.907846", \
+            "0.0767856, 0.130547, 0.228274, 0.55649, 0.91083" \
           );
         }
       }
@@ -205,22 +205,22 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00309609, 0.00342264, 0.00336583, 0.00347017, 0.00354483", \
-            "0.00258444, 0.00286593, 0.0029612, 0.00305049, 0.00309266", \
-            "0.00263747, 0.00279657, 0.00290779, 0.00299656, 0.00301237", \
-            "0.00480506, 0.00468972, 0.00477108, 0.00488227, 0.00492342", \
-            "0.00832125, 0.00794077, 0.00796552, 0.00806067, 0.00811004" \
+            "0.00467881, 0.00516646, 0.0051725, 0.00532328, 0.0054203", \
+            "0.00429055, 0.00465931, 0.00483937, 0.00498377, 0.00505239", \
+            "0.00434065, 0.00453716, 0.00471806, 0.00488151, 0.00493498", \
+            "0.00658684, 0.00636651, 0.00646753, 0.00663735, 0.00671558", \
+            "0.0102451, 0.00961312, 0.00961385, 0.00973938, 0.00981692" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0113858, 0.011743, 0.0120416, 0.0120351, 0.0120714", \
-            "0.0110907, 0.0113988, 0.011572, 0.0116401, 0.0116839", \
-            "0.0112938, 0.0115017, 0.011667, 0.0117709, 0.0118105", \
-            "0.0135396, 0.0134775, 0.0136172, 0.0137614, 0.0138209", \
-            "0.0170244, 0.0166989, 0.0167948, 0.0169414, 0.0170101" \
+            "0.0127169, 0.0132276, 0.0136012, 0.0136239, 0.0136649", \
+            "0.0125087, 0.0129521, 0.0131958, 0.0133006, 0.0133523", \
+            "0.0127442, 0.0129888, 0.0132255, 0.0133836, 0.0134394", \
+            "0.0151169, 0.0149019, 0.0150681, 0.0152656, 0.0153489", \
+            "0.0187867, 0.0181216, 0.0181984, 0.0183772, 0.0184683" \
           );
         }
       }
@@ -232,44 +232,44 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0735708, 0.15268, 0.285905, 0.655109, 1.03946", \
-            "0.10358, 0.182502, 0.315841, 0.685115, 1.06948", \
-            "0.170046, 0.253217, 0.386814, 0.756093, 1.14047", \
-            "0.296739, 0.399241, 0.532767, 0.902674, 1.28729", \
-            "0.395164, 0.521803, 0.658425, 1.02885, 1.41352" \
+            "0.0857637, 0.157271, 0.272429, 0.590057, 0.920493", \
+            "0.115742, 0.186997, 0.302252, 0.619977, 0.950437", \
+            "0.189214, 0.264021, 0.379344, 0.697076, 1.02758", \
+            "0.332516, 0.427132, 0.542539, 0.860251, 1.19097", \
+            "0.444587, 0.56186, 0.681427, 0.998852, 1.32922" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0202673, 0.119206, 0.310742, 0.84562, 1.40288", \
-            "0.0203644, 0.119213, 0.31074, 0.84562, 1.40288", \
-            "0.0284496, 0.121264, 0.311246, 0.845618, 1.40287", \
-            "0.0507316, 0.130993, 0.314373, 0.847921, 1.40434", \
-            "0.070489, 0.150127, 0.3218, 0.850725, 1.40659" \
+            "0.0236405, 0.107589, 0.27158, 0.731699, 1.21121", \
+            "0.0236565, 0.107619, 0.271582, 0.731699, 1.21121", \
+            "0.0319573, 0.110036, 0.27206, 0.731694, 1.21121", \
+            "0.0575216, 0.124611, 0.276766, 0.734277, 1.21287", \
+            "0.0803749, 0.148811, 0.286847, 0.737358, 1.2154" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0827752, 0.163339, 0.287261, 0.628302, 0.983194", \
-            "0.11009, 0.190606, 0.314639, 0.655736, 1.01064", \
-            "0.169958, 0.255016, 0.380134, 0.721273, 1.07624", \
-            "0.268958, 0.374939, 0.502516, 0.84523, 1.20127", \
-            "0.331432, 0.462529, 0.597184, 0.940706, 1.29646" \
+            "0.0942302, 0.161028, 0.255514, 0.508966, 0.77216", \
+            "0.121425, 0.188103, 0.282692, 0.536205, 0.799414", \
+            "0.188064, 0.258149, 0.353981, 0.607537, 0.870786", \
+            "0.302038, 0.392304, 0.493125, 0.747891, 1.01221", \
+            "0.3761, 0.4882, 0.599097, 0.855525, 1.11905" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0217161, 0.10877, 0.271427, 0.733638, 1.21584", \
-            "0.0218873, 0.108811, 0.271424, 0.733638, 1.21585", \
-            "0.0290401, 0.113313, 0.27277, 0.733645, 1.21585", \
-            "0.0502388, 0.129593, 0.279247, 0.737781, 1.21862", \
-            "0.0694189, 0.154126, 0.291568, 0.740909, 1.22159" \
+            "0.0244653, 0.090237, 0.207716, 0.547262, 0.903272", \
+            "0.024325, 0.0903551, 0.207737, 0.547266, 0.90327", \
+            "0.0321722, 0.0954308, 0.209543, 0.547335, 0.903275", \
+            "0.0574411, 0.118947, 0.220926, 0.552549, 0.906757", \
+            "0.0804295, 0.148857, 0.239499, 0.557588, 0.909886" \
           );
         }
       }
@@ -279,45 +279,45 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00322662, 0.0035187, 0.00364549, 0.00374983, 0.00384302", \
-            "0.00298157, 0.00326598, 0.00337137, 0.00345032, 0.00348759", \
-            "0.00321229, 0.00336195, 0.00347183, 0.00354824, 0.00355915", \
-            "0.00550535, 0.00537113, 0.00544264, 0.00553656, 0.00557058", \
-            "0.00916913, 0.00874991, 0.00875936, 0.00883437, 0.00887336" \
+            "0.00500784, 0.0054439, 0.00556466, 0.00568673, 0.00576495", \
+            "0.00472355, 0.00512849, 0.00531838, 0.00544442, 0.00550181", \
+            "0.00494065, 0.00512591, 0.00530804, 0.00545947, 0.00550781", \
+            "0.00727538, 0.00702992, 0.00712292, 0.00727896, 0.00735141", \
+            "0.0110516, 0.0103652, 0.0103511, 0.0104589, 0.010529" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00877347, 0.00902999, 0.00922941, 0.00935023, 0.00947969", \
-            "0.00857786, 0.00882751, 0.00895639, 0.00903174, 0.00907711", \
-            "0.00886336, 0.00906168, 0.00918552, 0.0092617, 0.00928747", \
-            "0.0112187, 0.0112478, 0.0113228, 0.0114116, 0.0114475", \
-            "0.0149098, 0.0147337, 0.014729, 0.0147913, 0.014826" \
+            "0.0103997, 0.0107394, 0.0109441, 0.0110042, 0.0110568", \
+            "0.0102179, 0.01048, 0.0106689, 0.0107747, 0.0108286", \
+            "0.0104778, 0.0106178, 0.0108072, 0.0109314, 0.0109709", \
+            "0.0129295, 0.012722, 0.0128151, 0.0129497, 0.0130058", \
+            "0.0167724, 0.0161917, 0.0161521, 0.0162353, 0.0162878" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00525263;
-      rise_capacitance : 0.00529577;
-      fall_capacitance : 0.00520949;
+      capacitance : 0.00522052;
+      rise_capacitance : 0.00526281;
+      fall_capacitance : 0.00517823;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : "input";
-      capacitance : 0.00574889;
-      rise_capacitance : 0.00580754;
-      fall_capacitance : 0.00569023;
+      capacitance : 0.00514293;
+      rise_capacitance : 0.00519473;
+      fall_capacitance : 0.00509112;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : "input";
-      capacitance : 0.00282731;
-      rise_capacitance : 0.00282579;
-      fall_capacitance : 0.00282883;
+      capacitance : 0.00298579;
+      rise_capacitance : 0.00298268;
+      fall_capacitance : 0.00298891;
       max_transition : 2.5074;
     }
   }

@@ -20,7 +20,7 @@ def built(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("name,width", [("wi_maj3_1", 3.84), ("wi_maj3_2", 4.32)])
+@pytest.mark.parametrize("name,width", [("wi_maj3_1", 4.32), ("wi_maj3_2", 4.80)])
 def test_both_drives_write_a_gds_on_the_template(built, name, width):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{name}.gds"))
@@ -33,17 +33,17 @@ def test_both_drives_write_a_gds_on_the_template(built, name, width):
 
 def test_drive_two_doubles_the_output_fingers(built):
     cdl = (built / "views" / "cdl" / "wi_maj3_2.cdl").read_text()
-    assert re.search(r"^MN_ny Y nY VSS VSS sg13_lv_nmos m=1 w=1\.120u l=130\.00n ng=2$", cdl, re.M)
-    assert re.search(r"^MP_py Y nY VDD VDD sg13_lv_pmos m=1 w=1\.920u l=130\.00n ng=2$", cdl, re.M)
+    assert re.search(r"^MN_ny Y nY VSS VSS sg13_lv_nmos m=1 w=1\.480u l=130\.00n ng=2$", cdl, re.M)
+    assert re.search(r"^MP_py Y nY VDD VDD sg13_lv_pmos m=1 w=2\.240u l=130\.00n ng=2$", cdl, re.M)
     assert len(re.findall(r"^M", cdl, re.M)) == 12
 
 
 def test_lef_covers_every_metal_shape(built):
     lef = (built / "views" / "lef" / "wi_maj3_1.lef").read_text()
-    assert "SIZE 3.840 BY 3.780 ;" in lef and "SITE CoreSite ;" in lef
+    assert "SIZE 4.320 BY 3.780 ;" in lef and "SITE CoreSite ;" in lef
     for pin in ("A", "B", "C", "Y", "VDD", "VSS"):
         assert f"  PIN {pin}\n" in lef
-    assert "    LAYER Metal2 ;" in lef.split("  OBS")[1]
+    assert "Metal2" not in lef
     layout = db.Layout()
     layout.read(str(built / "gds" / "wi_maj3_1.gds"))
     top = layout.cell("wi_maj3_1")

@@ -7,9 +7,9 @@ module wi_maj3_1 (Y, A, B, C);
   assign Y = (A&B)|(B&C)|(A&C);
 
   specify
-    (A +=> Y) = (0.1900, 0.1961);
-    (B +=> Y) = (0.1910, 0.1983);
-    (C +=> Y) = (0.1825, 0.1906);
+    (A +=> Y) = (0.1956, 0.1955);
+    (B +=> Y) = (0.1936, 0.1944);
+    (C +=> Y) = (0.1870, 0.1881);
   endspecify
 endmodule
 `endcelldefine

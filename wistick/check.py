@@ -51,24 +51,39 @@ def tracks(stick, found):
 
 
 def strap_pitches(stick, found):
-    """Straps of different nets on one track and layer must keep the metal space."""
+    """Straps of different nets on one track and layer must keep the metal space.
+
+    A strap that ends on a contact of its own gate may gain the sideways room that the contact can move.
+    """
+    drawing = compiler.Drawing(stick)
     try:
-        comp = compiler.Compiler(stick)
-        places = comp.place()
+        places = compiler.place(drawing)
     except CompileError as err:
         found.extend(err.conflicts)
         return
-    xs = {p.column.index: p.x for p in places if p.copy == 0}
+    originals = {p.column.index: p for p in places if p.copy == 0}
     half = rule("M1.a") // 2
+    poly_half = rule("Cnt.a") // 2 + rule("Cnt.d")
     spaces = {"m1": rule("M1.b"), "m2": rule("Mn.b")}
-    straps = [s for s in stick.straps if s.start in xs and s.end in xs]
+    contacts = {(g.column, g.track, g.net) for g in stick.gates}
+
+    def room(strap, index):
+        item = originals[index]
+        if item.kind == "gate" and (index, strap.track, strap.net) in contacts:
+            return max(poly_half - item.length // 2, 0)
+        return 0
+
+    straps = [s for s in stick.straps if s.start in originals and s.end in originals]
     for i, first in enumerate(straps):
         for second in straps[i + 1:]:
             if first.layer != second.layer or first.track != second.track or first.net == second.net:
                 continue
-            a0, a1 = sorted((xs[first.start], xs[first.end]))
-            b0, b1 = sorted((xs[second.start], xs[second.end]))
-            gap = max(b0 - a1, a0 - b1) - 2 * half
+            a0, a1 = sorted((first.start, first.end), key=lambda c: originals[c].x)
+            b0, b1 = sorted((second.start, second.end), key=lambda c: originals[c].x)
+            if originals[b0].x >= originals[a1].x:
+                gap = originals[b0].x - originals[a1].x - 2 * half + room(first, a1) + room(second, b0)
+            else:
+                gap = originals[a0].x - originals[b1].x - 2 * half + room(first, a0) + room(second, b1)
             space = spaces[first.layer]
             if gap < space:
                 later = max(first, second, key=lambda s: s.line)
@@ -97,8 +112,8 @@ def connectivity(stick, found):
                 found.append(Conflict(entry.line, entry.column, "connectivity", "a contact beside a device",
                                       f"{entry.text} with no gate beside it"))
     reached = {c.entry(r).net for c in stick.columns for r in ("p", "n") if c.kind == "diff" and c.entry(r).contacted}
-    reached |= {s.net for s in stick.straps} | {g.net for g in stick.gates}
-    for item in list(stick.gates) + list(stick.straps):
+    reached |= {s.net for s in stick.straps} | {g.net for g in stick.gates} | {r.net for r in stick.risers}
+    for item in list(stick.gates) + list(stick.straps) + list(stick.risers):
         count[item.net] += 1
         if item.net not in in_rows:
             found.append(Conflict(item.line, item.col, "connectivity", "a net of the rows", item.net))
@@ -127,12 +142,23 @@ def connectivity(stick, found):
             found.append(Conflict(line, col, "connectivity", "a net that appears twice or more", f"{net} appears once"))
 
 
+def directions(stick, found):
+    """Metal2 runs vertically in a row cell, its preferred direction."""
+    for strap in stick.straps:
+        if strap.layer == "m2":
+            found.append(Conflict(strap.line, strap.col, "direction", "m2 vertical (strap m2 column C)",
+                                  f"m2 along track {strap.track}"))
+
+
 def grid(stick, built, found):
+    """Each pin must have two places where a via with its enclosures fits on a routing-grid crossing."""
+    places = compiler.pin_places(built.shapes, built.pins, built.width, built.height)
     for pin in stick.pins:
-        shapes = [s.box for s in built.shapes if s.layer == "Metal1" and s.net == pin.net]
-        crossings = compiler.pin_crossings(shapes)
-        if crossings < 2:
-            found.append(Conflict(pin.line, pin.col, "grid", "2 routing-grid crossings", str(crossings)))
+        free, covered = places[pin.net]
+        if len(free) < 2:
+            lost = f", {len(covered)} more under Metal2 or a via" if covered else ""
+            found.append(Conflict(pin.line, pin.col, "grid", "2 via places on routing-grid crossings",
+                                  f"{len(free)}{lost}"))
 
 
 def check(stick):
@@ -141,6 +167,7 @@ def check(stick):
     widths(stick, found)
     lengths(stick, found)
     tracks(stick, found)
+    directions(stick, found)
     connectivity(stick, found)
     strap_pitches(stick, found)
     if not found:

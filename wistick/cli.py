@@ -20,6 +20,17 @@ def stick_command(args):
     except KitError as err:
         print(f"{args.file}:1:1: error: {err}")
         return 2
+    if args.places:
+        try:
+            built = compiler.build(diagram)
+        except (compiler.CompileError, KitError) as err:
+            print(f"{args.file}:1:1: error: {err}")
+            return 1
+        print(f"{args.file}: {built.name}, {built.width / 1000:.3f} um wide")
+        for net, (free, covered) in compiler.pin_places(built.shapes, built.pins, built.width, built.height).items():
+            where = " ".join(f"({x / 1000:.2f},{y / 1000:.2f})" for x, y in free)
+            print(f"{net}: {len(free)} access places {where}" + (f", {len(covered)} under Metal2 or a via" if covered else ""))
+        return 0
     if not args.check:
         print(f"{args.file}: {diagram.name}, {len(diagram.columns)} columns, {len(diagram.straps)} straps")
         return 0
@@ -133,6 +144,7 @@ def main(argv=None):
     stick_parser = commands.add_parser("stick", help="read a stick diagram")
     stick_parser.add_argument("file")
     stick_parser.add_argument("--check", action="store_true", help="report rule conflicts against the kit")
+    stick_parser.add_argument("--places", action="store_true", help="compile and list each pin's access places")
     stick_parser.add_argument("--drive", type=int, default=1)
     stick_parser.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT")
     build_parser = commands.add_parser("build", help="write netlist, layout, CDL and LEF of a cell")

@@ -51,6 +51,76 @@ def rects(polygon, dbu):
     return out
 
 
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def measure(layout, cell):
+    """Gate and diffusion area in um2 of every labelled net, from the drawn layers of the flattened cell."""
+    activ = layer_region(layout, cell, "Activ.drawing")
+    poly = layer_region(layout, cell, "GatPoly.drawing")
+    diffusion = activ - poly
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    conductors = {"diffusion": diffusion, "poly": poly}
+    for name in ("Cont", "Metal1", "Via1", "Metal2"):
+        conductors[name] = layer_region(layout, cell, f"{name}.drawing")
+    for name, region in conductors.items():
+        extractor.register(region, name)
+        extractor.connect(region)
+    for lower, cut, upper in (("diffusion", "Cont", "Metal1"), ("poly", "Cont", "Metal1"),
+                              ("Metal1", "Via1", "Metal2")):
+        extractor.connect(conductors[lower], conductors[cut])
+        extractor.connect(conductors[cut], conductors[upper])
+    extractor.extract_netlist()
+
+    # name nets by label
+    named = {}
+    labels = {}
+    texts = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text():
+            point = texts.trans() * shape.text.trans * db.Point(0, 0)
+            net = extractor.probe_net(conductors["Metal1"], point)
+            if net is not None:
+                label = shape.text.string
+                if labels.get(net.cluster_id, label) != label:
+                    raise ValueError(f"{cell.name}: labels {labels[net.cluster_id]} and {label} on one net")
+                labels[net.cluster_id] = label
+                named.setdefault(label, {})[net.cluster_id] = net
+        texts.next()
+
+    # channel and source/drain per net
+    scale = layout.dbu ** 2
+    areas = {}
+    for label, found in named.items():
+        gate = sum((extractor.shapes_of_net(net, poly) & activ).area() for net in found.values())
+        drain = sum(extractor.shapes_of_net(net, diffusion).area() for net in found.values())
+        areas[label] = (gate * scale, drain * scale)
+    return areas
+
+
+def antenna(layout, cell, directions):
+    """Antenna lines of every input and output pin, to follow its USE line as in the kit's LEF."""
+    areas = measure(layout, cell)
+    lines = {}
+    for pin, direction in directions.items():
+        if direction not in ("INPUT", "OUTPUT") or pin in POWER:
+            continue
+        if pin not in areas:
+            raise ValueError(f"{cell.name}: pin {pin} has no Metal1 label")
+        gate, diffusion = areas[pin]
+        if direction == "INPUT":
+            if gate <= 0:
+                raise ValueError(f"{cell.name}: input pin {pin} reaches no gate")
+            lines[pin] = ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {number(gate)} LAYER Metal1 ;"]
+        else:
+            if diffusion <= 0:
+                raise ValueError(f"{cell.name}: output pin {pin} reaches no diffusion")
+            lines[pin] = [f"    ANTENNADIFFAREA {number(diffusion)} LAYER Metal1 ;"]
+    return lines
+
+
 def write(layout, cell, directions):
     """LEF abstract of a row cell: Metal1 pins by label, the rest of Metal1 and all of Metal2 as obstruction."""
     dbu = layout.dbu
@@ -61,6 +131,7 @@ def write(layout, cell, directions):
     missing = [p for p in directions if p not in {n for _, _, n in pieces}]
     if missing:
         raise ValueError(f"{cell.name}: no Metal1 label for {', '.join(missing)}")
+    antennas = antenna(layout, cell, directions)
     width, height = boundary.width() * dbu, boundary.height() * dbu
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
@@ -68,6 +139,7 @@ def write(layout, cell, directions):
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
         if pin in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antennas.get(pin, [])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for name, polygon, net in pieces:
             if name == "Metal1" and net == pin:

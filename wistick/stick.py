@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KEYWORDS = ("cell", "p", "n", "gate", "strap", "pin")
+KEYWORDS = ("cell", "p", "n", "gate", "strap", "pin", "widen")
 LAYERS = ("m1", "m2")
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -84,6 +84,17 @@ class Strap:
 
 
 @dataclass
+class Riser:
+    layer: str
+    column: int
+    net: str
+    start: int
+    end: int
+    line: int
+    col: int
+
+
+@dataclass
 class Pin:
     net: str
     line: int
@@ -100,6 +111,8 @@ class Stick:
     straps: list
     pins: list
     path: str = ""
+    risers: list = field(default_factory=list)
+    widen: dict = field(default_factory=dict)
 
     def nets(self):
         found = set()
@@ -215,7 +228,8 @@ def parse(text, drive=1, path=""):
     if drive < 1:
         raise StickError(1, 1, f"drive {drive} is below 1")
     name = None
-    groups, gates, straps, pins = [], [], [], []
+    groups, gates, straps, pins, risers = [], [], [], [], []
+    widen = {}
     pending_p = None
     for number_, raw in enumerate(text.splitlines(), start=1):
         words = tokens(raw)
@@ -263,17 +277,35 @@ def parse(text, drive=1, path=""):
                               integer(words[4][0], number_, words[4][1], "track"), number_, column))
             continue
         if keyword == "strap":
-            if len(words) != 7 or words[2][0] != "track":
-                raise StickError(number_, column, "strap takes LAYER track T NET FROM TO")
+            if len(words) != 7 or words[2][0] not in ("track", "column"):
+                raise StickError(number_, column, "strap takes LAYER track T NET FROM TO or LAYER column C NET FROM TO")
             layer_name = words[1][0].lower()
             if layer_name not in LAYERS:
                 raise StickError(number_, words[1][1], f"unknown strap layer '{words[1][0]}'")
             net = words[4][0]
             if not NET.match(net):
                 raise StickError(number_, words[4][1], f"'{net}' is not a net name")
+            if words[2][0] == "column":
+                if layer_name != "m2":
+                    raise StickError(number_, words[1][1], "a vertical strap is drawn in m2")
+                risers.append(Riser(layer_name, integer(words[3][0], number_, words[3][1], "column"), net,
+                                    integer(words[5][0], number_, words[5][1], "track"),
+                                    integer(words[6][0], number_, words[6][1], "track"), number_, column))
+                continue
             straps.append(Strap(layer_name, integer(words[3][0], number_, words[3][1], "track"), net,
                                 integer(words[5][0], number_, words[5][1], "column"),
                                 integer(words[6][0], number_, words[6][1], "column"), number_, column))
+            continue
+        if keyword == "widen":
+            if len(words) != 3:
+                raise StickError(number_, column, "widen takes COLUMN UM")
+            index = integer(words[1][0], number_, words[1][1], "column")
+            if index in widen:
+                raise StickError(number_, words[1][1], f"column {index} widened twice")
+            amount = number(words[2][0], number_, words[2][1], "widening")
+            if amount <= 0:
+                raise StickError(number_, words[2][1], f"widening '{words[2][0]}' is not above 0")
+            widen[index] = (amount, number_, column)
             continue
         if keyword == "pin":
             if len(words) < 2:
@@ -307,7 +339,7 @@ def parse(text, drive=1, path=""):
                                      f"gate column carries {entry_p.net} in the p row and {entry_n.net} in the n row")
             columns.append(Column(len(columns), kind_p, entry_p, entry_n, group.index))
         group.columns = [c for c in columns if c.group == group.index]
-    return Stick(name, drive, groups, columns, gates, straps, pins, path)
+    return Stick(name, drive, groups, columns, gates, straps, pins, path, risers, widen)
 
 
 def read(path, drive=1):

@@ -1,0 +1,130 @@
+import klayout.db as db
+
+from .drawing import row_bands, spaced
+from .straps import provisional
+from ..template import rule
+
+
+def candidates(drawing, gate, item, via):
+    """Contact positions on a gate, nearest the gate's centre first, each as (x, poly box, metal box)."""
+    y = drawing.tmpl.track_y(gate.track)
+    half = drawing.contact // 2
+    poly_half = half + drawing.poly_cont
+    if via:
+        shapes = [(drawing.via // 2 + drawing.via_m1_end, drawing.via // 2 + drawing.via_m1),
+                  (drawing.via // 2 + drawing.via_m1, drawing.via // 2 + drawing.via_m1_end)]
+    else:
+        shapes = [(half + drawing.m1_end, half), (half, half + drawing.m1_end)]
+    limit = poly_half - item.length // 2
+    found = []
+    for step in range(0, limit + 1, 5):
+        for offset in ((0,) if step == 0 else (-step, step)):
+            cx = item.x + offset
+            poly = db.Box(cx - poly_half, y - poly_half, cx + poly_half, y + poly_half)
+            for half_x, half_y in shapes:
+                metal = db.Box(cx - half_x, y - half_y, cx + half_x, y + half_y)
+                found.append((cx, poly, metal))
+    return found
+
+
+def via_ends(drawing, gate):
+    """True where a Metal2 strap takes a via on this gate contact."""
+    horizontal = any(s.track == gate.track and gate.column in (s.start, s.end)
+                     for s in drawing.straps_at(gate.column, gate.net, "m2"))
+    vertical = any(r.column == gate.column and r.net == gate.net and gate.track in (r.start, r.end)
+                   for r in drawing.stick.risers)
+    return horizontal or vertical
+
+
+def draw_gate_pads(drawing, budget=200000):
+    """Poly contacts with their Metal1 pads, each moved sideways by up to the poly enclosure where the room asks."""
+    tmpl = drawing.tmpl
+    originals = drawing.originals()
+    drawing.pads = {}
+    jobs = []
+    for gate in sorted(drawing.stick.gates, key=lambda g: (g.column, g.track)):
+        item = originals.get(gate.column)
+        if item is None or item.kind != "gate":
+            drawing.conflict(gate.line, gate.col, "connectivity", "a gate column", f"column {gate.column}")
+            continue
+        nets = {item.column.p.net, item.column.n.net} - {None}
+        if gate.net not in nets:
+            drawing.conflict(gate.line, gate.col, "connectivity", f"gate net {'/'.join(sorted(nets))}", gate.net)
+            continue
+        if gate.track not in tmpl.usable_tracks():
+            drawing.conflict(gate.line, gate.col, "fit",
+                             f"tracks {tmpl.usable_tracks()[0]} to {tmpl.usable_tracks()[-1]}", gate.track)
+            continue
+        y = tmpl.track_y(gate.track)
+        half = drawing.contact // 2
+        bad = False
+        for row, width in item.widths.items():
+            low, high = row_bands(tmpl, width, row)
+            gap = (y - half - high) if row == "n" else (low - y - half)
+            if gap < rule("Cnt.e"):
+                drawing.conflict(gate.line, gate.col, "Cnt.e", f"{rule('Cnt.e') / 1000:.3f}", f"{gap / 1000:.3f}")
+                bad = True
+        if bad:
+            continue
+        via = via_ends(drawing, gate)
+        jobs.append((gate, item, via, candidates(drawing, gate, item, via)))
+    poly_fixed = [(s.box, s.net) for s in drawing.shapes if s.layer == "GatPoly"]
+    metal_fixed = [(s.box, s.net) for s in drawing.shapes if s.layer == "Metal1"]
+    metal_fixed += [(box, net) for layer, box, net in provisional(drawing) if layer == "Metal1"]
+    chosen = [None] * len(jobs)
+    count = [0]
+
+    activ = [(box, None) for box in drawing.activ]
+    activ_poly, activ_contact = rule("Gat.d"), rule("Cnt.e")
+
+    def fits(index, candidate):
+        gate = jobs[index][0]
+        cx, poly, metal = candidate
+        if not spaced(poly, gate.net, activ, activ_poly):
+            return False
+        y = tmpl.track_y(gate.track)
+        half = drawing.contact // 2
+        if not spaced(db.Box(cx - half, y - half, cx + half, y + half), gate.net, activ, activ_contact):
+            return False
+        if not spaced(poly, gate.net, poly_fixed, drawing.poly_space):
+            return False
+        if not spaced(metal, gate.net, metal_fixed, drawing.m1_space):
+            return False
+        for other in range(index):
+            other_gate = jobs[other][0]
+            if other_gate.net == gate.net:
+                continue
+            _, other_poly, other_metal = chosen[other]
+            if not spaced(poly, gate.net, [(other_poly, other_gate.net)], drawing.poly_space):
+                return False
+            if not spaced(metal, gate.net, [(other_metal, other_gate.net)], drawing.m1_space):
+                return False
+        return True
+
+    def search(index):
+        if index == len(jobs):
+            return True
+        for candidate in jobs[index][3]:
+            count[0] += 1
+            if count[0] > budget:
+                return False
+            if fits(index, candidate):
+                chosen[index] = candidate
+                if search(index + 1):
+                    return True
+        return False
+
+    if not search(0):
+        gate = jobs[0][0] if jobs else None
+        line, col = (gate.line, gate.col) if gate else (1, 1)
+        drawing.conflict(line, col, "pitches", f"{drawing.poly_space / 1000:.3f}",
+                         "no legal set of gate contact positions" + (" within the search count" if count[0] > budget else ""))
+        return
+    for (gate, item, via, _), (cx, poly, metal) in zip(jobs, chosen):
+        origin = (gate.line, gate.col)
+        y = tmpl.track_y(gate.track)
+        half = drawing.contact // 2
+        drawing.add("GatPoly", poly, gate.net, origin)
+        drawing.add("Cont", db.Box(cx - half, y - half, cx + half, y + half), gate.net, origin)
+        drawing.add("Metal1", metal, gate.net, origin)
+        drawing.pads[(gate.column, gate.track)] = (cx, metal, via)

@@ -1,0 +1,180 @@
+import klayout.db as db
+
+from ..template import GRID_X
+
+
+def provisional(drawing):
+    """Metal1 of the horizontal straps as they will lie, for the contact search."""
+    tmpl = drawing.tmpl
+    originals = drawing.originals()
+    found = []
+    half = drawing.m1_width // 2
+    for strap in drawing.stick.straps:
+        if strap.layer != "m1" or strap.start not in originals or strap.end not in originals:
+            continue
+        low, high = sorted((strap.start, strap.end))
+        y = tmpl.track_y(strap.track)
+        found.append(("Metal1", db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
+    return found
+
+
+def strap_end(drawing, index, net, track):
+    """x extent that a strap of net must reach at a column."""
+    item = drawing.originals()[index]
+    if item.kind == "gate":
+        pad = drawing.pads.get((index, track))
+        if pad and net in (item.column.p.net, item.column.n.net):
+            return pad[1].left, pad[1].right
+        own = [v for (c, t), v in drawing.pads.items() if c == index and net in (item.column.p.net, item.column.n.net)]
+        if own:
+            cx = own[0][0]
+            return cx - drawing.m1_width // 2, cx + drawing.m1_width // 2
+    return item.x - drawing.contact // 2, item.x + drawing.contact // 2
+
+
+def metal_at(drawing, index, net, track):
+    """True where an M1 strap of net on track covers the column, or the column is a contacted diffusion of net."""
+    item = drawing.originals()[index]
+    if item.kind == "diff" and any(item.column.entry(r).contacted and item.column.entry(r).net == net
+                                   for r in ("p", "n")):
+        return True
+    for strap in drawing.stick.straps:
+        low, high = sorted((strap.start, strap.end))
+        if strap.layer == "m1" and strap.net == net and strap.track == track and low <= index <= high:
+            return True
+    return False
+
+
+def via_landing(drawing, x, y, vertical):
+    """Metal1 under a Via1, its long enclosure along y or along x."""
+    half = drawing.via // 2
+    long, short = half + drawing.via_m1_end, half + drawing.via_m1
+    if vertical:
+        return db.Box(x - short, y - long, x + short, y + long)
+    return db.Box(x - long, y - short, x + long, y + short)
+
+
+def draw_straps(drawing):
+    tmpl = drawing.tmpl
+    originals = drawing.originals()
+    for strap in drawing.stick.straps:
+        origin = (strap.line, strap.col)
+        bad = [c for c in (strap.start, strap.end) if c not in originals]
+        if bad:
+            drawing.conflict(strap.line, strap.col, "connectivity", f"columns 0 to {len(originals) - 1}", bad[0])
+            continue
+        if strap.track not in tmpl.usable_tracks():
+            drawing.conflict(strap.line, strap.col, "fit",
+                             f"tracks {tmpl.usable_tracks()[0]} to {tmpl.usable_tracks()[-1]}", strap.track)
+            continue
+        low, high = sorted((strap.start, strap.end))
+        left = strap_end(drawing, low, strap.net, strap.track)[0]
+        right = strap_end(drawing, high, strap.net, strap.track)[1]
+        y = tmpl.track_y(strap.track)
+        if strap.layer == "m1":
+            drawing.add("Metal1", db.Box(left, y - drawing.m1_width // 2, right, y + drawing.m1_width // 2),
+                        strap.net, origin)
+            for index in (low, high):
+                gate_riser(drawing, index, strap.net, y, origin)
+            continue
+        vias = []
+        for index in (low, high):
+            pad = drawing.pads.get((index, strap.track))
+            item = originals[index]
+            if pad and item.kind == "gate" and strap.net in (item.column.p.net, item.column.n.net):
+                vias.append((pad[0], False))
+            elif metal_at(drawing, index, strap.net, strap.track):
+                vias.append((item.x, True))
+        if len(vias) < 2:
+            drawing.conflict(strap.line, strap.col, "connectivity", "a via at both ends", f"{len(vias)} vias")
+            continue
+        half_via = drawing.via // 2
+        m2_half_y = max(drawing.m2_width // 2, half_via + drawing.via_m2)
+        end = half_via + drawing.via_m2_end
+        xs = [vx for vx, _ in vias]
+        drawing.add("Metal2", db.Box(min(xs) - end, y - m2_half_y, max(xs) + end, y + m2_half_y), strap.net, origin)
+        for vx, landing in vias:
+            drawing.add("Via1", db.Box(vx - half_via, y - half_via, vx + half_via, y + half_via), strap.net, origin)
+            if landing:
+                drawing.add("Metal1", via_landing(drawing, vx, y, False), strap.net, origin)
+    draw_joints(drawing)
+    draw_risers(drawing)
+
+
+def gate_riser(drawing, index, net, y, origin):
+    """Joins a strap end on a gate column to the column's contact on another track."""
+    item = drawing.originals()[index]
+    if item.kind != "gate" or net not in (item.column.p.net, item.column.n.net):
+        return
+    pads = [(t, v) for (c, t), v in drawing.pads.items() if c == index]
+    if not pads or any(drawing.tmpl.track_y(t) == y for t, _ in pads):
+        return
+    cx = pads[0][1][0]
+    ys = [drawing.tmpl.track_y(t) for t, _ in pads] + [y]
+    half = drawing.m1_width // 2
+    drawing.add("Metal1", db.Box(cx - half, min(ys) - half, cx + half, max(ys) + half), net, origin)
+
+
+def draw_joints(drawing):
+    """Joins straps of one net that end on an uncontacted diffusion column on different tracks."""
+    tmpl = drawing.tmpl
+    half = drawing.m1_width // 2
+    for index, item in drawing.originals().items():
+        if item.kind != "diff":
+            continue
+        ends = {}
+        for strap in drawing.stick.straps:
+            if strap.layer == "m1" and index in (strap.start, strap.end):
+                ends.setdefault(strap.net, []).append(strap)
+        for net, straps in ends.items():
+            tracks = sorted({s.track for s in straps})
+            contacted = any(item.column.entry(r).contacted and item.column.entry(r).net == net for r in ("p", "n"))
+            if len(tracks) < 2 or contacted:
+                continue
+            ys = [tmpl.track_y(t) for t in tracks]
+            drawing.add("Metal1", db.Box(item.x - half, ys[0] - half, item.x + half, ys[-1] + half), net,
+                        (straps[0].line, straps[0].col))
+
+
+def draw_risers(drawing):
+    """Vertical Metal2 straps on the 0.48 um tracks, with a via onto Metal1 of their net at each end."""
+    tmpl = drawing.tmpl
+    originals = drawing.originals()
+    half_via = drawing.via // 2
+    for riser in drawing.stick.risers:
+        origin = (riser.line, riser.col)
+        item = originals.get(riser.column)
+        if item is None:
+            drawing.conflict(riser.line, riser.col, "connectivity", f"columns 0 to {len(originals) - 1}", riser.column)
+            continue
+        usable = tmpl.usable_tracks()
+        bad = [t for t in (riser.start, riser.end) if t not in usable]
+        if bad:
+            drawing.conflict(riser.line, riser.col, "fit", f"tracks {usable[0]} to {usable[-1]}", bad[0])
+            continue
+        pads = [drawing.pads[(riser.column, t)] for t in (riser.start, riser.end) if (riser.column, t) in drawing.pads]
+        x = pads[0][0] if pads and item.kind == "gate" else item.x
+        off = x % GRID_X
+        off = min(off, GRID_X - off)
+        if off and drawing.width is not None:
+            drawing.conflict(riser.line, riser.col, "grid", "m2 strap on the 0.48 um tracks", f"{off / 1000:.3f} off")
+            continue
+        low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
+        own = [s.box for s in drawing.shapes if s.layer == "Metal1" and s.net == riser.net]
+        landings = [via_landing(drawing, x, y, True) for y in (low, high)]
+        for y, landing in zip((low, high), landings):
+            if not any(landing.overlaps(box) for box in own):
+                drawing.conflict(riser.line, riser.col, "connectivity", f"Metal1 of {riser.net} under each via",
+                                 f"none at track {y // tmpl.track_y(1)}")
+                break
+        else:
+            # landings closer than the metal space are drawn as one, to avoid a notch between them
+            if landings[1].bottom - landings[0].top < drawing.m1_space:
+                landings = [landings[0] + landings[1]]
+            for landing in landings:
+                drawing.add("Metal1", landing, riser.net, origin)
+            for y in (low, high):
+                drawing.add("Via1", db.Box(x - half_via, y - half_via, x + half_via, y + half_via), riser.net, origin)
+            half_x = max(drawing.m2_width // 2, half_via + drawing.via_m2)
+            end = half_via + drawing.via_m2_end
+            drawing.add("Metal2", db.Box(x - half_x, low - end, x + half_x, high + end), riser.net, origin)

@@ -21,7 +21,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
-| wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 3.84 um x 3.78 um (8 sites) | 14.515 um2 | drc, abutment, lvs, pex, lef, original pass |
+| wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
 | wi_detff_1 | dual-edge D flip-flop | schematic only | | benches on the schematic, `doc/wi_detff.rst` |
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
@@ -30,8 +30,8 @@ Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistic
 
 | cell | corner | A to Y rise | A to Y fall | A | B | C |
 |---|---|---|---|---|---|---|
-| wi_maj3_1 | typ_1p20V_25C | 190.0 ps | 196.1 ps | 5.25 fF | 5.75 fF | 2.83 fF |
-| wi_maj3_1 | slow_1p08V_125C | 287.8 ps | 301.0 ps | 5.06 fF | 5.55 fF | 2.73 fF |
+| wi_maj3_1 | typ_1p20V_25C | 195.6 ps | 195.5 ps | 5.22 fF | 5.14 fF | 2.99 fF |
+| wi_maj3_1 | slow_1p08V_125C | 299.6 ps | 299.2 ps | 5.03 fF | 4.95 fF | 2.89 fF |
 
 The last three columns are the input pin capacitances.
 
@@ -39,13 +39,14 @@ The last three columns are the input pin capacitances.
 
 `make lib` characterises every signed-off cell at the two CI corners of `signoff/wistick.limits.toml` on the netlists that `signoff extract` writes. Each job is one table of one cell at one corner and runs as its own ngspice session with one thread, in its own folder under `build/char/`. As many sessions run at once as there are cores. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, delays are taken at 50 %, slews from 20 % to 80 %, and the time step is at most 5 ps. The delay tables use 5 of the kit's 7 slews and loads, with its end points. An arc whose output depends on other inputs is simulated in every side state that lets the output follow, and each table point keeps the slowest state. Internal energy is the supply energy of each edge less leakage and, on a rising output, the load's CV2. Leakage is the power of every source in each input state.
 
-The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-19, on 8 cores, `make lib` ran 153 transients for wi_maj3_1 at each corner, 306 in all, in 4.3 CPU-minutes.
+The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-19, on 8 cores, `make lib` ran 153 transients for wi_maj3_1 at each corner, 306 in all, in 2.9 CPU-minutes.
 
 ## Commands
 
 | command | result |
 |---|---|
 | `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
+| `wistick stick cells/wi_maj3_1.stk --places` | the cell's width and each pin's via access places on the routing grid |
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
 | `make build` | every signed-off cell into `build/` |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
@@ -53,6 +54,7 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
 | `make lib` | the Liberty of each CI corner and the Verilog models under `build/views/` |
 | `make check` | the stick check of every diagram in `cells/`, and the floating-net check of every schematic |
+| `make pinaccess` | OpenROAD's pin access on every signed-off cell between sg13g2_inv_1 and sg13g2_nand2_1 in four flips, with the platform's and the kit's routing tracks |
 | `wistick floating wi_detff_1` | the switch-level walk of every input vector and stored state; each gate-driving net without a path to a rail |
 | `make benches` | the function, hold and write benches on the wi_detff_1 schematic at the keeper corners, judged by the locked limits |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
@@ -66,7 +68,7 @@ The stick format and the compiler are described in `doc/stick.rst`, the cells in
 
 | path | contents |
 |---|---|
-| `wistick/` | stick parser and check, compiler, PCells, schematic, LEF and Liberty writers, characteriser, command line |
+| `wistick/` | stick parser and check, the compiler (`wistick/compiler/`, one module for each step), PCells, schematic, LEF and Liberty writers, characteriser, pin-access run, command line |
 | `cells/` | stick diagrams and schematic modules |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by signoff |
