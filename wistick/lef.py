@@ -9,6 +9,18 @@ def layer_region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
 
 
+def label_points(layout, cell):
+    """Text and place of every Metal1 label under the cell."""
+    found = []
+    texts = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text():
+            found.append((shape.text.string, texts.trans() * shape.text.trans * db.Point(0, 0)))
+        texts.next()
+    return found
+
+
 def nets(layout, cell):
     """Metal1 and Metal2 pieces with the net of the Metal1 label they connect to, or None."""
     m1 = list(layer_region(layout, cell, "Metal1.drawing").each())
@@ -28,18 +40,13 @@ def nets(layout, cell):
         for i in touched[1:]:
             parent[find(i)] = find(touched[0])
     labels = {}
-    texts = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
-    while not texts.at_end():
-        shape = texts.shape()
-        if shape.is_text():
-            point = texts.trans() * shape.text.trans * db.Point(0, 0)
-            for i, (name, polygon) in enumerate(pieces):
-                if name == "Metal1" and polygon.inside(point):
-                    root = find(i)
-                    if labels.get(root, shape.text.string) != shape.text.string:
-                        raise ValueError(f"labels {labels[root]} and {shape.text.string} on one net")
-                    labels[root] = shape.text.string
-        texts.next()
+    for text, point in label_points(layout, cell):
+        for i, (name, polygon) in enumerate(pieces):
+            if name == "Metal1" and polygon.inside(point):
+                root = find(i)
+                if labels.get(root, text) != text:
+                    raise ValueError(f"labels {labels[root]} and {text} on one net")
+                labels[root] = text
     return [(name, polygon, labels.get(find(i))) for i, (name, polygon) in enumerate(pieces)]
 
 
@@ -76,19 +83,13 @@ def measure(layout, cell):
     # name nets by label
     named = {}
     labels = {}
-    texts = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
-    while not texts.at_end():
-        shape = texts.shape()
-        if shape.is_text():
-            point = texts.trans() * shape.text.trans * db.Point(0, 0)
-            net = extractor.probe_net(conductors["Metal1"], point)
-            if net is not None:
-                label = shape.text.string
-                if labels.get(net.cluster_id, label) != label:
-                    raise ValueError(f"{cell.name}: labels {labels[net.cluster_id]} and {label} on one net")
-                labels[net.cluster_id] = label
-                named.setdefault(label, {})[net.cluster_id] = net
-        texts.next()
+    for label, point in label_points(layout, cell):
+        net = extractor.probe_net(conductors["Metal1"], point)
+        if net is not None:
+            if labels.get(net.cluster_id, label) != label:
+                raise ValueError(f"{cell.name}: labels {labels[net.cluster_id]} and {label} on one net")
+            labels[net.cluster_id] = label
+            named.setdefault(label, {})[net.cluster_id] = net
 
     # channel and source/drain per net
     scale = layout.dbu ** 2
