@@ -6,10 +6,10 @@ from .. import kit
 from ..template import NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP_OVERHANG, PSD_OVERHANG, rule, template
 from .devices import draw_copy_bars, draw_poly
 from .diffusion import draw_columns
-from .drawing import RAILS, Built, CompileError, Conflict, Drawing, Place, Shape, row_bands
+from .drawing import Built, CompileError, Conflict, Drawing
 from .pads import draw_gate_pads
 from .pins import draw_pin_landings, pin_places
-from .placement import device_runs, expand, place, span
+from .placement import device_runs, place, span
 from .straps import draw_straps
 from .verify import verify
 

@@ -58,10 +58,6 @@ class Built:
     places: list
 
 
-def um(value_nm):
-    return f"{value_nm / 1000:.3f}"
-
-
 def row_bands(tmpl, width, row):
     if row == "n":
         return tmpl.n_bottom, tmpl.n_bottom + width
@@ -117,9 +113,8 @@ class Drawing:
     def add(self, layer, box, net, origin):
         self.shapes.append(Shape(layer, box, net, origin))
 
-    def boxes(self, layer, net=None, other_than=None):
-        return [s.box for s in self.shapes if s.layer == layer and (net is None or s.net == net)
-                and (other_than is None or s.net != other_than)]
+    def boxes(self, layer, net=None):
+        return [s.box for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
 
     def originals(self):
         return {p.column.index: p for p in self.places if p.copy == 0}

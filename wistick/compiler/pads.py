@@ -70,7 +70,7 @@ def draw_gate_pads(drawing, budget=200000):
         jobs.append((gate, item, via, candidates(drawing, gate, item, via)))
     poly_fixed = [(s.box, s.net) for s in drawing.shapes if s.layer == "GatPoly"]
     metal_fixed = [(s.box, s.net) for s in drawing.shapes if s.layer == "Metal1"]
-    metal_fixed += [(box, net) for layer, box, net in provisional(drawing) if layer == "Metal1"]
+    metal_fixed += provisional(drawing)
     chosen = [None] * len(jobs)
     count = [0]
 

@@ -103,7 +103,6 @@ def draw_pin_landings(drawing, most=3):
                 if box.left >= edge and box.right <= width - edge and any(box.overlaps(b) for b in own):
                     found.append((x, y, box))
         options[net] = found
-    drawn = {}
     for net in sorted(options, key=lambda n: len(options[n])):
         taken = []
         for x, y, box in options[net]:
@@ -117,8 +116,6 @@ def draw_pin_landings(drawing, most=3):
                 continue
             drawing.add("Metal1", box, net, (0, 1))
             taken.append((x, y))
-        drawn[net] = taken
-    return drawn
 
 
 def pin_places(shapes, pins, width, height):

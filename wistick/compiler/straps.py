@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from .pins import access, landings
 from ..template import GRID_X
 
 
@@ -14,7 +15,7 @@ def provisional(drawing):
             continue
         low, high = sorted((strap.start, strap.end))
         y = tmpl.track_y(strap.track)
-        found.append(("Metal1", db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
+        found.append((db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
     return found
 
 
@@ -43,15 +44,6 @@ def metal_at(drawing, index, net, track):
         if strap.layer == "m1" and strap.net == net and strap.track == track and low <= index <= high:
             return True
     return False
-
-
-def via_landing(drawing, x, y, vertical):
-    """Metal1 under a Via1, its long enclosure along y or along x."""
-    half = drawing.via // 2
-    long, short = half + drawing.via_m1_end, half + drawing.via_m1
-    if vertical:
-        return db.Box(x - short, y - long, x + short, y + long)
-    return db.Box(x - long, y - short, x + long, y + short)
 
 
 def draw_straps(drawing):
@@ -96,7 +88,7 @@ def draw_straps(drawing):
         for vx, landing in vias:
             drawing.add("Via1", db.Box(vx - half_via, y - half_via, vx + half_via, y + half_via), strap.net, origin)
             if landing:
-                drawing.add("Metal1", via_landing(drawing, vx, y, False), strap.net, origin)
+                drawing.add("Metal1", landings(access(), vx, y)[0], strap.net, origin)
     draw_joints(drawing)
     draw_risers(drawing)
 
@@ -161,17 +153,17 @@ def draw_risers(drawing):
             continue
         low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
         own = [s.box for s in drawing.shapes if s.layer == "Metal1" and s.net == riser.net]
-        landings = [via_landing(drawing, x, y, True) for y in (low, high)]
-        for y, landing in zip((low, high), landings):
+        ends = [landings(access(), x, y)[1] for y in (low, high)]
+        for y, landing in zip((low, high), ends):
             if not any(landing.overlaps(box) for box in own):
                 drawing.conflict(riser.line, riser.col, "connectivity", f"Metal1 of {riser.net} under each via",
                                  f"none at track {y // tmpl.track_y(1)}")
                 break
         else:
             # landings closer than the metal space are drawn as one, to avoid a notch between them
-            if landings[1].bottom - landings[0].top < drawing.m1_space:
-                landings = [landings[0] + landings[1]]
-            for landing in landings:
+            if ends[1].bottom - ends[0].top < drawing.m1_space:
+                ends = [ends[0] + ends[1]]
+            for landing in ends:
                 drawing.add("Metal1", landing, riser.net, origin)
             for y in (low, high):
                 drawing.add("Via1", db.Box(x - half_via, y - half_via, x + half_via, y + half_via), riser.net, origin)
