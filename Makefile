@@ -6,15 +6,16 @@ export PDK_ROOT ?= /opt/pdk
 
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1
+# cells in sign-off whose layout is not drawn yet: netlist and CDL only, so that signoff holds the schematic to the rows
+SCHEMATIC_CELLS := wi_detff_1
 # cells whose schematic exists, checked for floating gate-driving nets
 SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2
 VIEWS := lef cdl lib verilog
 CONFIG := signoff/wistick.toml
+CORNERS_CONFIG := signoff/wistick_corners.toml
 LIMITS := signoff/wistick.limits.toml
 
-BENCHES := benches/function.sp benches/hold.sp benches/write.sp
-
-.PHONY: venv build pex lib views drive2 check pinaccess benches energy decks drc lvs signoff test clean
+.PHONY: venv build pex lib views drive2 check pinaccess function benches schematics corners energy decks drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -28,6 +29,7 @@ $(VENV)/installed: pyproject.toml
 build: venv
 	rm -rf build/views/lef build/views/cdl build/gds build/netlist build/extracted
 	for cell in $(CELLS); do $(WISTICK) build $$cell --out build || exit 1; done
+	for cell in $(SCHEMATIC_CELLS); do $(WISTICK) build $$cell --schematic --out build || exit 1; done
 
 pex: build
 	signoff extract $(CONFIG) $(CELLS)
@@ -49,11 +51,28 @@ check: venv
 pinaccess: build
 	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(CELLS),build/views/lef/$(cell).lef) --cells $(CELLS) --out build/pinaccess
 
+# the schematic's own functional check at the keeper design corners: every stored edge right
+function: venv
+	$(WISTICK) bench benches/function.sp --cell wi_detff_1 --zero mismatches --figure mismatches --figure edges \
+		--out build
+
+# figures of the hold and write benches on the schematic at the keeper design corners, for a study; signoff
+# holds the rows (make signoff, make corners)
 benches: venv
-	$(WISTICK) bench $(BENCHES) --cell wi_detff_1 --limits $(LIMITS) --out build
+	$(WISTICK) bench benches/hold.sp benches/write.sp --cell wi_detff_1 \
+		--figure worst_rail_distance_pct --figure worst_phase_pct --out build
+
+# netlist and CDL of the cells not drawn yet
+schematics: venv
+	for cell in $(SCHEMATIC_CELLS); do $(WISTICK) build $$cell --schematic --out build || exit 1; done
+
+# signoff at the corners that CI does not characterise; until wi_detff_1 is drawn, its schematic is held to the
+# hold and write rows there
+corners: schematics
+	signoff run $(CORNERS_CONFIG)
 
 energy: venv
-	$(WISTICK) bench benches/energy.sp --cell wi_detff_1 --corner typ_1p20V_25C --temp 25 --report --out build \
+	$(WISTICK) bench benches/energy.sp --cell wi_detff_1 --corner typ_1p20V_25C --temp 25 --out build \
 		--include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 decks: venv

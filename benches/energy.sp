@@ -142,37 +142,37 @@ meas tran cpdet integ i(vpdet) from=9.5n to=12.0n
 meas tran cpdff integ i(vpdff) from=9.5n to=12.0n
 let a = cpdet / vsup * 1e15
 let b = cpdff / vsup * 1e15
-echo "energy.detff_clock_pin_ff = $&a"
-echo "energy.dfrbp_clock_pin_ff = $&b"
+echo "detff_clock_pin_ff = $&a"
+echo "dfrbp_clock_pin_ff = $&b"
 let r = edet05 / edff05
 let a = edet05 * 1e15
 let b = edff05 * 1e15
 let c = kdet05 * 1e15
 let d = kdff05 * 1e15
-echo "energy.ratio_a05 = $&r"
-echo "energy.detff_a05_fj = $&a"
-echo "energy.dfrbp_a05_fj = $&b"
-echo "energy.detff_clock_a05_fj = $&c"
-echo "energy.dfrbp_clock_a05_fj = $&d"
+echo "ratio_a05 = $&r"
+echo "detff_a05_fj = $&a"
+echo "dfrbp_a05_fj = $&b"
+echo "detff_clock_a05_fj = $&c"
+echo "dfrbp_clock_a05_fj = $&d"
 let r = edet15 / edff15
 let a = edet15 * 1e15
 let b = edff15 * 1e15
 let c = kdet15 * 1e15
 let d = kdff15 * 1e15
-echo "energy.ratio_a15 = $&r"
-echo "energy.detff_a15_fj = $&a"
-echo "energy.dfrbp_a15_fj = $&b"
-echo "energy.detff_clock_a15_fj = $&c"
-echo "energy.dfrbp_clock_a15_fj = $&d"
+echo "ratio_a15 = $&r"
+echo "detff_a15_fj = $&a"
+echo "dfrbp_a15_fj = $&b"
+echo "detff_clock_a15_fj = $&c"
+echo "dfrbp_clock_a15_fj = $&d"
 let r = edet50 / edff50
 let a = edet50 * 1e15
 let b = edff50 * 1e15
 let c = kdet50 * 1e15
 let d = kdff50 * 1e15
-echo "energy.ratio_a50 = $&r"
-echo "energy.detff_a50_fj = $&a"
-echo "energy.dfrbp_a50_fj = $&b"
-echo "energy.detff_clock_a50_fj = $&c"
-echo "energy.dfrbp_clock_a50_fj = $&d"
+echo "ratio_a50 = $&r"
+echo "detff_a50_fj = $&a"
+echo "dfrbp_a50_fj = $&b"
+echo "detff_clock_a50_fj = $&c"
+echo "dfrbp_clock_a50_fj = $&d"
 .endc
 .end

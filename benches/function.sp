@@ -108,7 +108,7 @@ let wrong = wrong + miss
 meas tran q31 find v(q) at=164.5n
 let miss = abs(q31 - 0 * vsup) gt 0.5 * vsup
 let wrong = wrong + miss
-echo "function.mismatches = $&wrong"
-echo "function.edges = 32"
+echo "mismatches = $&wrong"
+echo "edges = 32"
 .endc
 .end

@@ -19,6 +19,7 @@ xdut3 clk3 d3 q3 VDD VSS wi_detff_1
 vclk4 clk4 0 pwl(0 '1*vdd' 1000.0000n '1*vdd' 1000.1000n '0*vdd' 2000.0000n '0*vdd' 2000.1000n '1*vdd' 3000.0000n '1*vdd' 3000.1000n '0*vdd' 4000.0000n '0*vdd' 4000.1000n '1*vdd' 5000.0000n '1*vdd' 5000.1000n '0*vdd' 6000.0000n '0*vdd' 6000.1000n '1*vdd' 7000.0000n '1*vdd' 7000.1000n '0*vdd' 8000.0000n '0*vdd' 8000.1000n '1*vdd' 9000.0000n '1*vdd' 9000.1000n '0*vdd' 10000.0000n '0*vdd' 10000.1000n '1*vdd' 11000.0000n '1*vdd' 11000.1000n '0*vdd' 12000.0000n '0*vdd' 12000.1000n '1*vdd' 13000.0000n '1*vdd' 13000.1000n '0*vdd' 14000.0000n '0*vdd' 14000.1000n '1*vdd' 15000.0000n '1*vdd' 15000.1000n '0*vdd' 16000.0000n '0*vdd' 16000.1000n '1*vdd' 17000.0000n '1*vdd' 17000.1000n '0*vdd' 18000.0000n '0*vdd' 18000.1000n '1*vdd' 19000.0000n '1*vdd' 19000.1000n '0*vdd' 20000.0000n '0*vdd' 20000.1000n '1*vdd')
 vd4 d4 0 pwl(0 '1*vdd' 500.0000n '1*vdd' 500.1000n '0*vdd' 1500.0000n '0*vdd' 1500.1000n '1*vdd' 2500.0000n '1*vdd' 2500.1000n '0*vdd' 3500.0000n '0*vdd' 3500.1000n '1*vdd' 4500.0000n '1*vdd' 4500.1000n '0*vdd' 5500.0000n '0*vdd' 5500.1000n '1*vdd' 6500.0000n '1*vdd' 6500.1000n '0*vdd' 7500.0000n '0*vdd' 7500.1000n '1*vdd' 8500.0000n '1*vdd' 8500.1000n '0*vdd' 9500.0000n '0*vdd' 9500.1000n '1*vdd' 10500.0000n '1*vdd' 10500.1000n '0*vdd' 11500.0000n '0*vdd' 11500.1000n '1*vdd' 12500.0000n '1*vdd' 12500.1000n '0*vdd' 13500.0000n '0*vdd' 13500.1000n '1*vdd' 14500.0000n '1*vdd' 14500.1000n '0*vdd' 15500.0000n '0*vdd' 15500.1000n '1*vdd' 16500.0000n '1*vdd' 16500.1000n '0*vdd' 17500.0000n '0*vdd' 17500.1000n '1*vdd' 18500.0000n '1*vdd' 18500.1000n '0*vdd' 19500.0000n '0*vdd' 19500.1000n '1*vdd' 20500.0000n '1*vdd' 20500.1000n '0*vdd')
 xdut4 clk4 d4 q4 VDD VSS wi_detff_1
+.option reltol=0.0001
 .control
 set num_threads=1
 tran 100n 0.0020205 0 2u
@@ -245,6 +246,6 @@ if distance gt worst
 let worst = distance
 end
 let pct = 100 * worst / vsup
-echo "hold.worst_rail_distance_pct = $&pct"
+echo "worst_rail_distance_pct = $&pct"
 .endc
 .end

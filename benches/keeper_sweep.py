@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 from wistick import benches, lib, schematic  # noqa: E402
 
 # width and length of every keeper, in um
+# the figure that each bench prints for its row
+FIGURES = {"write": "worst_phase_pct", "hold": "worst_rail_distance_pct"}
 SIZES = ((0.15, 0.13), (0.15, 0.30), (0.15, 0.60), (0.30, 0.30), (0.30, 0.60), (0.30, 1.00))
 
 
@@ -24,7 +26,8 @@ def main():
         runs = {}
         decks = [ROOT / "benches" / f"{bench}.sp" for bench in ("write", "hold")]
         for item in benches.run(decks, [netlist], corners, folder / f"{width}_{length}", strict=False):
-            value = "fails" if item.error else f"{next(iter(item.figures.values())):.2f}"
+            figure = FIGURES[item.bench]
+            value = "fails" if item.error or figure not in item.figures else f"{item.figures[figure]:.2f}"
             runs.setdefault((item.corner.name, item.temp), {})[item.bench] = value
         for (corner, temp), found in runs.items():
             print(f"{width:.2f}/{length:.2f}      {corner:16}  {temp:5g}  {found['write']:>18}  {found['hold']:>15}")

@@ -99,15 +99,15 @@ def main():
     lines += [f"meas tran cpdet integ i(vpdet) from={start_ns - 0.5}n to={start_ns + 2}n",
               f"meas tran cpdff integ i(vpdff) from={start_ns - 0.5}n to={start_ns + 2}n",
               "let a = cpdet / vsup * 1e15", "let b = cpdff / vsup * 1e15",
-              'echo "energy.detff_clock_pin_ff = $&a"', 'echo "energy.dfrbp_clock_pin_ff = $&b"']
+              'echo "detff_clock_pin_ff = $&a"', 'echo "dfrbp_clock_pin_ff = $&b"']
     for activity in ACTIVITIES:
         det, dff = f"det{activity:02d}", f"dff{activity:02d}"
         lines += [f"let r = e{det} / e{dff}", f"let a = e{det} * 1e15", f"let b = e{dff} * 1e15",
                   f"let c = k{det} * 1e15", f"let d = k{dff} * 1e15",
-                  f'echo "energy.ratio_a{activity:02d} = $&r"',
-                  f'echo "energy.detff_a{activity:02d}_fj = $&a"', f'echo "energy.dfrbp_a{activity:02d}_fj = $&b"',
-                  f'echo "energy.detff_clock_a{activity:02d}_fj = $&c"',
-                  f'echo "energy.dfrbp_clock_a{activity:02d}_fj = $&d"']
+                  f'echo "ratio_a{activity:02d} = $&r"',
+                  f'echo "detff_a{activity:02d}_fj = $&a"', f'echo "dfrbp_a{activity:02d}_fj = $&b"',
+                  f'echo "detff_clock_a{activity:02d}_fj = $&c"',
+                  f'echo "dfrbp_clock_a{activity:02d}_fj = $&d"']
     lines += [".endc", ".end"]
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "energy.sp"
     out.write_text("\n".join(lines) + "\n")

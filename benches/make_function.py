@@ -49,7 +49,7 @@ def main():
     for number, (time_ns, data) in enumerate(samples):
         lines += [f"meas tran q{number} find v(q) at={time_ns + PHASE_NS - 0.5}n",
                   f"let miss = abs(q{number} - {data} * vsup) gt 0.5 * vsup", "let wrong = wrong + miss"]
-    lines += ['echo "function.mismatches = $&wrong"', f'echo "function.edges = {len(samples)}"', ".endc", ".end"]
+    lines += ['echo "mismatches = $&wrong"', f'echo "edges = {len(samples)}"', ".endc", ".end"]
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "function.sp"
     out.write_text("\n".join(lines) + "\n")
 

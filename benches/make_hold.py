@@ -12,6 +12,7 @@ TOGGLE_US = 1.0
 TOGGLES = 20
 STOP_MS = 2.0
 EDGE_NS = 0.1
+RELTOL = 1e-4
 
 
 def case_events(clock_level, stored):
@@ -55,13 +56,17 @@ def main():
             node = f"q{index}" if net == "Q" else f"xdut{index}.{net}"
             checks.append((node.lower(), level))
     probe = stop - 1e-9
+    # The 2 ms stop runs in steps of up to 2 us, and ngspice's default reltol of 1e-3 lets a driven node drift
+    # there: at ss, 1.08 V, 25 C the figure was 5.63 % of VDD at 1e-3, 0.28 % at 1e-4, 0.011 % at 1e-5 and
+    # 0.0019 % at 1e-6, with MIDb 54 mV above VDD at 1e-3. 1e-4 is the characteriser's tolerance.
+    lines += [f".option reltol={RELTOL}"]
     lines += [".control", "set num_threads=1", f"tran 100n {stop:.6g} 0 2u",
               f"meas tran vsup find v(vdd) at={probe:.9g}", "let worst = 0"]
     for number, (node, level) in enumerate(checks):
         lines += [f"meas tran v{number} find v({node}) at={probe:.9g}",
                   f"let distance = abs(v{number} - {level} * vsup)", "if distance gt worst", "let worst = distance",
                   "end"]
-    lines += ["let pct = 100 * worst / vsup", 'echo "hold.worst_rail_distance_pct = $&pct"', ".endc", ".end"]
+    lines += ["let pct = 100 * worst / vsup", 'echo "worst_rail_distance_pct = $&pct"', ".endc", ".end"]
     text = "hold bench for wi_detff_1\n" + "\n".join(lines) + "\n"
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "hold.sp"
     out.write_text(text)

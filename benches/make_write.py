@@ -72,7 +72,7 @@ def main():
         lines += [f"let target = {target}",
                   f"meas tran w{number} when v(xdut.{net.lower()})=$&target {sense}=1 td={middle}n",
                   f"let delay = w{number} - {middle}e-9", "if delay gt worst", "let worst = delay", "end"]
-    lines += [f"let pct = 100 * worst / {PHASE_NS}e-9", 'echo "write.worst_phase_pct = $&pct"', ".endc", ".end"]
+    lines += [f"let pct = 100 * worst / {PHASE_NS}e-9", 'echo "worst_phase_pct = $&pct"', ".endc", ".end"]
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "write.sp"
     out.write_text("\n".join(lines) + "\n")
 

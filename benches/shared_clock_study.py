@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT))
 from wistick import benches, lib, schematic  # noqa: E402
 from wistick.characterise import Corner  # noqa: E402
 
+# the figures that each bench prints for the study
+FIGURES = {"function": ("mismatches", "edges"), "hold": ("worst_rail_distance_pct",)}
+
 # the second clocked device of each pair goes, and what it fed moves to the first one's head or foot
 SHARED = (
     ('    pfet("P3b", "hm", "CLK", "VDD", STACK_P)\n', ''),
@@ -40,7 +43,8 @@ def main():
     corners = [(Corner("typ_1p20V_25C", "tt", 1.2, 25), (25,))]
     decks = [ROOT / "benches" / "function.sp", ROOT / "benches" / "hold.sp"]
     for item in benches.run(decks, [netlist], corners, folder / "runs", strict=False):
-        found = item.error or ", ".join(f"{k} = {v:g}" for k, v in sorted(item.figures.items()))
+        found = item.error or ", ".join(f"{k} = {item.figures[k]:g}" if k in item.figures else f"{k} not printed"
+                                        for k in FIGURES[item.bench])
         print(f"{item.bench:9} {item.corner.name} {item.temp:g} C: {found}")
 
 

@@ -127,6 +127,6 @@ if delay gt worst
 let worst = delay
 end
 let pct = 100 * worst / 2.5e-9
-echo "write.worst_phase_pct = $&pct"
+echo "worst_phase_pct = $&pct"
 .endc
 .end

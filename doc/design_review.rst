@@ -18,13 +18,13 @@ Each finding of the plan's design review, with the case that fails without its f
      - high
      - remove_buffers deletes wi_dlyflt_1 (Y = A); repair_timing may swap equivalent cells
      - set_dont_touch on every wistick instance, every wistick cell in DONT_USE_CELLS, the Tcl shipped
-     - not built yet: the routed block and its instance count (``plan:block:wi_block``, ``wistick:routed``)
+     - not built yet: the routed block and its instance count (``plan:block:wi_block``, ``wistick*:routed``)
    * - R2
      - the shortened-chain fault is not caught at the CI corners
      - high
      - a chain two stages short still lies inside 250 ps to 700 ps at tt and ss
      - a typical band for the threshold and a fault that removes half the chain's delay
-     - not built yet: window rows (``wistick:spec:dlyflt1_threshold_typ`` and the others) and
+     - not built yet: window rows (``wistick*:spec:dlyflt1_threshold_typ`` and the others) and
        ``plan:fault:dlyflt_short_chain``
    * - R3
      - a drive-2 width does not fit the template
@@ -63,19 +63,23 @@ Each finding of the plan's design review, with the case that fails without its f
      - a floating node between off devices keeps its level for 20 us at ss 125 C
      - 2 ms stop, every gate-driving net judged, rows at 25 C and 125 C
      - ``benches/hold.sp`` (2 ms stop, D resting at the opposite value, every gate-driving net and Q judged
-       against the rail that the switch-level model expects), run on the wi_detff_1 schematic by
-       ``make benches`` in CI at 25 C and 125 C of both CI corners and at the keeper corners;
-       ``tests/test_faults.py`` applies ``tests/faults/detff_no_keeper.patch`` and shows hold failing on the
-       schematic; the signoff rows on the extracted netlist are not run yet (``wistick:spec:hold``)
+       against the rail that the switch-level model expects) as a signoff [[bench]]; signoff's item
+       ``hold/schematic`` holds the wi_detff_1 schematic to the row at 25 C and 125 C of both CI corners
+       (``signoff run signoff/wistick.toml`` in CI) and of the make-corners corners (``make corners`` in CI);
+       the [[fault]] ``tests/faults/detff_no_keeper.patch`` is caught by ``spec:hold/schematic`` in the same
+       run, and ``tests/test_faults.py`` shows MID floating at switch level in the patched copy; the row on the
+       extracted netlist waits for the layout (``wistick*:spec:hold``)
    * - R8
      - keepers are sized at the wrong corner
      - medium
      - a minimum pmos keeper loses to a stacked nmos writer at mos_sf, 1.08 V, -40 C
      - keepers sized at sf and fs, held there by ``make corners``
-     - ``benches/write.sp`` run on the wi_detff_1 schematic by ``make benches`` in CI at mos_sf and mos_fs at
-       1.08 V, -40 C and 125 C, at ss -40 C and at both CI corners; keepers are 0.15 um wide and 0.30 um long;
-       the signoff rows on the extracted netlist and ``make corners`` are not built yet
-       (``wistick:spec:write``, ``plan:corners``)
+     - ``benches/write.sp`` as a signoff [[bench]]; signoff's item ``write/schematic`` holds the wi_detff_1
+       schematic to the row at both CI corners in ``signoff/wistick.toml`` and at mos_sf and mos_fs at 1.08 V,
+       -40 C and 125 C, ss at -40 C, ff at 1.32 V, -40 C and tt at 125 C in ``signoff/wistick_corners.toml``
+       (``make corners`` in CI); keepers are 0.15 um wide and 0.30 um long; the row on the extracted netlist
+       waits for the layout (``wistick*:spec:write``), and no cell is characterised at the make-corners corners
+       yet (``plan:corners``)
    * - R9
      - the qcrit search cannot bracket on many nets
      - medium
@@ -87,7 +91,7 @@ Each finding of the plan's design review, with the case that fails without its f
      - medium
      - x1's output is named after the voter input; shared nets would be struck
      - the list from the schematic hierarchy, each net present after extraction
-     - not built yet: the seu bench (``wistick:spec:seu_flips``, ``wistick:spec:seu_unstruck``)
+     - not built yet: the seu bench (``wistick*:spec:seu_flips``, ``wistick*:spec:seu_unstruck``)
    * - R11
      - a fault's build can crash instead of failing its check
      - medium
@@ -137,7 +141,11 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - high
      - ``make benches`` compares hold and write figures with the locked limits
      - hold and write as signoff benches on the schematic until the layout exists
-     - not built yet (``plan:review:own_judge``)
+     - signoff's items ``hold/schematic`` and ``write/schematic`` in ``signoff run signoff/wistick.toml`` and
+       ``make corners``, both in CI; ``wistick bench`` and ``make benches`` print figures and compare none with
+       a limit, and the keeper fault is a [[fault]] entry that signoff catches; the one count that
+       ``wistick bench`` still checks is the schematic's own function bench (``make function``: no wrong
+       stored edge), which no locked row holds
    * - R16
      - a layout fault cannot be caught by a bench that probes inner nets
      - high
@@ -164,7 +172,7 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - high
      - over 1,000 strike runs of a three-copy cell in one session per corner
      - command benches over every core, several strikes per transient, a count first
-     - not built yet (``wistick:spec:seu_flips``, ``plan:bench:qcrit``)
+     - not built yet (``wistick*:spec:seu_flips``, ``plan:bench:qcrit``)
 
 Second review
 -------------

@@ -125,25 +125,30 @@ write       2.5 ns phases with D changing in two phases out of three; the worst 
             the phase
 =========== ==========================================================================================
 
-``make benches`` runs them on the schematic at the keeper corners, with the limits of the locked specification. The run of 2026-12-19 on the sources of this commit gave:
+signoff runs the hold and write decks as [[bench]] entries. Until wi_detff_1 is drawn, its [[cell]] has no layout, and signoff holds the schematic (``build/views/cdl/wi_detff_1.cdl``) to the locked rows in the items ``hold/schematic`` and ``write/schematic``; the rows themselves stay open in ``signoff/pending`` until the extracted netlist exists. ``signoff run signoff/wistick.toml`` runs them at the two CI corners, and ``make corners`` runs ``signoff/wistick_corners.toml``, which adds ff at 1.32 V and -40 C, ss at -40 C, tt at 125 C, and mos_sf and mos_fs at 1.08 V, -40 C and 125 C. The locked hold row is run at 25 C and 125 C at every corner, whatever the corner's own temperature, so hold at -40 C is not part of it. The figures below are from ``spec/values.csv`` of ``make corners`` on 2026-12-20 from the sources of this commit; the two CI corners gave the same values in ``signoff run signoff/wistick.toml``.
 
-================ ======= ===== ========= ================ ==================
-corner           models  temp  function  hold (% of VDD)  write (% of phase)
-================ ======= ===== ========= ================ ==================
-typ_1p20V_25C    mos_tt  25 C  0         0.15             7.6
-typ_1p20V_25C    mos_tt  125 C 0         0.09             7.5
-slow_1p08V_125C  mos_ss  25 C  0         0.28             11.4
-slow_1p08V_125C  mos_ss  125 C 0         0.36             10.8
-sf_1p08V         mos_sf  -40 C 0         0.20             8.1
-sf_1p08V         mos_sf  125 C 0         0.15             7.9
-fs_1p08V         mos_fs  -40 C 0         0.60             13.7
-fs_1p08V         mos_fs  125 C 0         0.26             10.3
-slow_1p08V_m40C  mos_ss  -40 C 0         0.27             11.4
-================ ======= ===== ========= ================ ==================
+================ ======= ================ ================ ==================
+corner           models  hold at 25 C     hold at 125 C    write (% of phase)
+                         (% of VDD)       (% of VDD)
+================ ======= ================ ================ ==================
+typ_1p20V_25C    mos_tt  0.15             0.09             7.6
+slow_1p08V_125C  mos_ss  0.28             0.36             10.8
+fast_1p32V_m40C  mos_ff  0.06             0.05             5.2
+slow_1p08V_m40C  mos_ss  0.28             0.36             11.4
+typ_1p20V_125C   mos_tt  0.15             0.09             7.5
+sf_1p08V_m40C    mos_sf  0.46             0.15             8.1
+sf_1p08V_125C    mos_sf  0.46             0.15             7.9
+fs_1p08V_m40C    mos_fs  0.52             0.26             13.7
+fs_1p08V_125C    mos_fs  0.52             0.26             10.3
+================ ======= ================ ================ ==================
 
-The limits are 10 % of VDD for hold and 50 % of the phase for write.
+The limits are 10 % of VDD for hold and 50 % of the phase for write. The write figure is taken at the corner's own temperature.
 
-The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. ``tests/test_faults.py`` applies it to a copy of the schematic, and there the switch-level check finds MID floating and the hold bench at typ_1p20V_25C and 125 C gives more than 10 % of VDD.
+The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up to 2 us, and at its default of 1e-3 a driven node drifts: at mos_ss, 1.08 V and 25 C the figure was 5.63 % of VDD at 1e-3, 0.28 % at 1e-4, 0.011 % at 1e-5 and 0.0019 % at 1e-6, and at 1e-3 MIDb, an inverter output, sat 54 mV above VDD. These four runs were made on 2026-12-20 from signoff's deck of that point, with only the reltol option changed. 1e-4 is the characteriser's tolerance; the figure it leaves is at most 0.3 % of VDD of numerical drift against a limit of 10 %.
+
+``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and once the layout exists signoff's logic check holds the cell. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
+
+The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. It is a [[fault]] entry of ``signoff/wistick.toml``, and signoff plants it in a copy of the project, rebuilds the CDL and expects ``spec:hold/schematic`` to fail. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level. On 2026-12-20, ``signoff sim signoff/wistick.toml hold --schematic`` on a patched copy gave a hold figure of 100 % to 100.39 % of VDD at all four points (both CI corners at 25 C and 125 C), against 0.09 % to 0.36 % unpatched.
 
 Keeper size
 -----------

@@ -66,3 +66,17 @@ def test_unknown_cell_lists_the_known():
         lib.cell("wi_nocell_1")
     code, out, _ = run_wistick("build", "wi_nocell_1", "--out", ROOT / "build" / "unused")
     assert code == 2 and "known cells: wi_detff_1, wi_detff_2, wi_maj3_1, wi_maj3_2" in out
+
+
+def test_a_cell_not_drawn_yet_builds_its_schematic_alone(tmp_path):
+    code, out, err = run_wistick("build", "wi_detff_1", "--schematic", "--out", tmp_path)
+    assert code == 0, out + err
+    cdl = (tmp_path / "views" / "cdl" / "wi_detff_1.cdl").read_text()
+    assert cdl.startswith(".SUBCKT wi_detff_1 CLK D Q VDD VSS")
+    assert (tmp_path / "netlist" / "wi_detff_1.spice").is_file()
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "views" / "lef").exists()
+
+
+def test_a_cell_not_drawn_yet_has_no_layout_to_build(tmp_path):
+    code, out, _ = run_wistick("build", "wi_detff_1", "--out", tmp_path)
+    assert code == 1 and "no stick diagram yet" in out

@@ -1,12 +1,11 @@
+"""The keeper fault at switch level. Its hold figure on the schematic is signoff's (signoff sim --schematic on a
+patched copy; the run is in doc/wi_detff.rst), and the project judges no locked row itself."""
 import shutil
 import subprocess
 
 from conftest import ROOT
-from wistick import benches, floating, schematic
-from wistick.characterise import Corner
+from wistick import floating, schematic
 from wistick.lib import load_module as load
-
-TYPICAL_HOT = [(Corner("typ_1p20V_25C", "tt", 1.2, 25), (125,))]
 
 
 def patched_copy(tmp_path, patch):
@@ -23,23 +22,17 @@ def test_keeper_patch_starts_by_saying_it_is_a_test_bug():
     assert first.lower().startswith("deliberate test bug")
 
 
-def test_removed_keeper_floats_and_fails_hold(tmp_path):
-    module = load(patched_copy(tmp_path, "detff_no_keeper.patch") / "cells" / "wi_detff.py")
+def floating_nets(module):
     cell = module.wi_detff(1)
-    netlist = tmp_path / "wi_detff_1.spice"
-    netlist.write_text(schematic.spice(cell))
-
     circuit = floating.parse(schematic.cdl(cell, module.DIRECTIONS), cell.name)
     found, _ = floating.check(circuit, ["CLK", "D"])
-    assert "MID" in {f.net for f in found}
-
-    runs = benches.run(ROOT / "benches" / "hold.sp", [netlist], TYPICAL_HOT, tmp_path / "runs", workers=1)
-    assert runs[0].figures["hold.worst_rail_distance_pct"] > 10
+    return {f.net for f in found}
 
 
-def test_intact_schematic_holds(tmp_path):
-    module = load(ROOT / "cells" / "wi_detff.py")
-    netlist = tmp_path / "wi_detff_1.spice"
-    netlist.write_text(schematic.spice(module.wi_detff(1)))
-    runs = benches.run(ROOT / "benches" / "hold.sp", [netlist], TYPICAL_HOT, tmp_path / "runs", workers=1)
-    assert runs[0].figures["hold.worst_rail_distance_pct"] <= 10
+def test_removed_keeper_leaves_mid_floating(tmp_path):
+    module = load(patched_copy(tmp_path, "detff_no_keeper.patch") / "cells" / "wi_detff.py")
+    assert "MID" in floating_nets(module)
+
+
+def test_intact_schematic_has_no_floating_net():
+    assert floating_nets(load(ROOT / "cells" / "wi_detff.py")) == set()

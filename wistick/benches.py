@@ -1,5 +1,4 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,50 +40,35 @@ def deck_for(bench_text, netlists, corner, temp):
 
 
 def figures(log):
-    """Every 'name = number' line of a bench log; an ngspice error or an unparsed figure fails."""
+    """Every 'name = number' line of a bench log, in the form that signoff reads (measures print so too); an
+    ngspice error or a value that is no number fails."""
     bad = [line for line in log.splitlines() if re.search(r"\berror\b|failed|no such variable", line, re.I)]
     if bad:
         raise BenchError(f"ngspice reported: {bad[0].strip()}")
     found = {}
     for line in log.splitlines():
-        match = re.fullmatch(r"\s*([a-z][\w]*\.[\w.]+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*([a-z]\w*)\s*=\s*(\S+)\s*", line, re.I)
         if not match:
             continue
         if not re.fullmatch(NUMBER, match.group(2)):
             raise BenchError(f"figure {match.group(1)} is not a number: {match.group(2)}")
-        found[match.group(1)] = float(match.group(2))
+        found[match.group(1).lower()] = float(match.group(2))
     if not found:
         raise BenchError("the bench printed no figure")
     return found
 
 
-def limits(path):
-    """Bounds of each figure from the [[spec]] rows of a limits file, stretch rows left out."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise BenchError(f"cannot read limits from {path}: {err}") from err
-    bounds = {}
-    for row in table.get("spec", []):
-        if row.get("stretch"):
-            continue
-        bounds.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max")))
-    return bounds
-
-
-def judge(runs, bounds):
-    """(run, row, value, passed) for every figure that a row bounds; a bench whose figures no row bounds fails."""
-    verdicts = []
+def nonzero(runs, names):
+    """(run, name, value) for each named figure that is not zero, such as a count of wrong results; a run that
+    lacks one of the names fails."""
+    found = []
     for item in runs:
-        matched = False
-        for figure, value in item.figures.items():
-            for name, least, most in bounds.get(figure, []):
-                matched = True
-                passed = (least is None or value >= least) and (most is None or value <= most)
-                verdicts.append((item, name, figure, value, passed))
-        if not matched:
-            raise BenchError(f"no row bounds a figure of {item.bench}: {', '.join(item.figures)}")
-    return verdicts
+        for name in names:
+            if name not in item.figures:
+                raise BenchError(f"{item.bench} at {item.corner.name} {item.temp:g} C printed no {name}")
+            if item.figures[name] != 0:
+                found.append((item, name, item.figures[name]))
+    return found
 
 
 def run(bench, netlists, corners, folder, workers=None, strict=True):

@@ -51,7 +51,7 @@ def build_command(args):
         family = name.rpartition("_")[0]
         name = f"{family}_{args.drive}"
     try:
-        paths = lib.write_cell(name, args.out)
+        paths = lib.write_cell(name, args.out, args.schematic)
     except KeyError as err:
         print(f"error: {err.args[0]}")
         return 2
@@ -84,6 +84,8 @@ def floating_command(args):
 
 
 def bench_command(args):
+    """Runs benches on a schematic at the keeper design corners and prints every figure. It judges no row of the
+    specification, which signoff holds; --zero names counts of wrong results that must be zero."""
     from pathlib import Path
 
     from . import benches
@@ -101,26 +103,24 @@ def bench_command(args):
         netlist.write_text(cell.netlist())
         includes = [netlist] + [Path(p) for p in args.include]
         runs = benches.run(args.benches, includes, corners, Path(args.out) / "benches", args.workers)
-        if args.report:
-            for item in runs:
-                for figure, value in sorted(item.figures.items()):
-                    print(f"{item.bench:10} {item.corner.name:16} {item.temp:5g} C  {figure} = {value:.4g}")
-            return 0
-        bounds = benches.limits(args.limits)
-        bounds.setdefault("function.mismatches", []).append(("function", None, 0))
-        verdicts = benches.judge(runs, bounds)
+        wrong = benches.nonzero(runs, args.zero)
     except KeyError as err:
         print(f"error: {err.args[0]}")
         return 2
     except benches.BenchError as err:
         print(f"error: {err}")
         return 1
-    for item, row, figure, value, passed in verdicts:
-        print(f"{item.bench:10} {item.corner.name:16} {item.corner.section:7} {item.temp:5g} C  {figure} = {value:.4g}"
-              f"  {row}: {'pass' if passed else 'FAIL'}")
+    shown = set(args.figure)
+    for item in runs:
+        for figure, value in sorted(item.figures.items()):
+            if not shown or figure in shown:
+                print(f"{item.bench:10} {item.corner.name:16} {item.corner.section:7} {item.temp:5g} C  "
+                      f"{figure} = {value:.4g}")
+    for item, name, value in wrong:
+        print(f"error: {item.bench} at {item.corner.name} {item.temp:g} C: {name} = {value:g}, not 0")
     cpu = sum(item.cpu for item in runs)
     print(f"{len(runs)} runs of {args.cell} on the schematic, {cpu / 60:.1f} CPU-minutes")
-    return 0 if all(v[4] for v in verdicts) else 1
+    return 1 if wrong else 0
 
 
 def lib_command(args):
@@ -151,21 +151,23 @@ def main(argv=None):
     build_parser.add_argument("cell")
     build_parser.add_argument("--drive", type=int)
     build_parser.add_argument("--out", default="build")
+    build_parser.add_argument("--schematic", action="store_true", help="netlist and CDL only, for a cell not drawn yet")
     lib_parser = commands.add_parser("lib", help="characterise cells into Liberty and Verilog views")
     lib_parser.add_argument("cells", nargs="+")
     lib_parser.add_argument("--limits", default="signoff/wistick.limits.toml", help="file whose corners are run")
     lib_parser.add_argument("--out", default="build")
     lib_parser.add_argument("--workers", type=int, help="ngspice sessions at once (default: cores)")
-    bench_parser = commands.add_parser("bench", help="run benches on a schematic at the keeper design corners")
+    bench_parser = commands.add_parser("bench", help="run benches on a schematic at the keeper design corners and print their figures")
     bench_parser.add_argument("benches", nargs="+")
     bench_parser.add_argument("--cell", default="wi_detff_1")
-    bench_parser.add_argument("--limits", default="signoff/wistick.limits.toml")
     bench_parser.add_argument("--out", default="build")
     bench_parser.add_argument("--workers", type=int)
     bench_parser.add_argument("--corner", help="one design corner only")
     bench_parser.add_argument("--temp", type=float, help="one temperature only")
     bench_parser.add_argument("--include", action="append", default=[], help="more netlists, such as kit cells")
-    bench_parser.add_argument("--report", action="store_true", help="print every figure and judge none")
+    bench_parser.add_argument("--figure", action="append", default=[], help="print this figure only (repeatable)")
+    bench_parser.add_argument("--zero", action="append", default=[],
+                              help="a figure that counts wrong results and must be 0 (repeatable)")
     floating_parser = commands.add_parser("floating", help="switch-level check for floating gate-driving nets")
     floating_parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)

@@ -89,20 +89,23 @@ def cell(name):
     return Cell(name)
 
 
-def write_cell(name, out):
-    """Netlist, CDL, GDS and LEF of one cell under the build folder."""
+def write_cell(name, out, schematic_only=False):
+    """Netlist, CDL, GDS and LEF of one cell under the build folder; netlist and CDL alone where schematic_only."""
     item = cell(name)
     out = Path(out)
     paths = {
         "netlist": out / "netlist" / f"{name}.spice",
         "cdl": out / "views" / "cdl" / f"{name}.cdl",
-        "gds": out / "gds" / f"{name}.gds",
-        "lef": out / "views" / "lef" / f"{name}.lef",
     }
+    if not schematic_only:
+        paths["gds"] = out / "gds" / f"{name}.gds"
+        paths["lef"] = out / "views" / "lef" / f"{name}.lef"
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     paths["netlist"].write_text(item.netlist())
     paths["cdl"].write_text(item.cdl())
+    if schematic_only:
+        return paths
     layout = item.layout()
     top = layout.cell(name)
     layout.write(str(paths["gds"]))

@@ -15,6 +15,8 @@ A fresh machine needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), 
 
 `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, which CI prints.
 
+The specification's rows are judged by signoff alone. Until a cell is drawn, signoff holds its schematic to them (the items `ROW/schematic`); the project's own commands print figures and judge none of its limits.
+
 Hdl21 installs with the project, so the netlists come from Hdl21 and not from the klayout.db fallback.
 
 ## Cells
@@ -22,7 +24,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
-| wi_detff_1 | dual-edge D flip-flop | schematic only | | benches on the schematic, `doc/wi_detff.rst` |
+| wi_detff_1 | dual-edge D flip-flop | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
@@ -48,7 +50,9 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
 | `wistick stick cells/wi_maj3_1.stk --places` | the cell's width and each pin's via access places on the routing grid |
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
-| `make build` | every signed-off cell into `build/` |
+| `wistick build wi_detff_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet |
+| `make build` | every cell of `signoff/wistick.toml` into `build/`: the drawn cells whole, wi_detff_1 as netlist and CDL |
+| `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows; no cell is characterised there yet |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
@@ -56,7 +60,8 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `make check` | the stick check of every diagram in `cells/`, and the floating-net check of every schematic |
 | `make pinaccess` | OpenROAD's pin access on every signed-off cell between sg13g2_inv_1 and sg13g2_nand2_1 in four flips, with the platform's and the kit's routing tracks |
 | `wistick floating wi_detff_1` | the switch-level walk of every input vector and stored state; each gate-driving net without a path to a rail |
-| `make benches` | the function, hold and write benches on the wi_detff_1 schematic at the keeper corners, judged by the locked limits |
+| `make function` | the function bench on the wi_detff_1 schematic at the keeper design corners; fails when a stored edge is wrong |
+| `make benches` | the hold and write figures of the wi_detff_1 schematic at the keeper design corners, for studies; they are judged by signoff alone |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
 | `make decks` | the bench decks in `benches/` written again by their generators |
 
