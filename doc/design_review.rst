@@ -129,7 +129,13 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - high
      - sg13g2_a21oi_1 extracted, slow_1p08V_125C, 0.18 pF and 0.3 pF: down to -44 fJ
      - settle to 1 % of VDD and to leakage, subtract the charge the load took, refuse negative energy
-     - not built yet (``plan:review:energy_settle``)
+     - ``tests/test_characterise.py``: the output just inside and past 1 % of VDD, the supply current just inside
+       and past its margin over leakage, an unsettled point run again in a longer window and a point that never
+       settles failing, the negative-energy floor just inside and past, the accounting by hand, on the stand-in
+       ``tests/cases/energy/rc_buf.spice`` against 10 fF x VDD^2 within 2 %, and at wi_maj3_1's heaviest point
+       against one whole cycle at a 1 ps step within 5 %; ``benches/kit_cells_study.py`` on sg13g2_a21oi_1,
+       sg13g2_nand2_1 and sg13g2_inv_2 at both CI corners (README, Characterisation, run of 2026-12-20); signoff's
+       arcs and rebuilt checks on the Liberty of wi_maj3_1 made with the new accounting
    * - R14
      - the dual-edge flip-flop loads the clock more per bit than the kit's
      - medium

@@ -106,22 +106,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.163584, 0.270117, 0.426051, 0.850329, 1.2908", \
-            "0.192785, 0.299196, 0.455016, 0.879156, 1.31957", \
-            "0.269945, 0.377641, 0.533795, 0.958246, 1.39883", \
-            "0.441057, 0.56915, 0.729596, 1.15596, 1.59644", \
-            "0.563139, 0.713392, 0.878068, 1.30375, 1.7449" \
+            "0.163889, 0.270117, 0.426051, 0.850628, 1.29121", \
+            "0.192785, 0.299196, 0.455016, 0.879746, 1.32024", \
+            "0.269945, 0.377641, 0.533795, 0.95897, 1.3996", \
+            "0.441745, 0.56915, 0.729596, 1.15596, 1.59732", \
+            "0.563377, 0.713539, 0.878241, 1.30385, 1.74501" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0394413, 0.144, 0.342953, 0.908707, 1.49937", \
-            "0.0389743, 0.1435, 0.34222, 0.907906, 1.49855", \
-            "0.0421061, 0.144212, 0.342359, 0.907923, 1.49856", \
-            "0.0666003, 0.162453, 0.351196, 0.911269, 1.50023", \
-            "0.0924161, 0.183737, 0.361876, 0.916269, 1.5049" \
+            "0.0394386, 0.144, 0.342953, 0.908705, 1.49937", \
+            "0.0389743, 0.1435, 0.34222, 0.907905, 1.49855", \
+            "0.0421061, 0.144212, 0.342359, 0.907921, 1.49856", \
+            "0.066492, 0.162453, 0.351196, 0.911269, 1.50022", \
+            "0.0923774, 0.183717, 0.361864, 0.916268, 1.5049" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00334526, 0.00371977, 0.00371028, 0.00375683, 0.00360371", \
-            "0.00303512, 0.00339099, 0.00350335, 0.00348165, 0.00326678", \
-            "0.0028371, 0.00312817, 0.00327467, 0.00328892, 0.00308627", \
-            "0.00319126, 0.00328728, 0.00342852, 0.00354551, 0.00344817", \
-            "0.00426125, 0.00418806, 0.00429359, 0.00444106, 0.00444354" \
+            "0.00332499, 0.00369092, 0.00381563, 0.00391807, 0.00394443", \
+            "0.00307085, 0.0034226, 0.00355304, 0.00365223, 0.00367751", \
+            "0.00289698, 0.00317125, 0.00332253, 0.00345089, 0.00348588", \
+            "0.00327297, 0.0033533, 0.0034873, 0.00363037, 0.00370973", \
+            "0.00438966, 0.00429715, 0.00436868, 0.00450398, 0.00459284" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0108587, 0.0112516, 0.0116879, 0.011859, 0.0120676", \
-            "0.010613, 0.011019, 0.0112229, 0.0113198, 0.0113795", \
-            "0.0105398, 0.0108875, 0.011079, 0.0112055, 0.0112664", \
-            "0.0111168, 0.0110332, 0.0112104, 0.0113686, 0.0114393", \
-            "0.0122116, 0.0121388, 0.0122867, 0.0124639, 0.0125444" \
+            "0.0111108, 0.0114702, 0.0116144, 0.0118072, 0.011837", \
+            "0.0106889, 0.0110908, 0.0112323, 0.0113947, 0.0114426", \
+            "0.0106146, 0.0109467, 0.0111102, 0.0112898, 0.0113432", \
+            "0.0113474, 0.0111076, 0.0112636, 0.0114116, 0.0115134", \
+            "0.0124965, 0.0123624, 0.0124806, 0.0125986, 0.0126683" \
           );
         }
       }
@@ -180,10 +180,10 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.160437, 0.266869, 0.422635, 0.8467, 1.28706", \
-            "0.187468, 0.293728, 0.4495, 0.873494, 1.3138", \
-            "0.273676, 0.380723, 0.536729, 0.960916, 1.40129", \
-            "0.461455, 0.588974, 0.747476, 1.17378, 1.61394", \
+            "0.160437, 0.266869, 0.422635, 0.846746, 1.28723", \
+            "0.187468, 0.293728, 0.4495, 0.873529, 1.31394", \
+            "0.273676, 0.380723, 0.536729, 0.960932, 1.40138", \
+            "0.461455, 0.588974, 0.747476, 1.17378, 1.61395", \
             "0.587828, 0.740112, 0.901872, 1.32666, 1.76826" \
           );
         }
@@ -192,7 +192,7 @@ library (wistick_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
             "0.0395572, 0.144013, 0.343025, 0.908837, 1.49952", \
-            "0.0395315, 0.143992, 0.342925, 0.908653, 1.4993", \
+            "0.0395315, 0.143992, 0.342925, 0.908653, 1.49929", \
             "0.0431102, 0.144715, 0.343042, 0.908611, 1.49922", \
             "0.0747139, 0.162397, 0.351674, 0.91282, 1.50137", \
             "0.10402, 0.187032, 0.361518, 0.91752, 1.50666" \
@@ -205,22 +205,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00399821, 0.00438434, 0.0043346, 0.0043193, 0.00411263", \
-            "0.00369842, 0.00404914, 0.00416546, 0.00414268, 0.00392659", \
-            "0.00352191, 0.00378658, 0.00393743, 0.00396159, 0.00376287", \
-            "0.00423008, 0.00427446, 0.0044053, 0.00452001, 0.00442605", \
-            "0.00561643, 0.00546556, 0.00555357, 0.00569207, 0.0056939" \
+            "0.00398172, 0.00434885, 0.00447562, 0.00458119, 0.00460863", \
+            "0.00373763, 0.00408377, 0.00421983, 0.00432507, 0.00435251", \
+            "0.00358242, 0.00383005, 0.00398435, 0.00412373, 0.00416196", \
+            "0.00430667, 0.00433675, 0.00446006, 0.00460129, 0.00468065", \
+            "0.00573111, 0.0055471, 0.00562159, 0.00574922, 0.00583268" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0101585, 0.010566, 0.0108741, 0.0109037, 0.01094", \
-            "0.010016, 0.0104057, 0.0105923, 0.0106794, 0.0107259", \
-            "0.00992614, 0.0102334, 0.0104287, 0.0105592, 0.010615", \
-            "0.0106694, 0.0107341, 0.010912, 0.0110883, 0.0111663", \
-            "0.012015, 0.0118621, 0.0120015, 0.0121844, 0.0122697" \
+            "0.0103879, 0.0107921, 0.0108831, 0.011045, 0.0110717", \
+            "0.0101805, 0.0105107, 0.0106511, 0.0107974, 0.0108407", \
+            "0.0100912, 0.01033, 0.0104967, 0.0106637, 0.0107132", \
+            "0.0109, 0.0108975, 0.0110469, 0.0111654, 0.0112665", \
+            "0.0123232, 0.0120977, 0.0121629, 0.0122771, 0.0123503" \
           );
         }
       }
@@ -254,22 +254,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.147925, 0.257127, 0.413992, 0.837735, 1.2779", \
-            "0.175588, 0.284516, 0.441448, 0.865228, 1.30541", \
-            "0.260641, 0.370172, 0.527416, 0.951387, 1.39167", \
-            "0.436817, 0.569688, 0.731954, 1.15822, 1.59823", \
-            "0.553864, 0.71613, 0.886133, 1.3113, 1.75274" \
+            "0.147925, 0.257127, 0.413992, 0.838332, 1.2786", \
+            "0.175588, 0.284516, 0.441448, 0.865806, 1.30608", \
+            "0.260641, 0.370172, 0.527416, 0.951971, 1.39231", \
+            "0.436817, 0.569688, 0.731954, 1.15822, 1.59931", \
+            "0.553864, 0.71613, 0.886133, 1.3113, 1.75413" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0389606, 0.147402, 0.343094, 0.907245, 1.49785", \
-            "0.0390243, 0.147469, 0.343107, 0.907245, 1.49785", \
-            "0.0434997, 0.148975, 0.343377, 0.907252, 1.49785", \
-            "0.0765011, 0.174685, 0.355212, 0.911343, 1.49964", \
-            "0.107248, 0.208761, 0.370844, 0.916592, 1.50458" \
+            "0.0389606, 0.147402, 0.343094, 0.907247, 1.49785", \
+            "0.0390243, 0.147469, 0.343107, 0.907244, 1.49784", \
+            "0.0434997, 0.148975, 0.343377, 0.907253, 1.49785", \
+            "0.0765011, 0.174685, 0.355212, 0.911343, 1.49963", \
+            "0.107248, 0.208761, 0.370844, 0.916592, 1.50457" \
           );
         }
       }
@@ -279,22 +279,22 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00420273, 0.00457186, 0.00464169, 0.00460145, 0.00438504", \
-            "0.00403046, 0.0043705, 0.00449725, 0.00446188, 0.00424045", \
-            "0.00394098, 0.00419661, 0.0043436, 0.00435757, 0.00415363", \
-            "0.00472965, 0.00475563, 0.0048769, 0.00497816, 0.00488101", \
-            "0.0061686, 0.00598926, 0.00606201, 0.00618165, 0.00617714" \
+            "0.00421566, 0.00457802, 0.00468764, 0.00475864, 0.00477604", \
+            "0.00405957, 0.00439795, 0.00451999, 0.00459866, 0.00461822", \
+            "0.00398503, 0.00422603, 0.00437226, 0.0044924, 0.00452492", \
+            "0.0047721, 0.00479223, 0.00490962, 0.00504182, 0.00510969", \
+            "0.00621384, 0.00602962, 0.00609831, 0.00621809, 0.00628898" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00837218, 0.00863183, 0.00878616, 0.00881836, 0.00884312", \
-            "0.00822929, 0.00845201, 0.00857864, 0.00863823, 0.00866691", \
-            "0.00817056, 0.00833996, 0.00848909, 0.00858264, 0.00861904", \
-            "0.00897096, 0.00896969, 0.00908814, 0.00920652, 0.00925795", \
-            "0.0103989, 0.0102378, 0.0102947, 0.0103981, 0.0104483" \
+            "0.00844645, 0.00866437, 0.008753, 0.00881967, 0.00882851", \
+            "0.0082834, 0.008462, 0.00856665, 0.00863779, 0.00865625", \
+            "0.00823574, 0.00834442, 0.00848489, 0.00859062, 0.00861982", \
+            "0.00903919, 0.00897084, 0.0090872, 0.00920609, 0.0092615", \
+            "0.0104704, 0.0102387, 0.010294, 0.0103978, 0.0104554" \
           );
         }
       }

@@ -109,8 +109,8 @@ library (wistick_typ_1p20V_25C) {
             "0.104387, 0.169982, 0.263652, 0.517338, 0.780681", \
             "0.130058, 0.195506, 0.289142, 0.542774, 0.806106", \
             "0.188052, 0.257899, 0.352597, 0.606384, 0.869777", \
-            "0.297793, 0.383888, 0.48207, 0.736846, 1.00079", \
-            "0.37171, 0.475075, 0.579505, 0.835977, 1.09982" \
+            "0.297859, 0.383919, 0.48207, 0.736846, 1.00079", \
+            "0.371711, 0.475076, 0.579506, 0.835977, 1.09982" \
           );
         }
         fall_transition (delay_5x5) {
@@ -120,8 +120,8 @@ library (wistick_typ_1p20V_25C) {
             "0.0248051, 0.0879258, 0.207285, 0.547949, 0.903983", \
             "0.0243996, 0.0876761, 0.206892, 0.54755, 0.903608", \
             "0.0298711, 0.0912184, 0.20821, 0.54766, 0.903649", \
-            "0.0495871, 0.106684, 0.216532, 0.552068, 0.906852", \
-            "0.0678365, 0.126526, 0.228766, 0.556735, 0.910213" \
+            "0.0495801, 0.10668, 0.216532, 0.552068, 0.906852", \
+            "0.0678363, 0.126526, 0.228766, 0.556735, 0.910213" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00384372, 0.004284, 0.0042951, 0.00451306, 0.00465775", \
-            "0.00341526, 0.0038144, 0.00398108, 0.00412369, 0.00419376", \
-            "0.00333824, 0.00358473, 0.00376714, 0.00391938, 0.00396792", \
-            "0.0050378, 0.00491629, 0.00503773, 0.00521654, 0.00529446", \
-            "0.00825082, 0.00777764, 0.00781449, 0.00796005, 0.00804231" \
+            "0.0037833, 0.00423351, 0.00438734, 0.0044681, 0.00449532", \
+            "0.00343161, 0.00383714, 0.00400969, 0.00410448, 0.00413411", \
+            "0.00337309, 0.00361629, 0.00380816, 0.00395443, 0.00400206", \
+            "0.00510461, 0.00496969, 0.00508728, 0.00525503, 0.00533026", \
+            "0.0083619, 0.00785398, 0.00787845, 0.00800637, 0.00808279" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0136206, 0.0141017, 0.014614, 0.014683, 0.014798", \
-            "0.0132908, 0.0137461, 0.0140135, 0.0141279, 0.0141982", \
-            "0.0133348, 0.0136545, 0.0138902, 0.0140339, 0.0140889", \
-            "0.0154417, 0.0153505, 0.015534, 0.0157287, 0.0158074", \
-            "0.0187133, 0.0182408, 0.0183482, 0.0185322, 0.0186204" \
+            "0.0138508, 0.0143465, 0.0145114, 0.0146015, 0.0146868", \
+            "0.0133607, 0.0138266, 0.0140032, 0.0141122, 0.0141667", \
+            "0.0133958, 0.0137111, 0.013917, 0.0140636, 0.0141194", \
+            "0.0156478, 0.0155, 0.015623, 0.0158023, 0.0158764", \
+            "0.0189905, 0.0184546, 0.0184953, 0.0186219, 0.0187001" \
           );
         }
       }
@@ -205,22 +205,22 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00467881, 0.00516646, 0.0051725, 0.00532328, 0.0054203", \
-            "0.00429055, 0.00465931, 0.00483937, 0.00498377, 0.00505239", \
-            "0.00434065, 0.00453716, 0.00471806, 0.00488151, 0.00493498", \
-            "0.00658684, 0.00636651, 0.00646753, 0.00663735, 0.00671558", \
-            "0.0102451, 0.00961312, 0.00961385, 0.00973938, 0.00981692" \
+            "0.00467409, 0.00512859, 0.0052859, 0.0053681, 0.00539652", \
+            "0.00429621, 0.00468674, 0.00486769, 0.00497088, 0.00500171", \
+            "0.00437676, 0.00456969, 0.00475724, 0.00491563, 0.00496806", \
+            "0.00664985, 0.00641749, 0.00651408, 0.00667343, 0.00674866", \
+            "0.010332, 0.0096835, 0.00967305, 0.00978237, 0.00985399" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0127169, 0.0132276, 0.0136012, 0.0136239, 0.0136649", \
-            "0.0125087, 0.0129521, 0.0131958, 0.0133006, 0.0133523", \
-            "0.0127442, 0.0129888, 0.0132255, 0.0133836, 0.0134394", \
-            "0.0151169, 0.0149019, 0.0150681, 0.0152656, 0.0153489", \
-            "0.0187867, 0.0181216, 0.0181984, 0.0183772, 0.0184683" \
+            "0.0129281, 0.0134234, 0.0135798, 0.013664, 0.0137327", \
+            "0.0126189, 0.0130509, 0.0132306, 0.0133373, 0.0133846", \
+            "0.0128824, 0.0130776, 0.0132836, 0.0134404, 0.0134966", \
+            "0.0153346, 0.0150556, 0.0151567, 0.0153363, 0.0154137", \
+            "0.0190885, 0.0183497, 0.0183517, 0.0184642, 0.0185438" \
           );
         }
       }
@@ -279,22 +279,22 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00500784, 0.0054439, 0.00556466, 0.00568673, 0.00576495", \
-            "0.00472355, 0.00512849, 0.00531838, 0.00544442, 0.00550181", \
-            "0.00494065, 0.00512591, 0.00530804, 0.00545947, 0.00550781", \
-            "0.00727538, 0.00702992, 0.00712292, 0.00727896, 0.00735141", \
-            "0.0110516, 0.0103652, 0.0103511, 0.0104589, 0.010529" \
+            "0.00499407, 0.00544873, 0.00558911, 0.00565603, 0.00567482", \
+            "0.00477118, 0.00515364, 0.00532473, 0.00541961, 0.0054468", \
+            "0.00496501, 0.0051495, 0.00533104, 0.00548076, 0.00552955", \
+            "0.00730708, 0.00705776, 0.00714906, 0.00730094, 0.00737253", \
+            "0.0110859, 0.0103962, 0.01038, 0.010483, 0.010551" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0103997, 0.0107394, 0.0109441, 0.0110042, 0.0110568", \
-            "0.0102179, 0.01048, 0.0106689, 0.0107747, 0.0108286", \
-            "0.0104778, 0.0106178, 0.0108072, 0.0109314, 0.0109709", \
-            "0.0129295, 0.012722, 0.0128151, 0.0129497, 0.0130058", \
-            "0.0167724, 0.0161917, 0.0161521, 0.0162353, 0.0162878" \
+            "0.01048, 0.0107822, 0.0108948, 0.0109432, 0.0109726", \
+            "0.0102582, 0.0104935, 0.0106456, 0.010725, 0.0107524", \
+            "0.0105275, 0.0106236, 0.0108031, 0.0109296, 0.0109701", \
+            "0.012988, 0.0127234, 0.012814, 0.0129491, 0.0130056", \
+            "0.0168343, 0.0161928, 0.0161513, 0.016235, 0.0162877" \
           );
         }
       }

@@ -23,7 +23,8 @@ def result(skip_point=None, bad=None):
         table[(0, 0)]["rise"]["delay"] = bad
     arcs = {pin: {"sense": "negative_unate", "table": table} for pin in ("A", "B")}
     capacitance = {"A": {"rise": 2.0e-15, "fall": 2.2e-15}, "B": {"rise": 2.4e-15, "fall": 2.6e-15}}
-    leakage = [({"A": a, "B": b}, not (a and b), (10 + a + 2 * b) * 1e-12) for a in (0, 1) for b in (0, 1)]
+    leakage = [({"A": a, "B": b}, not (a and b), (10 + a + 2 * b) * 1e-12, -(10 + a + 2 * b) * 1e-12 / 1.2)
+               for a in (0, 1) for b in (0, 1)]
     return ch.Result(spec, CORNER, arcs, capacitance, leakage, 50, 1.0)
 
 

@@ -27,10 +27,25 @@ GRID = (0, 1, 3, 5, 6)
 SLEWS_NS = tuple(KIT_SLEWS_NS[i] for i in GRID)
 LOADS_PF = tuple(KIT_LOADS_PF[i] for i in GRID)
 
-# settling time after an edge, generous for the slow corner
+# settling time after an edge's ramp; the window of an edge is its ramp and this time, so that it grows with the
+# slew and the load
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 25.0
 START_NS = 0.2
+# An edge has settled when, at the end of its window, the output is within SETTLE_PCT of VDD of its rail and the
+# supply current, averaged over the window's last SETTLE_AVERAGE_NS, is so close to the leakage current of the new
+# input state that the difference, flowing for as long again as the window, would carry at most SETTLE_ENERGY_J.
+# A point that has not is run again with its settling time SETTLE_GROWTH times longer, up to SETTLE_TRIES windows
+# in all, and is an error after.
+SETTLE_PCT = 1.0
+SETTLE_ENERGY_J = 0.1e-15
+SETTLE_AVERAGE_NS = 0.2
+SETTLE_GROWTH = 2
+SETTLE_TRIES = 4
+# An internal energy below minus a floor is an error. An input edge can give back to the supply at most the charge
+# it moves through its own pin, so the floor is ENERGY_FLOOR_J plus the pin's capacitance x VDD^2; the
+# accounting's own error is well inside ENERGY_FLOOR_J.
+ENERGY_FLOOR_J = 0.2e-15
 CAP_SLEW_NS = 0.0966
 CAP_LOAD_PF = 0.0048
 
@@ -157,8 +172,9 @@ def instance(spec):
     return f"xdut {' '.join(spec.ports)} {spec.name}"
 
 
-def settle_ns(load_pf):
-    return SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+def settle_ns(load_pf, tries=1):
+    """Settling time after an edge's ramp at try 1, 2, ... (each try SETTLE_GROWTH times longer)."""
+    return (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * SETTLE_GROWTH ** (tries - 1)
 
 
 def inputs(spec, vdd):
@@ -173,9 +189,10 @@ def inputs(spec, vdd):
     return lines
 
 
-def drive(spec, vdd, pin, side, slew, load):
-    """Control lines that set the ramp on pin, the side levels and the load, and rebuild the circuit."""
-    settle = settle_ns(load)
+def drive(spec, vdd, pin, side, slew, load, settle=None):
+    """Control lines that set the ramp on pin, the side levels, the load and the settling time in ns, and rebuild
+    the circuit."""
+    settle = settle_ns(load) if settle is None else settle
     lines = [f"alterparam slew={slew}n", f"alterparam load={load}p", f"alterparam settle={settle}n"]
     for other in spec.inputs:
         if other == pin:
@@ -189,31 +206,45 @@ def drive(spec, vdd, pin, side, slew, load):
     return lines, t1, t2, t2 + ramp + settle
 
 
-def delay_deck(spec, corner, pin, side, slews=SLEWS_NS, loads=LOADS_PF, step_ps=MAX_STEP_PS):
-    """One transient for each grid point: the pin rises, then falls, with the side inputs held."""
+def grid(slews=SLEWS_NS, loads=LOADS_PF, tries=1):
+    """The points of a delay table as (i, j, slew, load, settle_ns)."""
+    return [(i, j, slew, load, settle_ns(load, tries)) for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+
+
+def delay_deck(spec, corner, pin, side, points, step_ps=MAX_STEP_PS):
+    """One transient for each point: the pin rises, then falls, with the side inputs held. Each point prints its
+    delays, slews, the supply charge and the supply current at the end of each edge's window, and the output at
+    the start of the first window and at the end of each."""
     vdd = corner.vdd
     lines = header(f"* {spec.name} {pin} delay table at {corner.name}", spec, corner) + inputs(spec, vdd)
     lines += [".control", "set num_threads=1"]
     mid, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     out = spec.output.lower()
     rise_out, fall_out = ("rise", "fall") if side_sense(spec, pin, side) else ("fall", "rise")
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            control, t1, t2, stop = drive(spec, vdd, pin, side, slew, load)
-            lines += control
-            lines += [f"tran 1p {stop:.4f}n 0 {step_ps}p",
-                      f"meas tran d1 trig v({pin.lower()}) val={mid:g} rise=1 targ v({out}) val={mid:g} {rise_out}=1",
-                      f"meas tran d2 trig v({pin.lower()}) val={mid:g} fall=1 targ v({out}) val={mid:g} {fall_out}=1",
-                      slew_meas("s1", out, low, high, rise_out), slew_meas("s2", out, low, high, fall_out),
-                      f"meas tran q1 integ i(vdd) from={t1:.4f}n to={t2:.4f}n",
-                      f"meas tran q2 integ i(vdd) from={t2:.4f}n to={stop:.4f}n",
-                      f"meas tran l1 find i(vdd) at={t2 - 0.002:.4f}n",
-                      f"meas tran l2 find i(vdd) at={stop - 0.002:.4f}n",
-                      f"meas tran y1 find v({out}) at={t2 - 0.002:.4f}n",
-                      f"meas tran y2 find v({out}) at={stop - 0.002:.4f}n",
-                      f'echo "POINT {i} {j} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&l1 $&l2 $&y1 $&y2"']
+    for i, j, slew, load, settle in points:
+        control, t1, t2, stop = drive(spec, vdd, pin, side, slew, load, settle)
+        lines += control
+        lines += [f"tran 1p {stop:.4f}n 0 {step_ps}p",
+                  f"meas tran d1 trig v({pin.lower()}) val={mid:g} rise=1 targ v({out}) val={mid:g} {rise_out}=1",
+                  f"meas tran d2 trig v({pin.lower()}) val={mid:g} fall=1 targ v({out}) val={mid:g} {fall_out}=1",
+                  slew_meas("s1", out, low, high, rise_out), slew_meas("s2", out, low, high, fall_out),
+                  f"meas tran q1 integ i(vdd) from={t1:.4f}n to={t2:.4f}n",
+                  f"meas tran q2 integ i(vdd) from={t2:.4f}n to={stop:.4f}n",
+                  current_meas("i1", t2), current_meas("i2", stop),
+                  f"meas tran y0 find v({out}) at={t1:.4f}n",
+                  f"meas tran y1 find v({out}) at={t2 - 0.002:.4f}n",
+                  f"meas tran y2 find v({out}) at={stop - 0.002:.4f}n",
+                  f'echo "POINT {i} {j} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&i1 $&i2 $&y0 $&y1 $&y2"']
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", len(slews) * len(loads)
+    return "\n".join(lines) + "\n", len(points)
+
+
+def current_meas(name, end_ns):
+    """The supply current averaged over SETTLE_AVERAGE_NS just before the end of a window. A value found at one
+    time point can be far off: in the last picoseconds of a transient ngspice gave 30 nA into the supply of
+    sg13g2_a21oi_1 where 10 ps earlier it gave the leakage, 62 pA out of it."""
+    begin, end = end_ns - SETTLE_AVERAGE_NS - 0.01, end_ns - 0.01
+    return f"meas tran {name} avg i(vdd) from={begin:.4f}n to={end:.4f}n"
 
 
 def side_sense(spec, pin, side):
@@ -245,7 +276,8 @@ def capacitance_deck(spec, corner):
 
 
 def leakage_deck(spec, corner):
-    """Power from every source, the supply and the inputs held high, in each input state."""
+    """Power from every source, the supply and the inputs held high, and the supply's own current, in each input
+    state."""
     vdd = corner.vdd
     lines = header(f"* {spec.name} leakage at {corner.name}", spec, corner)
     lines += ["vdd VDD 0 " + f"{vdd:g}", "vss VSS 0 0", instance(spec)]
@@ -256,7 +288,8 @@ def leakage_deck(spec, corner):
         lines += [f"alter v{pin.lower()} dc = {vdd if bit else 0:g}" for pin, bit in state.items()]
         sources = " + ".join([f"vdd#branch*{vdd:g}"] + [f"v{pin.lower()}#branch*v({pin.lower()})"
                                                           for pin in spec.inputs])
-        lines += ["op", f"let pleak = -({sources})", f'echo "STATE {index} $&pleak"']
+        lines += ["op", f"let pleak = -({sources})", "let ileak = vdd#branch",
+                  f'echo "STATE {index} $&pleak $&ileak"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", len(states)
 
@@ -295,8 +328,8 @@ class Job:
     pin: str = ""
     side: dict = field(default_factory=dict)
     folder: Path = None
-    slews: tuple = SLEWS_NS
-    loads: tuple = LOADS_PF
+    points: list = field(default_factory=list)
+    tries: int = 1
     temp: float = None
     log: str = ""
     cpu: float = 0.0
@@ -343,13 +376,16 @@ def jobs_for(spec, corner, folder):
     base = Path(folder) / corner.name / spec.name
     for pin, sides, _ in spec.arcs():
         for side in sides:
-            label = "_".join(f"{k}{v}" for k, v in side.items())
-            found.append(delay_job(spec, corner, pin, side, base / f"delay_{pin}_{label}"))
+            found.append(delay_job(spec, corner, pin, side, base / f"delay_{pin}_{side_label(side)}"))
     deck, count = capacitance_deck(spec, corner)
     found.append(Job(spec, corner, "capacitance", deck, count, folder=base / "capacitance"))
     deck, count = leakage_deck(spec, corner)
     found.append(Job(spec, corner, "leakage", deck, 0, folder=base / "leakage"))
     return found
+
+
+def side_label(side):
+    return "_".join(f"{k}{v}" for k, v in side.items())
 
 
 def worst(options):
@@ -363,37 +399,123 @@ def worst(options):
     return best
 
 
-def delay_job(spec, corner, pin, side, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=MAX_STEP_PS):
-    deck, count = delay_deck(spec, corner, pin, side, slews, loads, step_ps)
-    return Job(spec, corner, "delay", deck, count, pin, side, Path(folder), slews=tuple(slews), loads=tuple(loads))
+def delay_job(spec, corner, pin, side, folder, slews=SLEWS_NS, loads=LOADS_PF, step_ps=MAX_STEP_PS, points=None,
+              tries=1):
+    """A delay table job over a grid, or over the points given as (i, j, slew, load, settle_ns)."""
+    points = grid(slews, loads, tries) if points is None else points
+    deck, count = delay_deck(spec, corner, pin, side, points, step_ps)
+    return Job(spec, corner, "delay", deck, count, pin, side, Path(folder), points=list(points), tries=tries)
 
 
-def delay_results(job):
-    rows = parse_rows(job.log, "POINT", 12, (len(job.slews) * len(job.loads), 10))
+def state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def settle_margin(vdd, window):
+    """The largest difference between the supply current at the end of a window and the leakage current: flowing
+    for as long again as the window, it would carry SETTLE_ENERGY_J."""
+    return SETTLE_ENERGY_J / (vdd * window)
+
+
+def unsettled_reason(y, rail, current, leak, vdd, window):
+    """Why an edge has not settled at the end of its window (in s), or "" where it has: the output must be within
+    SETTLE_PCT of VDD of its rail and the supply current within settle_margin of the state's leakage current."""
+    if abs(y - rail) > SETTLE_PCT / 100 * vdd:
+        return f"output {y:.4f} V, {abs(y - rail) / vdd * 100:.2f} % of VDD from its rail"
+    if abs(current - leak) > settle_margin(vdd, window):
+        return (f"supply current {current:.3g} A against a leakage of {leak:.3g} A, more than "
+                f"{settle_margin(vdd, window):.3g} A apart")
+    return ""
+
+
+def energy_floor(vdd, pin_capacitance):
+    """The least internal energy that an edge of a pin with this capacitance may have, as a positive number."""
+    return ENERGY_FLOOR_J + pin_capacitance * vdd * vdd
+
+
+def internal_energy(vdd, charge, leak_current, window, load, swing, charges_load, floor, where):
+    """The energy that the cell drew from the supply in one window, less its state's leakage over the window and
+    the charge that the load took from the supply (load x VDD x the output's swing, on a rising output only).
+    charge and leak_current are ngspice's i(vdd), negative while the supply delivers. Below -floor it is an
+    error."""
+    energy = -vdd * (charge - leak_current * window)
+    if charges_load:
+        energy -= load * vdd * swing
+    if energy < -floor:
+        raise CharacteriseError(f"{where}: internal energy {energy * 1e15:.3f} fJ, below -{floor * 1e15:.3g} fJ")
+    return energy
+
+
+def delay_results(job, leakage, floor=ENERGY_FLOOR_J):
+    """The settled points of a delay job as {(i, j): {"rise": ..., "fall": ...}}, and the others as
+    [((i, j), reason)]. leakage maps each input state (state_key) to its supply current; floor is the pin's
+    energy_floor."""
+    rows = parse_rows(job.log, "POINT", 13, (len(job.points), 11))
     vdd = job.corner.vdd
     rise_out = side_sense(job.cell, job.pin, job.side)
-    table = {}
+    points = {(i, j): (slew, load, settle) for i, j, slew, load, settle in job.points}
+    try:
+        leak_high = leakage[state_key({**job.side, job.pin: 1})]
+        leak_low = leakage[state_key({**job.side, job.pin: 0})]
+    except KeyError as err:
+        raise CharacteriseError(f"{job.folder}: no leakage for input state {err.args[0]}") from None
+    rail1, rail2 = (vdd, 0.0) if rise_out else (0.0, vdd)
+    table, unsettled = {}, []
     for (i, j), values in rows.items():
-        d1, d2, s1, s2, q1, q2, l1, l2, y1, y2 = values
-        high, low = (y1, y2) if rise_out else (y2, y1)
-        if high < 0.9 * vdd or low > 0.1 * vdd:
-            raise CharacteriseError(f"{job.folder}: point {i},{j} did not settle (output {y1:.3f} V, {y2:.3f} V)")
+        if (i, j) not in points:
+            raise CharacteriseError(f"{job.folder}: point {i},{j} was not asked for")
+        d1, d2, s1, s2, q1, q2, i1, i2, y0, y1, y2 = values
+        slew, load_pf, settle = points[(i, j)]
+        window = (slew * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT) + settle) * 1e-9
+        reason = (unsettled_reason(y1, rail1, i1, leak_high, vdd, window)
+                  or unsettled_reason(y2, rail2, i2, leak_low, vdd, window))
+        if reason:
+            unsettled.append(((i, j), reason))
+            continue
         if min(d1, d2, s1, s2) <= 0:
             raise CharacteriseError(f"{job.folder}: point {i},{j} has a delay or slew that is not positive")
-        load = job.loads[j] * 1e-12
-        ramp = job.slews[i] * 1e-9 * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
-        window = ramp + settle_ns(job.loads[j]) * 1e-9
-        energy1 = -vdd * (q1 - l1 * window)
-        energy2 = -vdd * (q2 - l2 * window)
-        # the supply charges the load only on the rising output edge
-        if rise_out:
-            rise = {"delay": d1, "slew": s1, "energy": energy1 - load * vdd * vdd}
-            fall = {"delay": d2, "slew": s2, "energy": energy2}
-        else:
-            fall = {"delay": d1, "slew": s1, "energy": energy1}
-            rise = {"delay": d2, "slew": s2, "energy": energy2 - load * vdd * vdd}
-        table[(i, j)] = {"rise": rise, "fall": fall}
-    return table
+        where = f"{job.folder}: point {i},{j}"
+        # the pin rises in the first window and falls in the second; the load takes charge on a rising output
+        energy1 = internal_energy(vdd, q1, leak_high, window, load_pf * 1e-12, y1 - y0, rise_out, floor, where)
+        energy2 = internal_energy(vdd, q2, leak_low, window, load_pf * 1e-12, y2 - y1, not rise_out, floor, where)
+        first = {"delay": d1, "slew": s1, "energy": energy1}
+        second = {"delay": d2, "slew": s2, "energy": energy2}
+        table[(i, j)] = {"rise": first, "fall": second} if rise_out else {"rise": second, "fall": first}
+    return table, unsettled
+
+
+def delay_tables(queue, jobs, leakage, floors=None):
+    """The table of each delay job, with each point that has not settled run again in a longer window, up to
+    SETTLE_TRIES windows; returns ({id of first job: table}, every job run, retries included). leakage and
+    floors are keyed by (cell, corner), floors then by pin; without floors every pin has ENERGY_FLOOR_J."""
+    tables = {id(job): {} for job in jobs}
+    ran = list(jobs)
+    waiting = [(job, job) for job in jobs]
+    while waiting:
+        again = []
+        for first, job in waiting:
+            key = (job.cell.name, job.corner.name)
+            floor = floors[key][job.pin] if floors else ENERGY_FLOOR_J
+            table, unsettled = delay_results(job, leakage[key], floor)
+            tables[id(first)].update(table)
+            if not unsettled:
+                continue
+            if job.tries >= SETTLE_TRIES:
+                (i, j), reason = unsettled[0]
+                settle = next(p[4] for p in job.points if p[:2] == (i, j))
+                raise CharacteriseError(f"{first.folder}: point {i},{j} did not settle in {SETTLE_TRIES} windows, "
+                                        f"the last {settle:.1f} ns after the ramp: {reason}")
+            tries = job.tries + 1
+            points = [(i, j, slew, load, settle_ns(load, tries)) for i, j, slew, load, _ in job.points
+                      if (i, j) in dict(unsettled)]
+            again.append((first, delay_job(job.cell, job.corner, job.pin, job.side,
+                                           first.folder.parent / f"{first.folder.name}_try{tries}", points=points,
+                                           tries=tries)))
+        if again:
+            queue.run([job for _, job in again])
+            ran += [job for _, job in again]
+        waiting = again
+    return tables, ran
 
 
 def capacitance_results(job):
@@ -410,12 +532,13 @@ def capacitance_results(job):
 
 
 def leakage_results(job):
+    """(state, output, power, supply current) of each input state."""
     states = list(job.cell.states())
-    rows = parse_rows(job.log, "STATE", 2, (len(states), 1))
+    rows = parse_rows(job.log, "STATE", 3, (len(states), 2))
     found = []
-    for (index,), (power,) in rows.items():
+    for (index,), (power, current) in rows.items():
         state, output = states[index]
-        found.append((state, output, power))
+        found.append((state, output, power, current))
     return found
 
 
@@ -431,22 +554,34 @@ class Result:
 
 
 def characterise(specs, corner_list, folder, workers=None):
-    """Every table of every cell at every corner through one queue; returns results by (cell, corner)."""
+    """Every table of every cell at every corner through one queue, and the points that did not settle again in
+    longer windows; returns results by (cell, corner)."""
+    queue = Queue(workers)
     jobs = [job for corner in corner_list for spec in specs for job in jobs_for(spec, corner, folder)]
-    Queue(workers).run(jobs)
+    queue.run(jobs)
+    leakage = {(j.cell.name, j.corner.name): leakage_results(j) for j in jobs if j.kind == "leakage"}
+    currents = {key: {state_key(state): current for state, _, _, current in found} for key, found in leakage.items()}
+    capacitance, floors = {}, {}
+    for job in jobs:
+        if job.kind == "capacitance":
+            key = (job.cell.name, job.corner.name)
+            capacitance[key] = capacitance_results(job)
+            floors[key] = {pin: energy_floor(job.corner.vdd, max(c.values())) for pin, c in capacitance[key].items()}
+    tables, ran = delay_tables(queue, [j for j in jobs if j.kind == "delay"], currents, floors)
     results = {}
     for spec in specs:
         for corner in corner_list:
             mine = [j for j in jobs if j.cell is spec and j.corner == corner]
             arcs = {}
             for pin, sides, sense in spec.arcs():
-                tables = [delay_results(j) for j in mine if j.kind == "delay" and j.pin == pin]
+                found = [tables[id(j)] for j in mine if j.kind == "delay" and j.pin == pin]
                 merged = {}
-                for point in tables[0]:
-                    merged[point] = {edge: worst([t[point][edge] for t in tables]) for edge in ("rise", "fall")}
+                for point in found[0]:
+                    merged[point] = {edge: worst([t[point][edge] for t in found]) for edge in ("rise", "fall")}
                 arcs[pin] = {"sense": sense, "table": merged}
-            capacitance = capacitance_results(next(j for j in mine if j.kind == "capacitance"))
-            leakage = leakage_results(next(j for j in mine if j.kind == "leakage"))
-            results[(spec.name, corner.name)] = Result(spec, corner, arcs, capacitance, leakage,
-                                                       sum(j.transients for j in mine), sum(j.cpu for j in mine))
+            spent = [j for j in ran if j.cell is spec and j.corner == corner]
+            spent += [j for j in mine if j.kind != "delay"]
+            results[(spec.name, corner.name)] = Result(spec, corner, arcs, capacitance[(spec.name, corner.name)],
+                                                       leakage[(spec.name, corner.name)],
+                                                       sum(j.transients for j in spent), sum(j.cpu for j in spent))
     return results

@@ -43,7 +43,7 @@ def when(state):
 
 def cell_lines(result):
     spec = result.cell
-    leakage = [(state, power) for state, _, power in result.leakage]
+    leakage = [(state, power) for state, _, power, _ in result.leakage]
     if not leakage:
         raise LibertyError(f"{spec.name}: no leakage states")
     lines = [f"  cell ({spec.name}) {{", f"    area : {spec.area:.4f};",

@@ -28,7 +28,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
-Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-19 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
+Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-20 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
 
 | cell | corner | A to Y rise | A to Y fall | A | B | C |
 |---|---|---|---|---|---|---|
@@ -39,9 +39,28 @@ The last three columns are the input pin capacitances.
 
 ## Characterisation
 
-`make lib` characterises every signed-off cell at the two CI corners of `signoff/wistick.limits.toml` on the netlists that `signoff extract` writes. Each job is one table of one cell at one corner and runs as its own ngspice session with one thread, in its own folder under `build/char/`. As many sessions run at once as there are cores. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, delays are taken at 50 %, slews from 20 % to 80 %, and the time step is at most 5 ps. The delay tables use 5 of the kit's 7 slews and loads, with its end points. An arc whose output depends on other inputs is simulated in every side state that lets the output follow, and each table point keeps the slowest state. Internal energy is the supply energy of each edge less leakage and, on a rising output, the load's CV2. Leakage is the power of every source in each input state.
+`make lib` characterises every signed-off cell at the two CI corners of `signoff/wistick.limits.toml` on the netlists that `signoff extract` writes. Each job is one table of one cell at one corner and runs as its own ngspice session with one thread, in its own folder under `build/char/`. As many sessions run at once as there are cores. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, delays are taken at 50 %, slews from 20 % to 80 %, and the time step is at most 5 ps. The delay tables use 5 of the kit's 7 slews and loads, with its end points. An arc whose output depends on other inputs is simulated in every side state that lets the output follow, and each table point keeps the slowest state. Leakage is the power of every source in each input state.
 
-The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-19, on 8 cores, `make lib` ran 153 transients for wi_maj3_1 at each corner, 306 in all, in 2.9 CPU-minutes.
+Each table point is one transient in which the pin rises and then falls. Each edge has a window of its ramp and a settling time of 1 ns + 25 ns/pF x load, so that the window grows with the slew and the load. An edge has settled when, at the end of its window, the output is within 1 % of VDD of its rail and the supply current, averaged over the window's last 0.2 ns, is within a margin of the supply's leakage current in the new input state (from the leakage job). The margin is the current that, flowing for as long again as the window, would carry 0.1 fJ: 59 nA for a 1.42 ns window at 1.2 V, 11 nA for an 8.7 ns one at 1.08 V. The current is averaged because a value at one time point can be far off: in the last picoseconds of a transient ngspice gave 30 nA into the supply of sg13g2_a21oi_1 where 10 ps earlier it gave the leakage. A point where either edge has not settled runs again with a settling time twice as long, up to four windows in all (eight times the first), and a point that has not settled in the fourth is an error that names it.
+
+Internal energy is the supply's energy over the edge's window, less the leakage of the new input state over the window, less the charge that the load took from the supply: nothing on a falling output, and load x VDD x the output's swing over the window on a rising one. An input edge can give energy back to the supply through its own gate coupling, so an internal energy may be slightly negative; one below -(0.2 fJ + the pin's capacitance x VDD^2) is an error that names the point.
+
+`tests/test_characterise.py` checks the accounting three ways: by hand; on a stand-in cell (`tests/cases/energy/rc_buf.spice`, ideal switches and a 2 kohm resistor charging 10 fF inside the cell), where every rising edge must give 10 fF x VDD^2 = 14.4 fJ within 2 % and every falling one zero; and at the heaviest point of wi_maj3_1 (0.0966 ns, 0.3 pF, slow_1p08V_125C, A with B high and C low), where the two edges together must lie within 5 % of one whole cycle integrated at a 1 ps step (`tests/cases/energy/maj3_cycle_1ps.sp`). On 2026-12-20 the stand-in gave 14.357 fJ to 14.398 fJ on the rise and at most 0.0002 fJ in magnitude on the fall over all 25 points, and wi_maj3_1 gave 3.70 fJ + 11.51 fJ = 15.21 fJ against 15.10 fJ for the whole cycle; that point took its second window.
+
+`benches/kit_cells_study.py` characterises kit cells on the netlists that `signoff extract` writes and compares them with the kit's Liberty. Its run of 2026-12-20, from the sources of this commit, gave:
+
+| cell | corner | median delay error | median slew error | energy, ours over the kit's | least internal energy |
+|---|---|---|---|---|---|
+| sg13g2_a21oi_1 | typ_1p20V_25C | -3.7 % | -2.6 % | 1.06 | -0.49 fJ, B1 falling output, 0.0966 ns, 1 fF |
+| sg13g2_nand2_1 | typ_1p20V_25C | -2.9 % | -0.7 % | 1.10 | -0.41 fJ, A falling output, 0.0966 ns, 1 fF |
+| sg13g2_inv_2 | typ_1p20V_25C | +2.2 % | +5.9 % | 1.05 | -1.60 fJ, A falling output, 0.0186 ns, 1 fF |
+| sg13g2_a21oi_1 | slow_1p08V_125C | -3.3 % | -1.1 % | 1.06 | -0.29 fJ, B1 falling output, 0.0966 ns, 1 fF |
+| sg13g2_nand2_1 | slow_1p08V_125C | -2.6 % | -0.3 % | 1.12 | -0.23 fJ, A falling output, 0.0966 ns, 1 fF |
+| sg13g2_inv_2 | slow_1p08V_125C | -0.8 % | +0.5 % | 1.03 | -1.22 fJ, A falling output, 0.0966 ns, 1 fF |
+
+The errors are medians over every point of our grid that the kit's tables hold (5 of 25 for sg13g2_inv_2, whose loads differ); the energy column is the sum of our rise and fall energies over the sum of the kit's at the same points. Before the settle rule and the accounting above, sg13g2_a21oi_1 gave down to -44 fJ at 0.18 pF and 0.3 pF at slow_1p08V_125C. The least energies now lie at the lightest load, on the edge where the input rises and couples charge into the supply.
+
+The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-20, on 8 cores, `make lib` ran 173 transients for wi_maj3_1 at typ_1p20V_25C and 231 at slow_1p08V_125C, 404 in all, in 6.2 CPU-minutes; before the settle rule it ran 306 in 2.9 CPU-minutes. The longer windows at heavy loads at the slow corner are most of the difference.
 
 ## Commands
 
