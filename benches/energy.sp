@@ -85,8 +85,8 @@ xbddff50 pddff50 ddff50 vbddff50 0 sg13g2_buf_1
 xrddff50 rddff50 ddff50 vrddff50 0 sg13g2_buf_1
 cqdff50 qdff50 0 5.0f
 xdff50 qdff50 qndff50 pcdff50 pddff50 vsdff50 vsdff50 0 sg13g2_dfrbp_1
-* clock pin charge of each cell, D held low
-vcp cp 0 pwl(0 0 10.0n 0 10.1n '{vdd}')
+* clock pin charge of each cell, D held low, Q at 0 before the measured edge
+vcp cp 0 pwl(0 0 5n 0 5.1n '{vdd}' 7.5n '{vdd}' 7.6n 0 10n 0 10.1n '{vdd}')
 vpdet cp pdet 0
 vpdff cp pdff 0
 vsp vsp 0 {vdd}

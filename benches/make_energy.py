@@ -20,6 +20,14 @@ LEAD_BITS = 2
 STEP_PS = 20
 
 
+def clock_pin_source(edge_ns):
+    """CLK rising at edge_ns after a rise at edge_ns - 5 ns and a fall at edge_ns - 2.5 ns, each edge 0.1 ns."""
+    points = ["0 0"]
+    for at, low, high in ((edge_ns - 5, "0", "'{vdd}'"), (edge_ns - 2.5, "'{vdd}'", "0"), (edge_ns, "0", "'{vdd}'")):
+        points.append(f"{at:g}n {low} {at + 0.1:g}n {high}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def sequence(activity, chooser):
     """Bits whose chance of differing from the one before is the activity."""
     bits = [chooser.randint(0, 1)]
@@ -82,9 +90,10 @@ def main():
             tag = f"{'det' if cell == 'wi_detff_1' else 'dff'}{activity:02d}"
             lines += [f"* {cell}, {activity} % activity"] + stage(tag, cell, period, bits, stop_ns)
             tags.append(tag)
-    # clock pins alone: one ramp from an ideal source, charge over swing
-    ramp = f"pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n '{{vdd}}')"
-    lines += ["* clock pin charge of each cell, D held low",
+    # clock pins alone: the charge of one rising ramp from an ideal source, over the swing. A rising, a falling
+    # and the measured rising edge, all with D low, so that both cells hold 0 and no stored value changes there
+    ramp = clock_pin_source(start_ns)
+    lines += ["* clock pin charge of each cell, D held low, Q at 0 before the measured edge",
               f"vcp cp 0 {ramp}", "vpdet cp pdet 0", "vpdff cp pdff 0", "vsp vsp 0 {vdd}",
               "xpdet pdet 0 qpdet vsp 0 wi_detff_1", "xpdff qpdff qnpdff pdff 0 vsp vsp 0 sg13g2_dfrbp_1"]
     lines += [".control", "set num_threads=1", f"tran 1p {stop_ns}n 0 {STEP_PS}p",

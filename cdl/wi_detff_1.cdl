@@ -5,25 +5,25 @@ MN_NI Db D VSS VSS sg13_lv_nmos m=1 w=0.420u l=130.00n ng=1
 MP_P3 hx CLK VDD VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MP_P1 X Db hx VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MN_N1 X Db VSS VSS sg13_lv_nmos m=1 w=0.500u l=130.00n ng=1
-MP_P3b hm CLK VDD VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
+MP_P3b hm CLK VDD VDD sg13_lv_pmos m=1 w=0.480u l=130.00n ng=1
 MP_P2 MID X hm VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MN_N2 MID X VSS VSS sg13_lv_nmos m=1 w=0.500u l=130.00n ng=1
-MN_N4 fy CLK VSS VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
+MN_N4 fy CLK VSS VSS sg13_lv_nmos m=1 w=0.300u l=130.00n ng=1
 MP_P7 Y MID VDD VDD sg13_lv_pmos m=1 w=0.800u l=130.00n ng=1
 MN_N7 Y MID fy VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
-MN_N4b fq CLK VSS VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
+MN_N4b fq CLK VSS VSS sg13_lv_nmos m=1 w=0.300u l=130.00n ng=1
 MP_P8 QT Y VDD VDD sg13_lv_pmos m=1 w=0.800u l=130.00n ng=1
 MN_N8 QT Y fq VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
-MN_N5 fxn CLK VSS VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
+MN_N5 fxn CLK VSS VSS sg13_lv_nmos m=1 w=0.300u l=130.00n ng=1
 MN_N9 Xn Db fxn VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
 MP_P9 Xn Db VDD VDD sg13_lv_pmos m=1 w=0.800u l=130.00n ng=1
-MN_N5b fmn CLK VSS VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
+MN_N5b fmn CLK VSS VSS sg13_lv_nmos m=1 w=0.300u l=130.00n ng=1
 MN_N10 MIDn Xn fmn VSS sg13_lv_nmos m=1 w=0.600u l=130.00n ng=1
 MP_P10 MIDn Xn VDD VDD sg13_lv_pmos m=1 w=0.800u l=130.00n ng=1
 MP_P6 hyn CLK VDD VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MP_P11 Yn MIDn hyn VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MN_N11 Yn MIDn VSS VSS sg13_lv_nmos m=1 w=0.500u l=130.00n ng=1
-MP_P6b hqn CLK VDD VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
+MP_P6b hqn CLK VDD VDD sg13_lv_pmos m=1 w=0.480u l=130.00n ng=1
 MP_P12 QT Yn hqn VDD sg13_lv_pmos m=1 w=0.960u l=130.00n ng=1
 MN_N12 QT Yn VSS VSS sg13_lv_nmos m=1 w=0.500u l=130.00n ng=1
 MP_PMB MIDb MID VDD VDD sg13_lv_pmos m=1 w=0.150u l=130.00n ng=1

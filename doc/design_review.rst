@@ -141,7 +141,11 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - medium
      - wi_detff_1 schematic CLK pin 10.3 fF against 3.74 fF for sg13g2_dfrbp_1
      - a sizing study of the clocked devices before the layout
-     - not built yet (``plan:review:clock_load``)
+     - ``benches/clock_load_study.py``, its run of 2026-12-20 and its table in ``doc/wi_detff.rst`` (Clock load);
+       the chosen clocked widths are in the schematic, which signoff holds to hold and write at both CI corners
+       and at the make-corners corners; ``tests/test_clock_load_study.py`` checks the study's pin measurement on
+       plain capacitors, its clock-to-Q and constraint measurements against the kit's Liberty for
+       sg13g2_dfrbp_1, and its choice
    * - R15
      - the project judges locked rows itself
      - high
@@ -172,7 +176,9 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - medium
      - the shared-device study kept keepers sized for split stages
      - each shared pair tried with keepers designed for it
-     - not built yet (``plan:review:clock_load``)
+     - the clock-load study tries each pair shared on its own, with keepers on the pair's nets at two sizes; every
+       shared form missed the hold row on the schematic, so each pair stays split and stands in
+       ``signoff/pending`` as ``plan:detff:split_*`` with its figures
    * - R19
      - the strike benches do not fit CI
      - high

@@ -49,21 +49,22 @@ PI, NI    pmos, nmos   0.64,  0.13  input inverter, Db = !D
 P3        pmos         0.96   0.13  clocked head of the X stage (paper P3)
 P1, N1    pmos, nmos   0.96,  0.13  X stage of the upper master
                        0.50
-P3b       pmos         0.96   0.13  clocked head of the MID stage
+P3b       pmos         0.48   0.13  clocked head of the MID stage
 P2, N2    pmos, nmos   0.96,  0.13  MID stage of the upper master
                        0.50
-N4        nmos         0.60   0.13  clocked foot of the Y stage (paper N4)
+N4        nmos         0.30   0.13  clocked foot of the Y stage (paper N4)
 P7, N7    pmos, nmos   0.80,  0.13  Y stage of the upper slave
                        0.60
-N4b       nmos         0.60   0.13  clocked foot of the QT stage
+N4b       nmos         0.30   0.13  clocked foot of the QT stage
 P8, N8    pmos, nmos   0.80,  0.13  upper slave's driver of QT
                        0.60
-N5, N5b    nmos        0.60   0.13  clocked feet of the lower master (paper N5)
+N5, N5b    nmos        0.30   0.13  clocked feet of the lower master (paper N5)
 N9, P9    nmos, pmos   0.60,  0.13  Xn stage
                        0.80
 N10,      nmos, pmos   0.60,  0.13  MIDn stage
 P10                    0.80
-P6, P6b    pmos        0.96   0.13  clocked heads of the lower slave (paper P6)
+P6        pmos         0.96   0.13  clocked head of the Yn stage (paper P6)
+P6b       pmos         0.48   0.13  clocked head of the QT stage of the lower slave
 P11,      pmos, nmos   0.96,  0.13  Yn stage
 N11                    0.50
 P12,      pmos, nmos   0.96,  0.13  lower slave's driver of QT
@@ -99,7 +100,7 @@ Input inverter.
    Each master and slave inverts twice and the output stage once, so D is inverted at the input to give Q = D. The paper's D'' is the same signal.
 
 One clocked device for each stage.
-   The paper shares one clocked device between the two stages of each master and slave. While that device is off, the shared head or foot joins the two stages: in the upper master, P1 and P2 connect MID to X through the head when Db and X are low, and in the upper slave N7 and N8 connect Y to QT through the foot while the lower slave drives QT. Each stage now has its own clocked device (P3 and P3b, N4 and N4b, N5 and N5b, P6 and P6b), which gives ten clocked gates in all with the keepers' N3 and P5. ``benches/shared_clock_study.py`` runs a copy of the schematic with one shared clocked device in each master and slave and the same keepers. Its run of 2026-12-19 at typ_1p20V_25C and 25 C stored 4 of 32 edges wrongly in the function bench and gave a hold figure of 100 % of VDD.
+   The paper shares one clocked device between the two stages of each master and slave. While that device is off, the shared head or foot joins the two stages: in the upper master, P1 and P2 connect MID to X through the head when Db and X are low, and in the upper slave N7 and N8 connect Y to QT through the foot while the lower slave drives QT. Each stage therefore has its own clocked device (P3 and P3b, N4 and N4b, N5 and N5b, P6 and P6b), which gives ten clocked gates in all with the keepers' N3 and P5. The clock-load study (below) tried each buffer with one shared device on its own, with keepers that act on the buffer's nets themselves at two sizes; every shared form missed the hold row on the schematic, from 23 % to 53 % of VDD. Each buffer therefore stays split, which departs from the brief, and stands in ``signoff/pending`` as ``plan:detff:split_*``. An earlier study of 2026-12-19, with all four buffers shared at once and the keepers of the split form, stored 4 of 32 edges wrongly; its script has been replaced by the clock-load study.
 
 Keepers of MID and MIDn driven from MIDb and MIDnb.
    The paper holds MID from the slave's node. That node still holds its old value just after the rising edge, when the keeper foot N3 turns on. In the first hold run at typ_1p20V_25C the keeper then pulled MID low at the edge and the upper half stored the wrong value (hold figure 100 % of VDD). Two minimum inverters give MIDb and MIDnb, which follow MID and MIDn at once.
@@ -125,21 +126,21 @@ write       2.5 ns phases with D changing in two phases out of three; the worst 
             the phase
 =========== ==========================================================================================
 
-signoff runs the hold and write decks as [[bench]] entries. Until wi_detff_1 is drawn, its [[cell]] has no layout, and signoff holds the schematic (``build/views/cdl/wi_detff_1.cdl``) to the locked rows in the items ``hold/schematic`` and ``write/schematic``; the rows themselves stay open in ``signoff/pending`` until the extracted netlist exists. ``signoff run signoff/wistick.toml`` runs them at the two CI corners, and ``make corners`` runs ``signoff/wistick_corners.toml``, which adds ff at 1.32 V and -40 C, ss at -40 C, tt at 125 C, and mos_sf and mos_fs at 1.08 V, -40 C and 125 C. The locked hold row is run at 25 C and 125 C at every corner, whatever the corner's own temperature, so hold at -40 C is not part of it. The figures below are from ``spec/values.csv`` of ``make corners`` on 2026-12-20 from the sources of this commit; the two CI corners gave the same values in ``signoff run signoff/wistick.toml``.
+signoff runs the hold and write decks as [[bench]] entries. Until wi_detff_1 is drawn, its [[cell]] has no layout, and signoff holds the schematic (``build/views/cdl/wi_detff_1.cdl``) to the locked rows in the items ``hold/schematic`` and ``write/schematic``; the rows themselves stay open in ``signoff/pending`` until the extracted netlist exists. ``signoff run signoff/wistick.toml`` runs them at the two CI corners, and ``make corners`` runs ``signoff/wistick_corners.toml``, which adds ff at 1.32 V and -40 C, ss at -40 C, tt at 125 C, and mos_sf and mos_fs at 1.08 V, -40 C and 125 C. The locked hold row is run at 25 C and 125 C at every corner, whatever the corner's own temperature, so hold at -40 C is not part of it. The figures below, for the schematic with the clocked widths that the clock-load study chose, are from ``spec/values.csv`` of ``make corners`` on 2026-12-20 from the sources of this commit.
 
 ================ ======= ================ ================ ==================
 corner           models  hold at 25 C     hold at 125 C    write (% of phase)
                          (% of VDD)       (% of VDD)
 ================ ======= ================ ================ ==================
-typ_1p20V_25C    mos_tt  0.15             0.09             7.6
-slow_1p08V_125C  mos_ss  0.28             0.36             10.8
-fast_1p32V_m40C  mos_ff  0.06             0.05             5.2
-slow_1p08V_m40C  mos_ss  0.28             0.36             11.4
-typ_1p20V_125C   mos_tt  0.15             0.09             7.5
-sf_1p08V_m40C    mos_sf  0.46             0.15             8.1
-sf_1p08V_125C    mos_sf  0.46             0.15             7.9
-fs_1p08V_m40C    mos_fs  0.52             0.26             13.7
-fs_1p08V_125C    mos_fs  0.52             0.26             10.3
+typ_1p20V_25C    mos_tt  0.28             0.13             7.8
+slow_1p08V_125C  mos_ss  0.41             0.41             11.0
+fast_1p32V_m40C  mos_ff  0.06             0.06             5.3
+slow_1p08V_m40C  mos_ss  0.41             0.41             11.7
+typ_1p20V_125C   mos_tt  0.28             0.13             7.7
+sf_1p08V_m40C    mos_sf  0.23             0.27             8.3
+sf_1p08V_125C    mos_sf  0.23             0.27             8.1
+fs_1p08V_m40C    mos_fs  0.44             0.27             14.4
+fs_1p08V_125C    mos_fs  0.44             0.27             10.6
 ================ ======= ================ ================ ==================
 
 The limits are 10 % of VDD for hold and 50 % of the phase for write. The write figure is taken at the corner's own temperature.
@@ -148,7 +149,7 @@ The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up 
 
 ``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and once the layout exists signoff's logic check holds the cell. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
 
-The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. It is a [[fault]] entry of ``signoff/wistick.toml``, and signoff plants it in a copy of the project, rebuilds the CDL and expects ``spec:hold/schematic`` to fail. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level. On 2026-12-20, ``signoff sim signoff/wistick.toml hold --schematic`` on a patched copy gave a hold figure of 100 % to 100.39 % of VDD at all four points (both CI corners at 25 C and 125 C), against 0.09 % to 0.36 % unpatched.
+The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. It is a [[fault]] entry of ``signoff/wistick.toml``, and signoff plants it in a copy of the project, rebuilds the CDL and expects ``spec:hold/schematic`` to fail. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level. On 2026-12-20, ``signoff sim signoff/wistick.toml hold --schematic`` on a patched copy gave a hold figure of 47.5 % to 100.8 % of VDD at the four points (both CI corners at 25 C and 125 C), against 0.13 % to 0.41 % unpatched.
 
 Keeper size
 -----------
@@ -166,21 +167,86 @@ keeper W/L (um) write (% of phase)   hold (% of VDD)   note
 0.30/1.00       16.0                 0.10
 =============== ==================== ================= ==============================================
 
+That run was made with the clocked widths before the clock-load study; the chosen widths keep the keepers at 0.15/0.30 um and pass hold and write at every corner (table above).
+
 At 0.13 um a minimum keeper wins against its writer at mos_fs, 1.08 V and -40 C, so a net never reaches its new rail and the stored value is lost. 0.15/0.30 passes at every keeper corner with the write well inside its limit, and a longer keeper holds a struck node with less current, so 0.15/0.30 is kept on the schematic. A 0.15 um diffusion cannot hold a contact, whose least Activ width is 0.30 um. The layout must therefore either widen the diffusion at each keeper contact or use 0.30 um keepers, which need about 1 um of length for the same margin.
+
+Clock load
+----------
+
+The dual-edge cell is meant to cut clock power, and the schematic's CLK pin ate the saving: 10.24 fF against 3.77 fF for sg13g2_dfrbp_1. ``benches/clock_load_study.py`` sized the clocked devices before the layout. Its run of 2026-12-20 on the schematic before this change (about 70 minutes on 8 cores, every ngspice session with one thread) tried, each on its own: every clocked head or foot of the data path at half width, the second stage of each buffer apart from the first; the keepers' clocked N3 and P5 0.50 um long; and each buffer with one clocked device shared by its two stages, its keepers acting on the buffer's nets themselves at 0.15/0.30 um and at 0.30/0.13 um. Then it put together the changes that passed and drew less energy at 5 % than the present schematic: those within the clock-to-Q bound (``together``), all of them (``together_any_delay``), and every clocked device at half width (``together_all_half``).
+
+Each variant's columns: the CLK pin as charge over swing of one rising ramp from an ideal source with D low and no stored value changing, as ``benches/energy.sp`` measures it; energy per bit at 5 %, 15 % and 50 % data activity from ``benches/energy.sp`` (the ratio is over sg13g2_dfrbp_1 with the same drivers, data and load); clock-to-Q of the four arcs at 0.0966 ns on CLK and 23.4 fF on Q, in ps; setup and hold against each clock edge, the larger of D rising and falling, where clock-to-Q has grown by 10 %, in ps; the stored edges the function bench got wrong at the keeper design corners; the nets that float at switch level ("-" where the switch-level walk did not settle); the transistors and their summed width; and the hold and write figures that ``signoff sim --schematic`` printed at the two CI corners and the make-corners corners, with its verdict. All but the last two columns are at typ_1p20V_25C. sg13g2_dfrbp_1 gave 280 ps (CLK rise, Q rise) and 249 ps (Q fall) at the same point.
+
+============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
+variant                       CLK (fF) 5 % (fJ/bit) ratio 5 % ratio 15 % ratio 50 % rise, Q rise rise, Q fall fall, Q rise fall, Q fall
+============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
+present                       10.24    13.7         0.46      0.50       0.75       204          258          305          218
+narrow_P3                     9.58     13.3         0.45      0.48       0.75       204          258          324          218
+narrow_P3b                    9.54     13.2         0.44      0.48       0.74       204          259          305          218
+narrow_N4                     9.73     13.2         0.44      0.48       0.73       205          269          305          218
+narrow_N4b                    9.77     13.3         0.45      0.48       0.74       254          258          306          215
+narrow_N5                     9.73     13.5         0.45      0.49       0.76       204          283          305          218
+narrow_N5b                    9.76     13.4         0.45      0.48       0.74       205          259          306          218
+narrow_P6                     9.58     13.3         0.45      0.48       0.74       204          258          422          219
+narrow_P6b                    9.54     13.2         0.44      0.48       0.74       201          259          305          276
+keeper_clock_long             10.79    14.2         0.48      0.51       0.77       205          259          305          218
+shared_upper_master_0.15_0.30 8.93     14.5         0.49      0.52       0.94       204          258          295          218
+shared_upper_master_0.30_0.13 8.93     18.0         0.60      0.64       1.35       204          258          297          218
+shared_upper_slave_0.15_0.30  9.27     19.9         0.67      0.81       1.37       215          257          304          220
+shared_upper_slave_0.30_0.13  9.27     27.1         0.91      1.17       2.06       242          267          308          222
+shared_lower_master_0.15_0.30 9.27     19.1         0.64      0.78       1.33       205          244          303          218
+shared_lower_master_0.30_0.13 9.27     25.8         0.87      1.12       1.99       205          280          300          218
+shared_lower_slave_0.15_0.30  8.93     15.7         0.53      0.56       1.09       205          256          286          223
+shared_lower_slave_0.30_0.13  8.93     19.4         0.65      0.68       1.53       208          256          441          228
+together                      6.90     11.1         0.37      0.41       0.68       248          292          308          271
+together_any_delay            6.25     10.6         0.36      0.39       0.67       248          292          326          271
+together_all_half             5.60     10.1         0.34      0.38       0.66       247          291          436          271
+============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
+
+============================= ========== ========== ========= ========= =========== ======== === ====== ============ ========= ================
+variant                       setup rise setup fall hold rise hold fall wrong edges floating MOS W (um) hold (% VDD) write (%) hold/write
+============================= ========== ========== ========= ========= =========== ======== === ====== ============ ========= ================
+present                       180        159        75        82        0           0        46  23.30  0.52         13.65     met/met
+narrow_P3                     180        159        75        110       0           0        46  22.82  0.21         13.82     met/met
+narrow_P3b                    216        159        75        82        0           0        46  22.82  0.55         13.65     met/met
+narrow_N4                     180        159        75        82        0           0        46  23.00  0.52         13.64     met/met
+narrow_N4b                    180        159        75        82        0           0        46  23.00  0.51         14.22     met/met
+narrow_N5                     173        173        96        82        0           0        46  23.00  0.54         13.66     met/met
+narrow_N5b                    180        188        75        82        0           0        46  23.00  0.47         13.78     met/met
+narrow_P6                     180        159        75        96        2           0        46  22.82  0.51         -         met/not measured
+narrow_P6b                    180        159        75        82        0           0        46  22.82  0.52         13.71     met/met
+keeper_clock_long             173        159        75        89        0           0        46  23.30  0.52         13.67     met/met
+shared_upper_master_0.15_0.30 180        166        75        54        0           -        45  22.34  31.70        13.66     missed/met
+shared_upper_master_0.30_0.13 188        166        75        61        0           -        45  22.64  41.71        13.59     missed/met
+shared_upper_slave_0.15_0.30  180        159        75        89        0           0        45  22.70  50.20        13.31     missed/met
+shared_upper_slave_0.30_0.13  195        159        75        89        0           0        45  23.00  41.06        13.55     missed/met
+shared_lower_master_0.15_0.30 180        180        54        82        0           -        45  22.70  48.09        13.35     missed/met
+shared_lower_master_0.30_0.13 173        216        82        82        0           -        45  23.00  52.93        12.83     missed/met
+shared_lower_slave_0.15_0.30  180        166        75        82        0           -        45  22.34  39.32        11.26     missed/met
+shared_lower_slave_0.30_0.13  180        152        75        96        0           -        45  22.64  23.25        30.92     missed/met
+together                      216        188        96        82        0           0        46  21.14  0.44         14.44     met/met
+together_any_delay            216        188        96        110       0           0        46  20.66  0.50         14.29     met/met
+together_all_half             216        188        96        124       2           0        46  20.18  0.48         -         met/not measured
+============================= ========== ========== ========= ========= =========== ======== === ====== ============ ========= ================
+
+Every shared form missed the hold row, by 23 % to 53 % of VDD: while the shared device is off, the two stages join through it and their keepers fight. Half-width P6 stored 2 edges wrongly and its write bench found no edge at mos_fs, -40 C; half-width P3 slowed the CLK-fall arc to 324 ps. Longer keeper clock devices added gate area to CLK.
+
+The study picks the variant with the least energy per bit at 5 % among those that pass every bench and whose slowest arc is at most 1.1 times sg13g2_dfrbp_1's slowest (308 ps). It picked ``together``: P3b and P6b at 0.48 um, and N4, N4b, N5 and N5b at 0.30 um, which the schematic now has. Its CLK pin is 6.90 fF, 1.83 times sg13g2_dfrbp_1's 3.77 fF (the goal is at most twice), and it stores a bit at 5 % activity for 0.37 times the kit flip-flop's energy (the goal is at most 0.40). Its slowest arc, CLK falling with Q rising, is 308 ps against 305 ps before; its setup grew to 216 ps on the rising edge and 188 ps on the falling edge. ``tests/test_clock_load_study.py`` runs the study's measurements on plain capacitors (the pin within 5 %) and on sg13g2_dfrbp_1 against the kit's Liberty (clock-to-Q within 6 %, setup and hold within 20 ps), and its choice on made-up variants.
 
 Energy
 ------
 
-``benches/energy.sp`` compares wi_detff_1 at a 100 MHz clock with the kit's sg13g2_dfrbp_1 at 200 MHz, so that both store 200 Mb/s. Both take the same fixed-seed sequence of 100 bits at each data activity. CLK and D of each cell come from sg13g2_buf_1 buffers, and Q of each carries 5 fF. The energy per bit counts the cell's supply and the energy that each buffer draws beyond an unloaded twin with the same input. ``make energy`` ran it on the schematic at typ_1p20V_25C, 25 C, on 2026-12-19:
+``benches/energy.sp`` compares wi_detff_1 at a 100 MHz clock with the kit's sg13g2_dfrbp_1 at 200 MHz, so that both store 200 Mb/s. Both take the same fixed-seed sequence of 100 bits at each data activity. CLK and D of each cell come from sg13g2_buf_1 buffers, and Q of each carries 5 fF. The energy per bit counts the cell's supply and the energy that each buffer draws beyond an unloaded twin with the same input. The clock-load study ran it on the chosen schematic at typ_1p20V_25C, 25 C, on 2026-12-20:
 
 ========== ======================= ======================= ============
 activity   wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
 ========== ======================= ======================= ============
-5 %        13.7                    29.8                    0.46
-15 %       15.3                    30.8                    0.50
-50 %       31.3                    41.6                    0.75
+5 %        11.1                    29.8                    0.37
+15 %       12.6                    30.8                    0.41
+50 %       28.3                    41.6                    0.68
 ========== ======================= ======================= ============
 
-The clock pin is the largest share at low activity. The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 10.3 fF for wi_detff_1 and 3.74 fF for sg13g2_dfrbp_1. One rising edge every two bits at 1.2 V then gives 10.3 fF x 1.44 V2 / 2 = 7.43 fJ per bit for wi_detff_1, against 7.96 fJ measured at the clock buffer, and one edge every bit gives 5.39 fJ for sg13g2_dfrbp_1, against 5.91 fJ. Both agree within 10 %. The ten clocked gates of wi_detff_1 present almost three times the clock load of the kit's flip-flop, and at 5 % activity the clock pin is 7.96 of its 13.7 fJ per bit. Its clock toggles half as often, and the rest of its energy per bit is about a quarter of sg13g2_dfrbp_1's at that activity.
+The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 6.87 fF for wi_detff_1 and 3.77 fF for sg13g2_dfrbp_1 (the study's own pin deck gave 6.90 fF). One rising edge every two bits at 1.2 V then gives 6.87 fF x 1.44 V2 / 2 = 4.94 fJ per bit for wi_detff_1, against 5.43 fJ measured at the clock buffer, and one edge every bit gives 5.42 fJ for sg13g2_dfrbp_1, against 5.89 fJ. Both agree within 10 %, the buffer's own switching being the rest. At 5 % activity the clock is 5.43 of wi_detff_1's 11.1 fJ per bit, now less than the kit flip-flop's 5.89 fJ.
 
 These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the layout exists.

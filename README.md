@@ -24,7 +24,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
-| wi_detff_1 | dual-edge D flip-flop | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
+| wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
 
 The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
@@ -81,6 +81,7 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `wistick floating wi_detff_1` | the switch-level walk of every input vector and stored state; each gate-driving net without a path to a rail |
 | `make function` | the function bench on the wi_detff_1 schematic at the keeper design corners; fails when a stored edge is wrong |
 | `make benches` | the hold and write figures of the wi_detff_1 schematic at the keeper design corners, for studies; they are judged by signoff alone |
+| `.venv/bin/python benches/clock_load_study.py` | the clock-load study of wi_detff_1 (about an hour on 8 cores): each variant's CLK pin, energy, clock-to-Q, setup, hold and benches, and the variant it picks |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
 | `make decks` | the bench decks in `benches/` written again by their generators |
 
