@@ -145,7 +145,7 @@ fs_1p08V_125C    mos_fs  0.44             0.27             10.6
 
 The limits are 10 % of VDD for hold and 50 % of the phase for write. The write figure is taken at the corner's own temperature.
 
-The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up to 2 us, and at its default of 1e-3 a driven node drifts: at mos_ss, 1.08 V and 25 C the figure was 5.63 % of VDD at 1e-3, 0.28 % at 1e-4, 0.011 % at 1e-5 and 0.0019 % at 1e-6, and at 1e-3 MIDb, an inverter output, sat 54 mV above VDD. These four runs were made on 2026-12-20 from signoff's deck of that point, with only the reltol option changed. 1e-4 is the characteriser's tolerance; the figure it leaves is at most 0.3 % of VDD of numerical drift against a limit of 10 %.
+The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up to 2 us, and at its default of 1e-3 a driven node drifts: at mos_ss, 1.08 V and 25 C the figure was 5.63 % of VDD at 1e-3, 0.28 % at 1e-4, 0.011 % at 1e-5 and 0.0019 % at 1e-6, and at 1e-3 MIDb, an inverter output, sat 54 mV above VDD. These four runs were made on 2026-12-20 from signoff's deck of that point, on the schematic before the clock-load study changed its clocked widths, with only the reltol option changed. 1e-4 is the characteriser's tolerance; the figure it leaves is at most 0.3 % of VDD of numerical drift against a limit of 10 %.
 
 ``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and once the layout exists signoff's logic check holds the cell. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
 
