@@ -29,7 +29,7 @@ $(VENV)/installed: pyproject.toml
 build: venv
 	rm -rf build/views/lef build/views/cdl build/gds build/netlist build/extracted
 	for cell in $(CELLS); do $(WISTICK) build $$cell --out build || exit 1; done
-	for cell in $(SCHEMATIC_CELLS); do $(WISTICK) build $$cell --schematic --out build || exit 1; done
+	$(MAKE) --no-print-directory schematics
 
 pex: build
 	signoff extract $(CONFIG) $(CELLS)

@@ -132,10 +132,6 @@ def devices(cdl):
     return count, round(width, 3)
 
 
-def ramp_ns(slew_ns):
-    return slew_ns * 100 / (ch.SLEW_HIGH_PCT - ch.SLEW_LOW_PCT)
-
-
 def pin_deck(instance, node="cp"):
     """Charge into a pin over one rising ramp from an ideal source, over the swing, as benches/energy.sp measures
     the clock pin: a rise, a fall and the measured rise at 10 ns, and the charge from 9.5 ns to 12 ns. instance
@@ -151,7 +147,7 @@ def edges_deck(cell_line, sampled):
     """CLK of period 2 x PHASE_NS, a rising edge first at PHASE_NS, and D set half a phase before each edge to the
     value that edge samples; Q carries LOAD_PF. Prints the CLK to Q delay at each edge where Q changes, as
     'dN = seconds' with N the edge's number, 1 for the first."""
-    vdd_ramp = ramp_ns(CLOCK_SLEW_NS)
+    vdd_ramp = ch.ramp_ns(CLOCK_SLEW_NS)
     clock = ["0 0"]
     for index in range(len(sampled)):
         at = PHASE_NS * (index + 1)
@@ -197,7 +193,7 @@ def constraint_deck(cell_line, edge, new, offset_ns, kind):
     from the tested edge to Q where it did."""
     old = 1 - new
     low, high = ("0", "'{vdd}'") if edge == "rise" else ("'{vdd}'", "0")
-    r = ramp_ns(CLOCK_SLEW_NS)
+    r = ch.ramp_ns(CLOCK_SLEW_NS)
     clock = (f"pwl(0 {low} 1n {low} {1 + r:.4f}n {high} 3.5n {high} {3.5 + r:.4f}n {low} 6n {low} "
              f"{6 + r:.4f}n {high})")
     edge_mid = 6 + r / 2
@@ -403,7 +399,6 @@ class Study:
         """Function (at the keeper design corners), energy, pin and clock-to-Q runs of every variant, and the
         clock-to-Q of sg13g2_dfrbp_1, through one queue. Returns sg13g2_dfrbp_1's arcs in ps."""
         jobs = {}
-        function = (ROOT / "benches" / "function.sp").read_text()
         for result in results:
             name = result.variant.name
             netlist = self.out / name / "wi_detff_1.spice"
@@ -411,16 +406,13 @@ class Study:
                      "pin": pin_deck("xpin cp 0 qpin vsp 0 wi_detff_1"),
                      "edges": edges_deck(DETFF_LINE, DETFF_SAMPLES)}
             jobs[name] = self.jobs(name, decks, [netlist, self.stdcell])
-            for corner, temps in benches.DESIGN_CORNERS:
-                for temp in temps:
-                    jobs[name].append(ch.Job(None, corner, f"function_{corner.name}_{temp:g}C",
-                                             benches.deck_for(function, [netlist], corner, temp), 1,
-                                             folder=self.out / name / f"function_{corner.name}_{temp:g}C"))
+            jobs[name] += benches.bench_jobs(ROOT / "benches" / "function.sp", [netlist], benches.DESIGN_CORNERS,
+                                             self.out / name)
         reference = self.jobs("sg13g2_dfrbp_1", {"edges": edges_deck(DFRBP_LINE, DFRBP_SAMPLES)}, [self.stdcell])
         self.queue.run([j for group in jobs.values() for j in group] + reference)
         dfrbp = figures_of(reference[0].log, DFRBP_ARCS.values())
         for result in results:
-            by_kind = {job.kind: job for job in jobs[result.variant.name]}
+            by_kind = {job.kind: job for job in jobs[result.variant.name] if job.kind != "function"}
             try:
                 energy = figures_of(by_kind["energy"].log, ENERGY_FIGURES)
                 result.figures.update({k: energy[k] for k in ENERGY_FIGURES})
@@ -432,12 +424,12 @@ class Study:
             except (StudyError, benches.BenchError) as err:
                 result.notes.append(f"energy, pin or clock-to-Q run failed: {err}")
             wrong = []
-            for kind, job in by_kind.items():
-                if kind.startswith("function_"):
+            for job in jobs[result.variant.name]:
+                if job.kind == "function":
                     try:
                         wrong.append(figures_of(job.log, ["mismatches"])["mismatches"])
                     except (StudyError, benches.BenchError) as err:
-                        result.notes.append(f"{kind} failed: {err}")
+                        result.notes.append(f"function at {job.corner.name} {job.temp:g} C failed: {err}")
                         wrong.append(float("inf"))
             result.figures["mismatches"] = greatest(wrong)
         return {arc: dfrbp[name] * 1e12 for arc, name in DFRBP_ARCS.items()}

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wistick import characterise as ch  # noqa: E402
-from wistick import kit  # noqa: E402
+from wistick import kit, liberty  # noqa: E402
 
 # name, inputs, output, function (as the kit's Liberty states it) and ports in the extracted netlist's order
 CELLS = (
@@ -26,43 +26,15 @@ CELLS = (
 
 
 def kit_tables(corner_name):
-    """{(cell, pin): {table name: {(slew, load): value}}} from the kit's Liberty of the corner."""
-    from liberty.parser import parse_liberty
-
+    """{(cell, pin): {table name: {(slew, load): value}}} of the cells of CELLS, from the kit's Liberty of the
+    corner, for the arcs to their output Y."""
     path = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner_name}.lib"
-    library = parse_liberty(path.read_text())
-    found = {}
     wanted = {name for name, *_ in CELLS}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        if name not in wanted:
-            continue
-        for pin in cell.get_groups("pin"):
-            for power in pin.get_groups("internal_power"):
-                if "related_pin" not in power:
-                    continue
-                related = str(power["related_pin"]).strip('"')
-                tables = found.setdefault((name, related), {})
-                for kind in ("rise_power", "fall_power"):
-                    for group in power.get_groups(kind):
-                        slews = [float(v) for v in group.get_array("index_1")[0]]
-                        loads = [float(v) for v in group.get_array("index_2")[0]]
-                        values = group.get_array("values")
-                        tables.setdefault(kind, {}).update(
-                            {(s, c): float(values[a][b]) for a, s in enumerate(slews) for b, c in enumerate(loads)})
-            for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
-                tables = found.setdefault((name, related), {})
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    for group in timing.get_groups(kind):
-                        slews = [float(v) for v in group.get_array("index_1")[0]]
-                        loads = [float(v) for v in group.get_array("index_2")[0]]
-                        values = group.get_array("values")
-                        tables.setdefault(kind, {}).update(
-                            {(s, c): float(values[a][b]) for a, s in enumerate(slews) for b, c in enumerate(loads)})
-    if not found:
-        raise SystemExit(f"{path} holds none of {', '.join(sorted(wanted))}")
-    return found
+    cells = liberty.read(path.read_text(), wanted)
+    if set(cells) != wanted:
+        raise SystemExit(f"{path} lacks {', '.join(sorted(wanted - set(cells)))}")
+    return {(name, related): tables for name, cell in cells.items()
+            for (pin, related), tables in cell["points"].items() if pin == "Y"}
 
 
 def least_energy(arcs):

@@ -208,10 +208,9 @@ def test_one_table_point_against_a_second_deck_at_1ps(tmp_path):
     assert EXTRACTED.is_file(), "run make pex first"
     spec = maj3()
     job = ch.delay_job(spec, TYPICAL, "A", SIDE, tmp_path / "char", slews=(1.263,), loads=(0.0648,))
-    leakage = tmp_path / "leakage"
-    leak_job = ch.Job(spec, TYPICAL, "leakage", ch.leakage_deck(spec, TYPICAL)[0], 0, folder=leakage)
+    leak_job = ch.leakage_job(spec, TYPICAL, tmp_path / "leakage")
     ch.Queue(workers=2).run([job, leak_job])
-    currents = {ch.state_key(s): i for s, _, _, i in ch.leakage_results(leak_job)}
+    currents = ch.leakage_currents(ch.leakage_results(leak_job))
     table, unsettled = ch.delay_results(job, currents)
     assert unsettled == []
     point = table[(0, 0)]
@@ -250,10 +249,10 @@ def test_heavy_load_energy_of_both_edges_against_a_whole_cycle_at_1ps(tmp_path):
     assert EXTRACTED.is_file(), "run make pex first"
     spec = maj3()
     job = ch.delay_job(spec, SLOW, "A", SIDE, tmp_path / "char", slews=(0.0966,), loads=(0.3,))
-    leak_job = ch.Job(spec, SLOW, "leakage", ch.leakage_deck(spec, SLOW)[0], 0, folder=tmp_path / "leakage")
+    leak_job = ch.leakage_job(spec, SLOW, tmp_path / "leakage")
     queue = ch.Queue(workers=2)
     queue.run([job, leak_job])
-    currents = {(spec.name, SLOW.name): {ch.state_key(s): i for s, _, _, i in ch.leakage_results(leak_job)}}
+    currents = {(spec.name, SLOW.name): ch.leakage_currents(ch.leakage_results(leak_job))}
     tables, _ = ch.delay_tables(queue, [job], currents)
     point = tables[id(job)][(0, 0)]
     ours = point["rise"]["energy"] + point["fall"]["energy"]

@@ -71,10 +71,9 @@ def nonzero(runs, names):
     return found
 
 
-def run(bench, netlists, corners, folder, workers=None, strict=True):
-    """Runs a bench, or a list of benches, at each corner and temperature, one ngspice session each, all through
-    one queue of the characteriser's. Where strict is false, a run whose log fails keeps the reason in error and
-    has no figures."""
+def bench_jobs(bench, netlists, corners, folder):
+    """A job for a bench, or each of a list of benches, at each corner and temperature, named after the bench and
+    in a folder of its own under folder/BENCH/."""
     paths = [bench] if isinstance(bench, (str, Path)) else list(bench)
     jobs = []
     for path in paths:
@@ -84,6 +83,14 @@ def run(bench, netlists, corners, folder, workers=None, strict=True):
             for temp in temps:
                 jobs.append(Job(None, corner, name, deck_for(text, netlists, corner, temp), 1,
                                 folder=Path(folder) / name / f"{corner.name}_{temp:g}C", temp=temp))
+    return jobs
+
+
+def run(bench, netlists, corners, folder, workers=None, strict=True):
+    """Runs a bench, or a list of benches, at each corner and temperature, one ngspice session each, all through
+    one queue of the characteriser's. Where strict is false, a run whose log fails keeps the reason in error and
+    has no figures."""
+    jobs = bench_jobs(bench, netlists, corners, folder)
     try:
         Queue(workers).run(jobs)
     except CharacteriseError as err:

@@ -172,6 +172,11 @@ def instance(spec):
     return f"xdut {' '.join(spec.ports)} {spec.name}"
 
 
+def ramp_ns(slew_ns):
+    """Rail-to-rail time of a straight ramp whose SLEW_LOW_PCT to SLEW_HIGH_PCT time is slew_ns."""
+    return slew_ns * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+
+
 def settle_ns(load_pf, tries=1):
     """Settling time after an edge's ramp at try 1, 2, ... (each try SETTLE_GROWTH times longer)."""
     return (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * SETTLE_GROWTH ** (tries - 1)
@@ -201,7 +206,7 @@ def drive(spec, vdd, pin, side, slew, load, settle=None):
             level = vdd if side[other] else 0
             lines += [f"alterparam lo_{other}={level:g}", f"alterparam hi_{other}={level:g}"]
     lines.append("reset")
-    ramp = slew * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+    ramp = ramp_ns(slew)
     t1, t2 = START_NS, START_NS + ramp + settle
     return lines, t1, t2, t2 + ramp + settle
 
@@ -379,9 +384,12 @@ def jobs_for(spec, corner, folder):
             found.append(delay_job(spec, corner, pin, side, base / f"delay_{pin}_{side_label(side)}"))
     deck, count = capacitance_deck(spec, corner)
     found.append(Job(spec, corner, "capacitance", deck, count, folder=base / "capacitance"))
-    deck, count = leakage_deck(spec, corner)
-    found.append(Job(spec, corner, "leakage", deck, 0, folder=base / "leakage"))
+    found.append(leakage_job(spec, corner, base / "leakage"))
     return found
+
+
+def leakage_job(spec, corner, folder):
+    return Job(spec, corner, "leakage", leakage_deck(spec, corner)[0], 0, folder=Path(folder))
 
 
 def side_label(side):
@@ -466,7 +474,7 @@ def delay_results(job, leakage, floor=ENERGY_FLOOR_J):
             raise CharacteriseError(f"{job.folder}: point {i},{j} was not asked for")
         d1, d2, s1, s2, q1, q2, i1, i2, y0, y1, y2 = values
         slew, load_pf, settle = points[(i, j)]
-        window = (slew * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT) + settle) * 1e-9
+        window = (ramp_ns(slew) + settle) * 1e-9
         reason = (unsettled_reason(y1, rail1, i1, leak_high, vdd, window)
                   or unsettled_reason(y2, rail2, i2, leak_low, vdd, window))
         if reason:
@@ -506,8 +514,9 @@ def delay_tables(queue, jobs, leakage, floors=None):
                 raise CharacteriseError(f"{first.folder}: point {i},{j} did not settle in {SETTLE_TRIES} windows, "
                                         f"the last {settle:.1f} ns after the ramp: {reason}")
             tries = job.tries + 1
+            again_at = {point for point, _ in unsettled}
             points = [(i, j, slew, load, settle_ns(load, tries)) for i, j, slew, load, _ in job.points
-                      if (i, j) in dict(unsettled)]
+                      if (i, j) in again_at]
             again.append((first, delay_job(job.cell, job.corner, job.pin, job.side,
                                            first.folder.parent / f"{first.folder.name}_try{tries}", points=points,
                                            tries=tries)))
@@ -529,6 +538,11 @@ def capacitance_results(job):
             raise CharacteriseError(f"{job.folder}: pin {arcs[index][0]} has a capacitance that is not positive")
         found[arcs[index][0]] = {"rise": rise, "fall": fall}
     return found
+
+
+def leakage_currents(leakage):
+    """{state_key: supply current} from leakage_results."""
+    return {state_key(state): current for state, _, _, current in leakage}
 
 
 def leakage_results(job):
@@ -560,7 +574,7 @@ def characterise(specs, corner_list, folder, workers=None):
     jobs = [job for corner in corner_list for spec in specs for job in jobs_for(spec, corner, folder)]
     queue.run(jobs)
     leakage = {(j.cell.name, j.corner.name): leakage_results(j) for j in jobs if j.kind == "leakage"}
-    currents = {key: {state_key(state): current for state, _, _, current in found} for key, found in leakage.items()}
+    currents = {key: leakage_currents(found) for key, found in leakage.items()}
     capacitance, floors = {}, {}
     for job in jobs:
         if job.kind == "capacitance":

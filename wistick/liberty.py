@@ -120,8 +120,19 @@ def library(name, corner, results, generator):
 
 
 # reading back
-def read(text):
-    """Cells of a Liberty text as {cell: {"area", "pins": {pin: {...}}, "arcs": {(pin, related): {table: grid}}}}."""
+def indexed(group):
+    """A table group as {(index_1 value, index_2 value): value}."""
+    first = [float(v) for v in group.get_array("index_1")[0]]
+    second = [float(v) for v in group.get_array("index_2")[0]]
+    values = group.get_array("values")
+    return {(a, b): float(values[i][j]) for i, a in enumerate(first) for j, b in enumerate(second)}
+
+
+def read(text, only=None):
+    """Cells of a Liberty text (those named in only, where given) as {cell: {"area", "pins": {pin: {...}},
+    "arcs": {(pin, related): {table: grid}}, "points": {(pin, related): {table: indexed}}}}. "points" holds
+    the delay and transition tables and, where an internal_power group names its related pin, rise_power and
+    fall_power."""
     from liberty.parser import parse_liberty
 
     try:
@@ -131,7 +142,9 @@ def read(text):
     cells = {}
     for cell in parsed.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
-        entry = {"area": float(cell["area"]), "pins": {}, "arcs": {}}
+        if only is not None and name not in only:
+            continue
+        entry = {"area": float(cell["area"]), "pins": {}, "arcs": {}, "points": {}}
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0]).strip('"')
             entry["pins"][pin_name] = {"direction": str(pin["direction"]).strip('"'),
@@ -142,13 +155,22 @@ def read(text):
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
                 tables = {}
+                points = entry["points"].setdefault((pin_name, related), {})
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     group = timing.get_group(kind)
                     if group is None:
                         raise LibertyError(f"{name}/{pin_name}: timing from {related} has no {kind}")
                     tables[kind] = [[float(v) for v in row] for row in group.get_array("values")]
+                    points[kind] = indexed(group)
                 tables["sense"] = str(timing["timing_sense"])
                 entry["arcs"][(pin_name, related)] = tables
+            for power in pin.get_groups("internal_power"):
+                if "related_pin" not in power:
+                    continue
+                points = entry["points"].setdefault((pin_name, str(power["related_pin"]).strip('"')), {})
+                for kind in ("rise_power", "fall_power"):
+                    for group in power.get_groups(kind):
+                        points.setdefault(kind, {}).update(indexed(group))
         cells[name] = entry
     return cells
 
