@@ -32,7 +32,9 @@ def test_base_case_is_clean():
 
 @pytest.mark.parametrize("inside,past,rule", [
     ("width_act_inside.stk", "width_act_past.stk", "Act.a"),
-    ("width_contact_inside.stk", "width_contact_past.stk", "Cnt.c"),
+    ("split_inside.stk", "split_past.stk", "pitches"),
+    ("split_inside.stk", "split_one_contact.stk", "connectivity"),
+    ("composites.stk", "composite_misplaced.stk", "composite"),
     ("length_inside.stk", "length_past.stk", "Gat.a"),
     ("fit_n_inside.stk", "fit_n_past.stk", "fit"),
     ("fit_p_inside.stk", "fit_p_past.stk", "fit"),
@@ -69,10 +71,95 @@ def test_one_place_is_too_few():
     assert "grid kit=2 via places on routing-grid crossings stick=1" in line
 
 
-def test_metal2_strap_off_the_track_grid():
-    assert not [line for line in conflicts("m2_on_grid.stk") if "m2 strap on the 0.48 um tracks" in line]
-    past = [line for line in conflicts("m2_off_grid.stk") if "m2 strap on the 0.48 um tracks" in line]
-    assert past and all(" grid " in line for line in past)
+def drawn(name, shift=None):
+    """The compiled shapes of a case at its chosen shift, or at a given shift whatever it conflicts with."""
+    from wistick import stick as stick_module
+    parsed = stick_module.read(CHECK / name)
+    if shift is None:
+        built = compiler.build(parsed)
+        return built.shapes, built.devices
+    drawing, devices = compiler.build_once(parsed, shift, 3840)
+    return drawing.shapes, devices
+
+
+def test_metal2_straps_sit_on_the_track_grid():
+    for shift in (100, 255, 330):
+        shapes, _ = drawn("m2_off_grid.stk", shift)
+        metal2 = [s.box for s in shapes if s.layer == "Metal2"]
+        assert len(metal2) == 2
+        assert all(box.center().x % 480 == 0 for box in metal2)
+        vias = [s.box for s in shapes if s.layer == "Via1"]
+        metal1 = db.Region([s.box for s in shapes if s.layer == "Metal1" and s.net == "Y"]).merged()
+        assert all(metal1.interacting(db.Region(via)).count() == 1 for via in vias)
+
+
+def flat(name):
+    from wistick import stick as stick_module
+    layout, top = compiler.write_layout(compiler.build(stick_module.read(CHECK / name)))
+    return {ln: db.Region(top.begin_shapes_rec(layout.layer(*ln))).merged() for ln in ((1, 0), (5, 0), (6, 0))}
+
+
+def test_narrow_contacted_diffusion_gets_a_dogbone():
+    layers = flat("dogbone.stk")
+    activ, poly, contacts = layers[(1, 0)], layers[(5, 0)], layers[(6, 0)]
+    on_devices = [c.bbox() for c in (contacts - contacts.interacting(poly)).each() if 480 < c.bbox().center().y < 3300]
+    assert len(on_devices) == 4
+    enclosure = compiler.rule("Cnt.c")
+    assert all((db.Region(c.enlarged(enclosure, enclosure)) - activ).is_empty() for c in on_devices)
+    channel = poly & activ
+    assert [p.bbox().height() for p in channel.each()] == [150, 150]
+
+
+def test_contacted_width_needs_no_dogbone():
+    shapes, _ = drawn("dogbone_inside.stk")
+    assert [s for s in shapes if s.layer == "Activ" and 300 < s.box.center().y < 3500] == []
+    shapes, _ = drawn("dogbone.stk")
+    bones = [s.box for s in shapes if s.layer == "Activ" and 300 < s.box.center().y < 3500 and s.box.height() == 300]
+    assert len(bones) == 4
+
+
+def test_split_gate_has_a_poly_piece_in_each_row():
+    shapes, _ = drawn("split_inside.stk")
+    pieces = {net: db.Region([s.box for s in shapes if s.layer == "GatPoly" and s.net == net]).merged().bbox()
+              for net in ("A", "B")}
+    assert pieces["B"].top + compiler.rule("Gat.b") <= pieces["A"].bottom
+    assert pieces["B"].bottom < 480 and pieces["A"].top > 3300
+
+
+def test_composites_are_their_pcells_with_the_plain_geometry():
+    from wistick import stick as stick_module
+    text = (CHECK / "composites.stk").read_text()
+    plain = "\n".join(line for line in text.splitlines() if not line.startswith("use"))
+    regions, names = [], []
+    for source in (text, plain):
+        layout, top = compiler.write_layout(compiler.build(stick_module.parse(source)))
+        regions.append({ln: db.Region(top.begin_shapes_rec(layout.layer(*ln))).merged() for ln in ((1, 0), (5, 0), (14, 0))})
+        names.append(sorted({layout.cell(i.cell_index).basic_name() for i in top.each_inst()}))
+    assert names == [["wi_c2inv", "wi_keeper"], ["wi_mosrow"]]
+    assert all((regions[0][ln] ^ regions[1][ln]).is_empty() for ln in regions[0])
+
+
+def test_mirrored_composite_matches_too():
+    from wistick import stick as stick_module
+    text = """cell wi_c2inv_m
+p     Y*  A  mp  CKB  VDD*   w=0.96
+n     Y*  A  mn  CK   VSS*   w=0.50
+gate  A 1 track 4
+gate  CK 3 track 3
+gate  CKB 3 track 5
+strap m1 track 4 A 1 3
+strap m1 track 3 CK 3 4
+strap m1 track 5 CKB 3 4
+widen 4 0.60
+use   wi_c2inv 1
+pin   Y
+"""
+    plain = text.replace("use   wi_c2inv 1\n", "")
+    regions = []
+    for source in (text, plain):
+        layout, top = compiler.write_layout(compiler.build(stick_module.parse(source)))
+        regions.append([db.Region(top.begin_shapes_rec(layout.layer(*ln))).merged() for ln in ((1, 0), (5, 0), (14, 0))])
+    assert all((a ^ b).is_empty() for a, b in zip(*regions))
 
 
 def test_metal2_strap_over_a_pins_places():
@@ -116,3 +203,27 @@ def test_places_under_metal2_or_beside_a_via_are_lost():
 def test_places_of_no_metal_fail():
     with pytest.raises(ValueError):
         pins.places([], [], [], [], 3840, 3780)
+
+
+def test_new_drawing_cases_are_clean_in_the_kits_drc_deck(tmp_path):
+    import os
+    import subprocess
+    import xml.etree.ElementTree as tree
+
+    from wistick import stick as stick_module
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("wi_cases")
+    for number, name in enumerate(("dogbone.stk", "split_inside.stk", "composites.stk")):
+        _, cell = compiler.write_layout(compiler.build(stick_module.read(CHECK / name)), layout)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, number * 10000)))
+    gds = tmp_path / "cases.gds"
+    layout.write(str(gds))
+    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    done = subprocess.run(["python3", deck, f"--path={gds}", "--topcell=wi_cases", f"--run_dir={tmp_path}",
+                           "--mp=2", "--no_density", "--disable_extra_rules"], capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    reports = list(tmp_path.glob("*.lyrdb"))
+    assert reports, "the deck wrote no report"
+    found = [item.findtext("category") for report in reports for item in tree.parse(report).getroot().iter("item")]
+    assert found == []

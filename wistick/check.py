@@ -2,6 +2,7 @@ from collections import Counter
 
 from . import compiler
 from .compiler import Conflict, CompileError
+from .stick import gate_nets
 from .template import nm, rule, template
 
 
@@ -12,7 +13,6 @@ def fmt(value_nm):
 def widths(stick, found):
     tmpl = template()
     least = rule("Act.a")
-    contacted = rule("Cnt.a") + 2 * rule("Cnt.c")
     most = {"n": tmpl.n_top_max - tmpl.n_bottom, "p": tmpl.p_top - tmpl.p_bottom_min}
     for group in stick.groups:
         for row in ("p", "n"):
@@ -22,13 +22,6 @@ def widths(stick, found):
                 found.append(Conflict(line, 1, "Act.a", fmt(least), fmt(width)))
             if width > most[row]:
                 found.append(Conflict(line, 1, "fit", f"{row} finger at most {fmt(most[row])}", fmt(width)))
-            has_contact = any(c.kind == "diff" and c.entry(row).contacted for c in group.columns)
-            first = stick.groups.index(group)
-            if first > 0:
-                previous = stick.groups[first - 1].columns[-1]
-                has_contact = has_contact or previous.entry(row).contacted
-            if has_contact and width < contacted:
-                found.append(Conflict(line, 1, "Cnt.c", fmt(contacted), fmt(width)))
 
 
 def lengths(stick, found):
@@ -118,10 +111,10 @@ def connectivity(stick, found):
         if item.net not in in_rows:
             found.append(Conflict(item.line, item.col, "connectivity", "a net of the rows", item.net))
     for column in (c for c in stick.columns if c.kind == "gate"):
-        net = column.p.net or column.n.net
-        if net and not any(g.column == column.index for g in stick.gates):
-            found.append(Conflict(column.n.line, column.n.column, "connectivity", "a contact on every gate net",
-                                  f"{net} gate at column {column.index} has none"))
+        for net in gate_nets(column):
+            if not any(g.column == column.index and g.net == net for g in stick.gates):
+                found.append(Conflict(column.n.line, column.n.column, "connectivity", "a contact on every gate net",
+                                      f"{net} gate at column {column.index} has none"))
     for pin in stick.pins:
         if pin.net not in in_rows:
             found.append(Conflict(pin.line, pin.col, "connectivity", "a net of the rows", pin.net))

@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KEYWORDS = ("cell", "p", "n", "gate", "strap", "pin", "widen")
+KEYWORDS = ("cell", "p", "n", "gate", "strap", "pin", "widen", "use")
+COMPOSITES = ("wi_tgate", "wi_c2inv", "wi_keeper")
 LAYERS = ("m1", "m2")
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -39,6 +40,11 @@ class Entry:
         if self.empty or self.is_break:
             return None
         return self.text.rstrip("*")
+
+
+def gate_nets(column):
+    """Nets on a gate column: one, or two where the poly is split between the rows."""
+    return [net for net in dict.fromkeys((column.p.net, column.n.net)) if net]
 
 
 @dataclass
@@ -95,6 +101,14 @@ class Riser:
 
 
 @dataclass
+class Use:
+    pcell: str
+    column: int
+    line: int
+    col: int
+
+
+@dataclass
 class Pin:
     net: str
     line: int
@@ -113,6 +127,7 @@ class Stick:
     path: str = ""
     risers: list = field(default_factory=list)
     widen: dict = field(default_factory=dict)
+    uses: list = field(default_factory=list)
 
     def nets(self):
         found = set()
@@ -228,7 +243,7 @@ def parse(text, drive=1, path=""):
     if drive < 1:
         raise StickError(1, 1, f"drive {drive} is below 1")
     name = None
-    groups, gates, straps, pins, risers = [], [], [], [], []
+    groups, gates, straps, pins, risers, uses = [], [], [], [], [], []
     widen = {}
     pending_p = None
     for number_, raw in enumerate(text.splitlines(), start=1):
@@ -296,6 +311,13 @@ def parse(text, drive=1, path=""):
                                 integer(words[5][0], number_, words[5][1], "column"),
                                 integer(words[6][0], number_, words[6][1], "column"), number_, column))
             continue
+        if keyword == "use":
+            if len(words) != 3:
+                raise StickError(number_, column, "use takes PCELL COLUMN")
+            if words[1][0] not in COMPOSITES:
+                raise StickError(number_, words[1][1], f"'{words[1][0]}' is not a composite PCell ({', '.join(COMPOSITES)})")
+            uses.append(Use(words[1][0], integer(words[2][0], number_, words[2][1], "column"), number_, column))
+            continue
         if keyword == "widen":
             if len(words) != 3:
                 raise StickError(number_, column, "widen takes COLUMN UM")
@@ -334,12 +356,9 @@ def parse(text, drive=1, path=""):
                 if entry_p.contacted or entry_n.contacted:
                     bad = entry_p if entry_p.contacted else entry_n
                     raise StickError(bad.line, bad.column, "a gate column cannot carry a contact mark")
-                if not entry_p.empty and not entry_n.empty and entry_p.net != entry_n.net:
-                    raise StickError(entry_n.line, entry_n.column,
-                                     f"gate column carries {entry_p.net} in the p row and {entry_n.net} in the n row")
             columns.append(Column(len(columns), kind_p, entry_p, entry_n, group.index))
         group.columns = [c for c in columns if c.group == group.index]
-    return Stick(name, drive, groups, columns, gates, straps, pins, path, risers, widen)
+    return Stick(name, drive, groups, columns, gates, straps, pins, path, risers, widen, uses)
 
 
 def read(path, drive=1):

@@ -129,6 +129,13 @@ def write_layout(built, layout=None):
     top = layout.create_cell(built.name)
     index = {key: layout.layer(*kit.layer(name)) for key, name in LAYER_NAMES.items()}
     for device in built.devices:
+        if "pcell" in device:
+            cell = layout.create_cell(device["pcell"], "wistick", {
+                "w_n": f"{device['width_n'] / 1000:.3f}", "w_p": f"{device['width_p'] / 1000:.3f}",
+                "l": f"{device['length'] / 1000:.3f}", "contacts": "none"})
+            trans = db.Trans(db.Trans.M90, device["x"], 0) if device["mirror"] else db.Trans(device["x"], 0)
+            top.insert(db.CellInstArray(cell.cell_index(), trans))
+            continue
         cell = layout.create_cell("wi_mosrow", "wistick", {
             "nf": str(device["nf"]), "w": f"{device['width'] / 1000:.3f}", "l": f"{device['length'] / 1000:.3f}",
             "type": "nmos" if device["row"] == "n" else "pmos", "contacts": "none"})

@@ -36,7 +36,7 @@ def draw_columns(drawing):
                 drawing.conflict(entry.line, entry.column, "connectivity", "a contact on a device diffusion",
                                  "no device beside it")
                 continue
-            low, high = row_bands(tmpl, item.widths[row], row)
+            low, high = row_bands(tmpl, item.contact_width(row), row)
             rail = entry.net == RAILS[row]
             slots = contact_slots(drawing, low, high, (row == "n") == rail)
             if not slots:
@@ -44,9 +44,9 @@ def draw_columns(drawing):
                                  f"{(drawing.contact + 2 * drawing.activ_cont) / 1000:.3f}",
                                  f"{item.widths[row] / 1000:.3f}")
                 continue
-            reach[row] = (entry, slots, rail)
+            reach[row] = (entry, slots, rail, contact_slots(drawing, low, high, (row == "n") != rail))
         targets = {}
-        for row, (entry, _, _) in reach.items():
+        for row, (entry, _, _, _) in reach.items():
             targets.setdefault(entry.net, []).append(row)
         for net, rows in targets.items():
             spans = {row: [] for row in rows}
@@ -115,20 +115,25 @@ def column_metal(drawing, item, net, rows, reach, spans):
 
     kept, flats = {}, {}
     for row in rows:
-        entry, slots, rail = reach[row]
+        entry, slots, rail, other_end = reach[row]
         fixed = list(spans)
         for other in rows:
             if other != row:
                 nearest = reach[other][1][0]
                 fixed.append((nearest - end, nearest + contact + end))
-        chosen, flat = [], (False, False)
-        for y in slots:
-            trial = sorted(chosen + [y])
-            fits = next((f for f in ((False, False), (False, True), (True, False), (True, True))
-                         if not clashes(*extent(fixed, trial, f))), None)
-            if fits is None:
+
+        # contacts stack from their usual end, or from the other end where a crossing strap leaves room only there
+        for order in (slots, other_end):
+            chosen, flat = [], (False, False)
+            for y in order:
+                trial = sorted(chosen + [y])
+                fits = next((f for f in ((False, False), (False, True), (True, False), (True, True))
+                             if not clashes(*extent(fixed, trial, f))), None)
+                if fits is None:
+                    break
+                chosen, flat = trial, fits
+            if chosen:
                 break
-            chosen, flat = trial, fits
         if not chosen:
             drawing.conflict(entry.line, entry.column, "pitches", f"{drawing.m1_space / 1000:.3f}",
                              f"{net} column crossed by a strap of another net")

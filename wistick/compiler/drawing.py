@@ -33,6 +33,11 @@ class Place:
     length: int = 0
     widths: dict = field(default_factory=dict)
     widened: int = 0
+    bones: dict = field(default_factory=dict)
+
+    def contact_width(self, row):
+        """Height of Activ that the contacts of a diffusion column may use: its width, or its dogbone's."""
+        return max(self.widths[row], self.bones.get(row, 0))
 
     @property
     def kind(self):

@@ -77,8 +77,7 @@ def draw_gate_pads(drawing, budget=200000):
     activ = [(box, None) for box in drawing.activ]
     activ_poly, activ_contact = rule("Gat.d"), rule("Cnt.e")
 
-    def fits(index, candidate):
-        gate = jobs[index][0]
+    def fits_fixed(gate, candidate):
         cx, poly, metal = candidate
         if not spaced(poly, gate.net, activ, activ_poly):
             return False
@@ -88,8 +87,15 @@ def draw_gate_pads(drawing, budget=200000):
             return False
         if not spaced(poly, gate.net, poly_fixed, drawing.poly_space):
             return False
-        if not spaced(metal, gate.net, metal_fixed, drawing.m1_space):
-            return False
+        return spaced(metal, gate.net, metal_fixed, drawing.m1_space)
+
+    # candidates that clear the drawn shapes, so that the search below weighs the pads only against each other
+    jobs = [(gate, item, via, [c for c in found if fits_fixed(gate, c)]) for gate, item, via, found in jobs]
+    blocked = next((job for job in jobs if not job[3]), None)
+
+    def fits(index, candidate):
+        gate = jobs[index][0]
+        _, poly, metal = candidate
         for other in range(index):
             other_gate = jobs[other][0]
             if other_gate.net == gate.net:
@@ -114,8 +120,8 @@ def draw_gate_pads(drawing, budget=200000):
                     return True
         return False
 
-    if not search(0):
-        gate = jobs[0][0] if jobs else None
+    if blocked is not None or not search(0):
+        gate = blocked[0] if blocked else (jobs[0][0] if jobs else None)
         line, col = (gate.line, gate.col) if gate else (1, 1)
         drawing.conflict(line, col, "pitches", f"{drawing.poly_space / 1000:.3f}",
                          "no legal set of gate contact positions" + (" within the search count" if count[0] > budget else ""))
@@ -127,4 +133,4 @@ def draw_gate_pads(drawing, budget=200000):
         drawing.add("GatPoly", poly, gate.net, origin)
         drawing.add("Cont", db.Box(cx - half, y - half, cx + half, y + half), gate.net, origin)
         drawing.add("Metal1", metal, gate.net, origin)
-        drawing.pads[(gate.column, gate.track)] = (cx, metal, via)
+        drawing.pads[(gate.column, gate.track)] = (cx, metal, via, gate.net)

@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from . import composites
 from .drawing import RAILS, CompileError, Conflict, Place, row_bands
 from ..template import nm, rule
 
@@ -60,6 +61,40 @@ def mismatch(drawing, places):
     return found
 
 
+def diffusion_widths(places):
+    """Width of each diffusion column in each row: that of the narrower gate beside it."""
+    for index, item in enumerate(places):
+        if item.kind != "diff":
+            continue
+        for row in ("p", "n"):
+            near = [places[j] for j in (index - 1, index + 1)
+                    if 0 <= j < len(places) and places[j].kind == "gate" and row in places[j].widths]
+            if near:
+                item.widths[row] = min(p.widths[row] for p in near)
+
+
+def contacted_width(drawing):
+    return drawing.contact + 2 * drawing.activ_cont
+
+
+def dogbones(drawing, places):
+    """Widening of each contacted diffusion narrower than a contact needs.
+
+    The Activ under the contact is drawn at the contacted width, as a dogbone, and the gates beside it must keep
+    Gat.d from it, so the column is lengthened as for two gates of unequal width.
+    """
+    short = max(0, rule("Gat.d") - (drawing.contact // 2 + drawing.cont_gate - drawing.tmpl.end_diffusion))
+    found = {}
+    for item in places:
+        if item.kind != "diff":
+            continue
+        for row, width in item.widths.items():
+            if item.column.entry(row).contacted and width < contacted_width(drawing):
+                item.bones[row] = contacted_width(drawing)
+                found[item.column.index] = -(-2 * short // 10) * 10
+    return found
+
+
 def widening(drawing, places):
     """Extra diffusion length of each widened column, in nm; a gate or unknown column is a conflict."""
     found = {}
@@ -87,7 +122,10 @@ def place(drawing, shift=0):
             item.length = group_length(stick, item.column.group)
             group = stick.groups[item.column.group]
             item.widths = {row: nm(group.w[row]) for row in ("p", "n") if not item.column.entry(row).empty}
+    diffusion_widths(places)
     for index, value in mismatch(drawing, places).items():
+        extra[index] = max(extra.get(index, 0), value)
+    for index, value in dogbones(drawing, places).items():
         extra[index] = max(extra.get(index, 0), value)
     for item in places:
         item.widened = extra.get(item.column.index, 0) if item.kind == "diff" else 0
@@ -103,14 +141,6 @@ def place(drawing, shift=0):
             step = drawing.gate_step(gate.length) + (before.widened + after.widened) // 2
         x += step
         after.x = x
-    for index, item in enumerate(places):
-        if item.kind != "diff":
-            continue
-        for row in ("p", "n"):
-            near = [places[j] for j in (index - 1, index + 1)
-                    if 0 <= j < len(places) and places[j].kind == "gate" and row in places[j].widths]
-            if near:
-                item.widths[row] = min(p.widths[row] for p in near)
     drawing.places = places
     return places
 
@@ -122,13 +152,15 @@ def span(drawing):
 
 
 def device_runs(drawing):
-    """Runs of equal fingers at the plain pitch in each row, each one wi_mosrow, and Activ filling widened columns."""
+    """Runs of equal fingers at the plain pitch in each row, each one wi_mosrow, the composites that use lines
+    name, each one instance of its PCell, and Activ filling widened columns."""
     runs = []
     places = drawing.places
+    composite = composites.find(drawing)
     for row in ("p", "n"):
         run = None
         for index, item in enumerate(places):
-            if item.kind != "gate" or row not in item.widths:
+            if item.kind != "gate" or row not in item.widths or item.column.index in composite:
                 run = None
                 continue
             key = (item.widths[row], item.length)
@@ -145,7 +177,21 @@ def device_runs(drawing):
             runs.append(run)
     end = drawing.tmpl.end_diffusion
     drawing.activ = []
+    for record in {id(r): r for r in composite.values()}.values():
+        gates = [p for p in places if p.kind == "gate" and p.copy == 0 and p.column.index in record["gates"]]
+        step = drawing.gate_step(gates[0].length)
+        x = gates[-1].x + step if record["mirror"] else gates[0].x - step
+        span = 2 * step * len(gates)
+        widths = gates[0].widths
+        runs.append({"pcell": record["pcell"], "x": x, "mirror": record["mirror"], "width_n": widths["n"],
+                     "width_p": widths["p"], "length": gates[0].length})
+        for row in ("p", "n"):
+            bottom, top = row_bands(drawing.tmpl, widths[row], row)
+            left = x - span if record["mirror"] else x
+            drawing.activ.append(db.Box(left - end, bottom, left + span + end, top))
     for run in runs:
+        if "pcell" in run:
+            continue
         right = run["x"] + 2 * drawing.gate_step(run["length"]) * run["nf"]
         drawing.activ.append(db.Box(run["x"] - end, run["bottom"], right + end, run["bottom"] + run["width"]))
     for item in places:
@@ -157,5 +203,10 @@ def device_runs(drawing):
             box = db.Box(item.x - reach, low, item.x + reach, high)
             drawing.add("Activ", box, None, (0, 0))
             drawing.activ.append(box)
+            if row in item.bones:
+                low, high = row_bands(drawing.tmpl, item.bones[row], row)
+                box = db.Box(item.x - end, low, item.x + end, high)
+                drawing.add("Activ", box, None, (0, 0))
+                drawing.activ.append(box)
     return runs
 

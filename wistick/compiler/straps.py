@@ -24,9 +24,9 @@ def strap_end(drawing, index, net, track):
     item = drawing.originals()[index]
     if item.kind == "gate":
         pad = drawing.pads.get((index, track))
-        if pad and net in (item.column.p.net, item.column.n.net):
+        if pad and pad[3] == net:
             return pad[1].left, pad[1].right
-        own = [v for (c, t), v in drawing.pads.items() if c == index and net in (item.column.p.net, item.column.n.net)]
+        own = [v for (c, t), v in drawing.pads.items() if c == index and v[3] == net]
         if own:
             cx = own[0][0]
             return cx - drawing.m1_width // 2, cx + drawing.m1_width // 2
@@ -73,7 +73,7 @@ def draw_straps(drawing):
         for index in (low, high):
             pad = drawing.pads.get((index, strap.track))
             item = originals[index]
-            if pad and item.kind == "gate" and strap.net in (item.column.p.net, item.column.n.net):
+            if pad and item.kind == "gate" and pad[3] == strap.net:
                 vias.append((pad[0], False))
             elif metal_at(drawing, index, strap.net, strap.track):
                 vias.append((item.x, True))
@@ -98,7 +98,7 @@ def gate_riser(drawing, index, net, y, origin):
     item = drawing.originals()[index]
     if item.kind != "gate" or net not in (item.column.p.net, item.column.n.net):
         return
-    pads = [(t, v) for (c, t), v in drawing.pads.items() if c == index]
+    pads = [(t, v) for (c, t), v in drawing.pads.items() if c == index and v[3] == net]
     if not pads or any(drawing.tmpl.track_y(t) == y for t, _ in pads):
         return
     cx = pads[0][1][0]
@@ -129,10 +129,14 @@ def draw_joints(drawing):
 
 
 def draw_risers(drawing):
-    """Vertical Metal2 straps on the 0.48 um tracks, with a via onto Metal1 of their net at each end."""
+    """Vertical Metal2 straps on the 0.48 um track nearest their column, with a via onto Metal1 of their net at each end.
+
+    Where the track is off the column, a Metal1 bridge on the end's track joins the via's landing to the column.
+    """
     tmpl = drawing.tmpl
     originals = drawing.originals()
     half_via = drawing.via // 2
+    half = drawing.m1_width // 2
     for riser in drawing.stick.risers:
         origin = (riser.line, riser.col)
         item = originals.get(riser.column)
@@ -144,27 +148,29 @@ def draw_risers(drawing):
         if bad:
             drawing.conflict(riser.line, riser.col, "fit", f"tracks {usable[0]} to {usable[-1]}", bad[0])
             continue
-        pads = [drawing.pads[(riser.column, t)] for t in (riser.start, riser.end) if (riser.column, t) in drawing.pads]
-        x = pads[0][0] if pads and item.kind == "gate" else item.x
-        off = x % GRID_X
-        off = min(off, GRID_X - off)
-        if off and drawing.width is not None:
-            drawing.conflict(riser.line, riser.col, "grid", "m2 strap on the 0.48 um tracks", f"{off / 1000:.3f} off")
-            continue
+        pads = [drawing.pads[(riser.column, t)] for t in (riser.start, riser.end)
+                if (riser.column, t) in drawing.pads and drawing.pads[(riser.column, t)][3] == riser.net]
+        column_x = pads[0][0] if pads and item.kind == "gate" else item.x
+        x = round(column_x / GRID_X) * GRID_X
         low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
         own = [s.box for s in drawing.shapes if s.layer == "Metal1" and s.net == riser.net]
-        ends = [landings(access(), x, y)[1] for y in (low, high)]
-        for y, landing in zip((low, high), ends):
-            if not any(landing.overlaps(box) for box in own):
+        ends = []
+        for y in (low, high):
+            landing = landings(access(), x, y)[1]
+            bridge = db.Box(min(x, column_x) - half, y - half, max(x, column_x) + half, y + half)
+            reach = [landing, bridge] if x != column_x else [landing]
+            if not any(piece.overlaps(box) for piece in reach for box in own):
                 drawing.conflict(riser.line, riser.col, "connectivity", f"Metal1 of {riser.net} under each via",
                                  f"none at track {y // tmpl.track_y(1)}")
                 break
+            ends.append(reach)
         else:
             # landings closer than the metal space are drawn as one, to avoid a notch between them
-            if ends[1].bottom - ends[0].top < drawing.m1_space:
-                ends = [ends[0] + ends[1]]
-            for landing in ends:
-                drawing.add("Metal1", landing, riser.net, origin)
+            landing_boxes = [reach[0] for reach in ends]
+            if landing_boxes[1].bottom - landing_boxes[0].top < drawing.m1_space:
+                landing_boxes = [landing_boxes[0] + landing_boxes[1]]
+            for box in landing_boxes + [reach[1] for reach in ends if len(reach) > 1]:
+                drawing.add("Metal1", box, riser.net, origin)
             for y in (low, high):
                 drawing.add("Via1", db.Box(x - half_via, y - half_via, x + half_via, y + half_via), riser.net, origin)
             half_x = max(drawing.m2_width // 2, half_via + drawing.via_m2)
