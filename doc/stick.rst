@@ -19,7 +19,7 @@ The same diagram is ``tests/cases/check/inv.stk``. ``wistick stick tests/cases/c
 Rows
 ----
 
-A ``p`` line and the ``n`` line below it form a group. Each entry is a net, a net followed by ``*`` (contacted to Metal1 in that row), ``.`` (no device in that row) or ``|`` (a diffusion break, in both rows). A gate column carries the same net in both rows.
+A ``p`` line and the ``n`` line below it form a group. Each entry is a net, a net followed by ``*`` (contacted to Metal1 in that row), ``.`` (no device in that row) or ``|`` (a diffusion break, in both rows). A gate column carries the same net in both rows, or a different net in each row. Such a split gate has its poly cut between the rows, and each piece needs a contact of its own, so that the n contact usually sits on track 3 and the p contact on track 5.
 
 ======== ==========================================================================
 key      meaning
@@ -29,7 +29,27 @@ key      meaning
 ``nf=``  fingers of each gate of the group, an expression of integers and ``drive``
 ======== ==========================================================================
 
-A later group starts with a gate column and shares the last diffusion of the group before it, so that an output stage can have its own ``nf`` and width. Column numbers run on across groups. With ``nf`` above 1 the group, together with the diffusion it shares, is repeated in mirror image, and the copies of each gate are joined by a poly bar at the gate's contact track. A copied contacted diffusion must then be on a rail.
+A later group starts with a gate column and shares the last diffusion of the group before it, so that an output stage can have its own ``nf`` and width. Column numbers run on across groups. With ``nf`` above 1 the group, together with the diffusion it shares, is repeated in mirror image, and the copies of each gate are joined by a poly bar at the gate's contact track. A copied contacted diffusion must then be on a rail, and a folded gate cannot be split.
+
+A contacted diffusion narrower than ``Cnt.a`` plus twice ``Cnt.c`` (0.30 um) is drawn as a dogbone. The Activ under its contacts is widened to 0.30 um, away from the row's rail side, and the column is lengthened by 0.06 um so that the narrow gates beside it keep ``Gat.d`` from the wider Activ. This is how the 0.15 um keepers of wi_detff get their contacts.
+
+Composites
+----------
+
+``use PCELL COLUMN`` draws the devices of a few columns as one instance of a composite PCell, starting at the gate column COLUMN. The columns must match the PCell:
+
+============= ============================================================================================
+PCell         columns from COLUMN - 1
+============= ============================================================================================
+wi_tgate      one gate, split or not, between two diffusions that each carry one net in both rows
+wi_c2inv      a gate (the clock, split or not) beside VDD and VSS, an uncontacted middle diffusion, and a
+              gate with one net beside a diffusion with one net in both rows (the output); mirrored when the
+              rails are on the right
+wi_keeper     VDD and VSS, one gate net, and a diffusion with one net in both rows; mirrored when the rails
+              are on the right
+============= ============================================================================================
+
+All columns of a composite lie in one group with one finger, and no inner diffusion may be widened. The instance is drawn with ``contacts=none`` at the plain pitch, so that its Activ, poly and implant are exactly those that ``wi_mosrow`` instances would give. The compiler draws the contacts, pads and wiring as for any other column. A use line that does not match its columns is a conflict of class ``composite``.
 
 Wiring
 ------
@@ -38,11 +58,13 @@ Wiring
 
 ``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
 
-``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap over column C from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. It is meant for a cell that cannot be wired in Metal1 alone. Its column must fall on a 0.48 um routing track, and its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places. Metal2 runs vertically in a row cell, so the older horizontal form ``strap m2 track T ...`` is refused by the rule check.
+``strap m1 column C NET FROM TO`` draws a vertical Metal1 strap over column C (on the net's own gate contact where C is a gate column) from track FROM to track TO, so that a net can change tracks away from its diffusion columns. It must touch Metal1 of its net.
+
+``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap on the 0.48 um routing track nearest column C, from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. Where the routing track is off the column, a Metal1 bridge on each end's track joins the via's landing to the column. It is meant for a cell that cannot be wired in Metal1 alone, for example a net that must cross a horizontal strap of another net. Its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places. Metal2 runs vertically in a row cell, so the older horizontal form ``strap m2 track T ...`` is refused by the rule check.
 
 ``widen COLUMN UM`` lengthens a diffusion column by UM (a multiple of 0.01 um), half on each side of its centre. It makes room for a pad or a riser where the contacted pitch leaves none. The compiler also lengthens every diffusion shared by two gates of unequal width by 0.06 um, because the wider device's Activ would otherwise come within ``Gat.d`` of the narrower gate's poly.
 
-Contacts on a rail net stack from the rail side and run to the rail. Other contacts stack from the side facing the other row. Contacts are left out where their Metal1 would come too close to a strap of another net. Where the end cover of the last contact would come too close, the 0.05 um cover of ``M1.c1`` is put on the sides of that contact instead.
+Contacts on a rail net stack from the rail side and run to the rail. Other contacts stack from the side facing the other row, or from the far side where a crossing strap leaves room only there. Contacts are left out where their Metal1 would come too close to a strap of another net. Where the end cover of the last contact would come too close, the 0.05 um cover of ``M1.c1`` is put on the sides of that contact instead.
 
 A net contacted in both rows of one column is joined by Metal1 in that column, unless each row reaches a strap of the net on its own side of the n-well edge. In that case each row keeps its own Metal1 and the band between the rows stays free, so that other nets can cross the column.
 
@@ -87,7 +109,7 @@ Rule check
 ================ =========================================================================================
 class            conflicts
 ================ =========================================================================================
-widths           a row narrower than ``Act.a``; a contacted row narrower than ``Cnt.a`` plus twice ``Cnt.c``
+widths           a row narrower than ``Act.a``
 lengths          a gate shorter than ``Gat.a``; p and n lengths of one group that differ
 pitches          straps of different nets on one track and layer closer than ``M1.b`` or ``Mn.b``, allowing
                  for the sideways room of a contact that a strap ends on;
@@ -97,10 +119,12 @@ fit              a finger wider than the template holds; a track outside 2 to 7;
                  a diffusion than ``Cnt.e``
 connectivity     a contact with no device beside it; a gate net with no contact; a pin on a net that no
                  metal reaches; a net that appears once, other than an inner stack node; a widened column
-                 that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it
+                 that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it; a vertical
+                 Metal1 strap that touches no Metal1 of its net; a split gate net with no contact
+composite        a use line whose columns do not match its PCell
 direction        a horizontal Metal2 strap
 grid             a pin with fewer than two access places (the count names the places lost under Metal2 or
-                 beside a via); a Metal2 strap off the 0.48 um tracks in every shift
+                 beside a via)
 ================ =========================================================================================
 
 A garbled line, an unknown keyword or a missing row stops the check with one error line and exit code 2. So do a missing, empty or non-text file.

@@ -1,7 +1,7 @@
 wi_detff
 ========
 
-wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic. The layout and the Liberty views come later.
+wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic and the plan of its layout. The drawn layout and the Liberty views come later.
 
 Ports
 -----
@@ -250,3 +250,16 @@ activity   wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
 The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 6.87 fF for wi_detff_1 and 3.77 fF for sg13g2_dfrbp_1 (the study's own pin deck gave 6.90 fF). One rising edge every two bits at 1.2 V then gives 6.87 fF x 1.44 V2 / 2 = 4.94 fJ per bit for wi_detff_1, against 5.43 fJ measured at the clock buffer, and one edge every bit gives 5.42 fJ for sg13g2_dfrbp_1, against 5.89 fJ. Both agree within 10 %, the buffer's own switching being the rest. At 5 % activity the clock is 5.43 of wi_detff_1's 11.1 fJ per bit, now less than the kit flip-flop's 5.89 fJ.
 
 These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the layout exists.
+
+Layout
+------
+
+The layout is not drawn yet. Its plan follows the kit's row: one row of gate columns with the p devices above the n devices, 3.78 um high, Metal1 inside and Metal2 only in vertical straps.
+
+The 46 devices pair into 23 gate columns. Each clocked stage of the upper half shares its clock column with a stage of the lower half whose clocked device sits in the other row (P3 with N5, P3b with N5b, P6 with N4, P6b with N4b), so that the data path forms four blocks of three gate columns. The keepers are 0.15 um devices whose contacted diffusions are drawn as dogbones, and the keeper pairs share gate columns (PKX with N14, PKM with N15, P16 with NKX, P17 with NKM, PKY with NKY, PKYN with NKYN, P5 with N3).
+
+CLK reaches five clock columns spread along the cell, so it runs on track 4 from the first to the last. Inside that span no net can join its p and n drains with Metal1 across the middle of the cell. It joins them through the poly of a gate that it drives, with contacts on tracks 3 and 5, or with a vertical Metal2 strap. Y and Xn drive only gates over 0.60 um n devices, whose Activ leaves no room for a contact on track 3, so they need Metal2.
+
+What blocks the drawing is the number of Metal1 tracks that pass a contacted diffusion. The Metal1 of an n contact reaches at least 0.76 um, where track 2 begins, and a VDD contact runs from 3.02 um to the rail, where track 7 ends, so these two tracks never pass such columns. Over a column of dogboned keepers only tracks 3, 5 and 6 pass, and the keepers' own gate contacts also need tracks 3 and 5. Every keeper of the masters ties a first-stage node (hx, fxn, X or Xn) to a second-stage one (MID, MIDn, hm or fmn), so the keepers must sit between the masters' two stages. In each column order tried, four or five nets had to pass some keeper column there, against the three tracks that pass it. This count comes from the column orders, not from a compiled cell.
+
+The stick compiler gained what the cell needs apart from that: split gates, the wi_tgate, wi_c2inv and wi_keeper composites, dogboned contacts, vertical Metal1 straps and Metal2 straps on the nearest routing track. The remaining step is more room across the keepers, either Metal1 straps between the routing tracks in the middle of the cell (between dogboned contacts, lines at the Metal1 pitch of 0.34 um give six where the tracks give four) or a placement of the keepers that lets fewer nets pass them.

@@ -35,6 +35,7 @@ def test_base_case_is_clean():
     ("split_inside.stk", "split_past.stk", "pitches"),
     ("split_inside.stk", "split_one_contact.stk", "connectivity"),
     ("composites.stk", "composite_misplaced.stk", "composite"),
+    ("m1_jog.stk", "m1_jog_loose.stk", "connectivity"),
     ("length_inside.stk", "length_past.stk", "Gat.a"),
     ("fit_n_inside.stk", "fit_n_past.stk", "fit"),
     ("fit_p_inside.stk", "fit_p_past.stk", "fit"),
@@ -116,6 +117,14 @@ def test_contacted_width_needs_no_dogbone():
     shapes, _ = drawn("dogbone.stk")
     bones = [s.box for s in shapes if s.layer == "Activ" and 300 < s.box.center().y < 3500 and s.box.height() == 300]
     assert len(bones) == 4
+
+
+def test_metal1_jog_draws_what_a_gate_riser_draws():
+    metal = []
+    for name in ("inv.stk", "m1_jog.stk"):
+        shapes, _ = drawn(name)
+        metal.append(db.Region([s.box for s in shapes if s.layer == "Metal1" and s.net == "A"]).merged())
+    assert (metal[0] ^ metal[1]).is_empty()
 
 
 def test_split_gate_has_a_poly_piece_in_each_row():

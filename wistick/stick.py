@@ -301,8 +301,6 @@ def parse(text, drive=1, path=""):
             if not NET.match(net):
                 raise StickError(number_, words[4][1], f"'{net}' is not a net name")
             if words[2][0] == "column":
-                if layer_name != "m2":
-                    raise StickError(number_, words[1][1], "a vertical strap is drawn in m2")
                 risers.append(Riser(layer_name, integer(words[3][0], number_, words[3][1], "column"), net,
                                     integer(words[5][0], number_, words[5][1], "track"),
                                     integer(words[6][0], number_, words[6][1], "track"), number_, column))

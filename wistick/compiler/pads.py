@@ -31,7 +31,7 @@ def via_ends(drawing, gate):
     """True where a Metal2 strap takes a via on this gate contact."""
     horizontal = any(s.track == gate.track and gate.column in (s.start, s.end)
                      for s in drawing.straps_at(gate.column, gate.net, "m2"))
-    vertical = any(r.column == gate.column and r.net == gate.net and gate.track in (r.start, r.end)
+    vertical = any(r.layer == "m2" and r.column == gate.column and r.net == gate.net and gate.track in (r.start, r.end)
                    for r in drawing.stick.risers)
     return horizontal or vertical
 

@@ -16,6 +16,11 @@ def provisional(drawing):
         low, high = sorted((strap.start, strap.end))
         y = tmpl.track_y(strap.track)
         found.append((db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
+    for riser in drawing.stick.risers:
+        if riser.layer == "m1" and riser.column in originals:
+            low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
+            x = originals[riser.column].x
+            found.append((db.Box(x - half, low - half, x + half, high + half), riser.net))
     return found
 
 
@@ -128,6 +133,27 @@ def draw_joints(drawing):
                         (straps[0].line, straps[0].col))
 
 
+def draw_jog(drawing, riser, item, origin):
+    """A vertical Metal1 strap over a column, on the column or on its gate contact of the same net."""
+    tmpl = drawing.tmpl
+    usable = tmpl.usable_tracks()
+    bad = [t for t in (riser.start, riser.end) if t not in usable]
+    if bad:
+        drawing.conflict(riser.line, riser.col, "fit", f"tracks {usable[0]} to {usable[-1]}", bad[0])
+        return
+    pads = [v for (c, t), v in drawing.pads.items() if c == riser.column and v[3] == riser.net]
+    x = pads[0][0] if pads and item.kind == "gate" else item.x
+    low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
+    half = drawing.m1_width // 2
+    box = db.Box(x - half, low - half, x + half, high + half)
+    own = [s.box for s in drawing.shapes if s.layer == "Metal1" and s.net == riser.net]
+    if not any(box.overlaps(other) or box.touches(other) for other in own):
+        drawing.conflict(riser.line, riser.col, "connectivity", f"Metal1 of {riser.net} along the strap",
+                         f"none between tracks {riser.start} and {riser.end}")
+        return
+    drawing.add("Metal1", box, riser.net, origin)
+
+
 def draw_risers(drawing):
     """Vertical Metal2 straps on the 0.48 um track nearest their column, with a via onto Metal1 of their net at each end.
 
@@ -140,6 +166,9 @@ def draw_risers(drawing):
     for riser in drawing.stick.risers:
         origin = (riser.line, riser.col)
         item = originals.get(riser.column)
+        if riser.layer == "m1" and item is not None:
+            draw_jog(drawing, riser, item, origin)
+            continue
         if item is None:
             drawing.conflict(riser.line, riser.col, "connectivity", f"columns 0 to {len(originals) - 1}", riser.column)
             continue
