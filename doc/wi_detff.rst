@@ -260,6 +260,6 @@ The 46 devices pair into 23 gate columns. Each clocked stage of the upper half s
 
 CLK reaches five clock columns spread along the cell, so it runs on track 4 from the first to the last. Inside that span no net can join its p and n drains with Metal1 across the middle of the cell. It joins them through the poly of a gate that it drives, with contacts on tracks 3 and 5, or with a vertical Metal2 strap. Y and Xn drive only gates over 0.60 um n devices, whose Activ leaves no room for a contact on track 3, so they need Metal2.
 
-What blocks the drawing is the number of Metal1 tracks that pass a contacted diffusion. The Metal1 of an n contact reaches at least 0.76 um, where track 2 begins, and a VDD contact runs from 3.02 um to the rail, where track 7 ends, so these two tracks never pass such columns. Over a column of dogboned keepers only tracks 3, 5 and 6 pass, and the keepers' own gate contacts also need tracks 3 and 5. Every keeper of the masters ties a first-stage node (hx, fxn, X or Xn) to a second-stage one (MID, MIDn, hm or fmn), so the keepers must sit between the masters' two stages. In each column order tried, four or five nets had to pass some keeper column there, against the three tracks that pass it. This count comes from the column orders, not from a compiled cell.
+What blocks the drawing is the number of Metal1 tracks that pass a contacted diffusion. The Metal1 of an n contact reaches at least 0.76 um, where track 2 begins, and a VDD contact runs from 3.02 um to the rail, where track 7 ends, so these two tracks never pass such columns. Over a column of dogboned keepers only tracks 3, 5 and 6 pass, and the keepers' own gate contacts also need tracks 3 and 5. Every keeper of the masters ties a first-stage node (hx, fxn, X or Xn) to a second-stage one (MID, MIDn, hm or fmn), so the keepers must sit between the masters' two stages. In each column order tried, four or five nets had to pass some keeper column there, against the three tracks that pass it. The same holds with each master drawn as a block of its own, its keepers beside its stages. In the upper master, hx and hm each need a strap over a VDD column to their keeper (PKX, PKM), kf needs one over a VSS column, X runs forward to the gates of P2 and N2, and MID runs back to the gates of PKX and N14. Four of these pass beside the gate of PKX, where tracks 3, 5 and 6 are the only ones free. These counts come from the column orders, not from compiled cells.
 
 The stick compiler gained what the cell needs apart from that: split gates, the wi_tgate, wi_c2inv and wi_keeper composites, dogboned contacts, vertical Metal1 straps and Metal2 straps on the nearest routing track. The remaining step is more room across the keepers, either Metal1 straps between the routing tracks in the middle of the cell (between dogboned contacts, lines at the Metal1 pitch of 0.34 um give six where the tracks give four) or a placement of the keepers that lets fewer nets pass them.
