@@ -5,11 +5,11 @@ WISTICK := $(VENV)/bin/wistick
 export PDK_ROOT ?= /opt/pdk
 
 # cells in sign-off, and the committed views built for them
-CELLS := wi_maj3_1
+CELLS := wi_maj3_1 wi_dlyflt_1
 # cells in sign-off whose layout is not drawn yet: netlist and CDL only, so that signoff holds the schematic to the rows
 SCHEMATIC_CELLS := wi_detff_1
 # cells whose schematic exists, checked for floating gate-driving nets
-SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2
+SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2 wi_dlyflt_1
 VIEWS := lef cdl lib verilog
 CONFIG := signoff/wistick.toml
 CORNERS_CONFIG := signoff/wistick_corners.toml

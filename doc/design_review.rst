@@ -24,8 +24,10 @@ Each finding of the plan's design review, with the case that fails without its f
      - high
      - a chain two stages short still lies inside 250 ps to 700 ps at tt and ss
      - a typical band for the threshold and a fault that removes half the chain's delay
-     - not built yet: window rows (``wistick*:spec:dlyflt1_threshold_typ`` and the others) and
-       ``plan:fault:dlyflt_short_chain``
+     - signoff's window rows on the extracted wi_dlyflt_1 at both CI corners (``dlyflt1_threshold_typ`` holds the
+       typical band), and the ``[[fault]]`` entry ``tests/faults/dlyflt_short_chain.patch``, which removes two of the
+       chain's four inverters: on the patched schematic the threshold fell to 209.87 ps at typ_1p20V_25C
+       (``signoff sim signoff/wistick.toml window --schematic``, 2026-12-20)
    * - R3
      - a drive-2 width does not fit the template
      - medium
@@ -97,7 +99,10 @@ Each finding of the plan's design review, with the case that fails without its f
      - medium
      - a re-characterised wi_detffs_1 with D and SE swapped stops at an unbracketed setup search
      - a fault's build remakes netlist, layout and extraction only
-     - not built yet: the [[fault]] entries (``plan:fault:*``)
+     - the ``[[fault]]`` entries in ``signoff/wistick.toml``: the shortened chain's build is
+       ``wistick.cli build wi_dlyflt_1`` (netlist, layout, CDL and LEF) and keeps the committed Liberty, and the
+       keeper fault's builds the schematic only; the faults check in CI. The voter-tie and D-SE faults are not built
+       yet (``plan:fault:*``)
 
 Review of the first landed cells
 --------------------------------
@@ -215,7 +220,9 @@ Cases found by reading the plan a second time. All four concern parts that are n
      - a filter that blocks high pulses can pass shorter low pulses, since rising and falling delays differ
      - the window bench applies high pulses from 0 and low pulses from 1, and both thresholds are held to the
        same rows
-     - ``plan:review:filter_polarity``
+     - ``benches/window.py`` applies high pulses from 0 and low pulses from 1; the locked rows take the smaller
+       threshold, and the rows ``dlyflt1_threshold_high``, ``dlyflt1_threshold_low`` and their ``_typ`` forms in
+       ``signoff/wistick.toml`` hold each polarity to the same limits; ``tests/test_window.py``
    * - S4
      - a dual-edge Verilog model Q = CLK ? IQ1 : IQ2 races in zero-delay simulation of a shift register
      - the Verilog model keeps one state register loaded with a nonblocking assignment on both edges and drives

@@ -321,4 +321,102 @@ library (wistick_typ_1p20V_25C) {
       max_transition : 2.5074;
     }
   }
+  cell (wi_dlyflt_1) {
+    area : 30.8448;
+    cell_leakage_power : 252.472;
+    leakage_power () {
+      value : 249.832;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 255.111;
+      when : "A";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.428319, 0.500068, 0.61877, 0.944777, 1.28381", \
+            "0.452021, 0.52375, 0.642439, 0.96843, 1.30746", \
+            "0.504611, 0.576339, 0.69503, 1.021, 1.36003", \
+            "0.602295, 0.677718, 0.797441, 1.1242, 1.4634", \
+            "0.697569, 0.784482, 0.907026, 1.23748, 1.57942" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0376562, 0.121379, 0.286212, 0.749193, 1.23193", \
+            "0.0376897, 0.121397, 0.286205, 0.749189, 1.23194", \
+            "0.0377127, 0.121389, 0.286203, 0.749195, 1.23194", \
+            "0.0449429, 0.125399, 0.288378, 0.750033, 1.23217", \
+            "0.0646512, 0.137464, 0.294507, 0.754646, 1.23635" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.433264, 0.50594, 0.617169, 0.918147, 1.23031", \
+            "0.4633, 0.535974, 0.647197, 0.948171, 1.26034", \
+            "0.556241, 0.628927, 0.740148, 1.04112, 1.35328", \
+            "0.800702, 0.877219, 0.990542, 1.29274, 1.60523", \
+            "1.06114, 1.14839, 1.2694, 1.58427, 1.90474" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0381371, 0.106333, 0.23472, 0.596637, 0.974322", \
+            "0.038138, 0.106334, 0.23472, 0.596639, 0.974324", \
+            "0.038192, 0.106325, 0.234733, 0.596643, 0.974326", \
+            "0.0419638, 0.109578, 0.236878, 0.597023, 0.974388", \
+            "0.0514722, 0.118728, 0.245479, 0.606357, 0.982229" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0163448, 0.0173359, 0.0182213, 0.0200004, 0.0217469", \
+            "0.0160081, 0.0169933, 0.0178748, 0.01965, 0.0213965", \
+            "0.0159813, 0.0169687, 0.0178499, 0.0196199, 0.0213652", \
+            "0.0168237, 0.0177567, 0.0186827, 0.0205027, 0.0222685", \
+            "0.0188579, 0.019614, 0.0206056, 0.0225543, 0.0243764" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0247781, 0.0271314, 0.0298234, 0.0365311, 0.0434753", \
+            "0.0245387, 0.0268893, 0.0295903, 0.0363279, 0.0432404", \
+            "0.0245347, 0.0268838, 0.0295787, 0.0363201, 0.0432245", \
+            "0.0257953, 0.0282375, 0.0310314, 0.0378598, 0.0447932", \
+            "0.0282901, 0.0309296, 0.0340064, 0.0412373, 0.0484351" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.00470237;
+      rise_capacitance : 0.00472263;
+      fall_capacitance : 0.00468212;
+      max_transition : 2.5074;
+    }
+  }
 }

@@ -65,7 +65,7 @@ def test_unknown_cell_lists_the_known():
     with pytest.raises(KeyError, match="wi_maj3_1"):
         lib.cell("wi_nocell_1")
     code, out, _ = run_wistick("build", "wi_nocell_1", "--out", ROOT / "build" / "unused")
-    assert code == 2 and "known cells: wi_detff_1, wi_detff_2, wi_maj3_1, wi_maj3_2" in out
+    assert code == 2 and "known cells: wi_detff_1, wi_detff_2, wi_dlyflt_1, wi_maj3_1, wi_maj3_2" in out
 
 
 def test_a_cell_not_drawn_yet_builds_its_schematic_alone(tmp_path):

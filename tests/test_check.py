@@ -36,6 +36,7 @@ def test_base_case_is_clean():
     ("split_inside.stk", "split_one_contact.stk", "connectivity"),
     ("composites.stk", "composite_misplaced.stk", "composite"),
     ("m1_jog.stk", "m1_jog_loose.stk", "connectivity"),
+    ("length_grid_inside.stk", "length_grid_past.stk", "grid"),
     ("length_inside.stk", "length_past.stk", "Gat.a"),
     ("fit_n_inside.stk", "fit_n_past.stk", "fit"),
     ("fit_p_inside.stk", "fit_p_past.stk", "fit"),
@@ -236,3 +237,27 @@ def test_new_drawing_cases_are_clean_in_the_kits_drc_deck(tmp_path):
     assert reports, "the deck wrote no report"
     found = [item.findtext("category") for report in reports for item in tree.parse(report).getroot().iter("item")]
     assert found == []
+
+
+@pytest.mark.parametrize("length,reach", [(130, 85), (300, 0), (600, 150)])
+def test_gate_contact_moves_within_its_room(length, reach):
+    from wistick import stick as stick_module
+    from wistick.compiler import pads, placement
+    from wistick.compiler.drawing import Drawing
+    text = (CHECK / "inv.stk").read_text().replace("w=0.56", f"w=0.56 l={length / 1000:.2f}")
+    text = text.replace("w=0.96", f"w=0.96 l={length / 1000:.2f}")
+    parsed = stick_module.parse(text)
+    drawing = Drawing(parsed)
+    placement.place(drawing)
+    item = drawing.originals()[1]
+    found = pads.candidates(drawing, parsed.gates[0], item, False)
+    offsets = sorted({cx - item.x for cx, _, _ in found})
+    assert (offsets[0], offsets[-1]) == (-reach, reach)
+    half = compiler.rule("Cnt.a") // 2 + compiler.rule("Cnt.d")
+    for cx, poly, _ in found:
+        left, right = item.x - length // 2, item.x + length - length // 2
+        if length <= 2 * half:
+            assert poly.left <= left and poly.right >= right
+        else:
+            assert left <= poly.left and poly.right <= right
+        assert cx - half == poly.left

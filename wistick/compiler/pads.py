@@ -15,7 +15,9 @@ def candidates(drawing, gate, item, via):
                   (drawing.via // 2 + drawing.via_m1, drawing.via // 2 + drawing.via_m1_end)]
     else:
         shapes = [(half + drawing.m1_end, half), (half, half + drawing.m1_end)]
-    limit = poly_half - item.length // 2
+    # a contact moves sideways while its pad overhangs the gate, or, on a gate wider than the pad, while it stays
+    # inside the gate
+    limit = abs(poly_half - item.length // 2)
     found = []
     for step in range(0, limit + 1, 5):
         for offset in ((0,) if step == 0 else (-step, step)):

@@ -120,6 +120,10 @@ def place(drawing, shift=0):
     for item in places:
         if item.kind == "gate":
             item.length = group_length(stick, item.column.group)
+            line = stick.groups[item.column.group].line["n"]
+            if item.length % 10 and not any(c.line == line and c.rule == "grid" for c in drawing.conflicts):
+                drawing.conflict(line, 1, "grid", "a length of whole 0.010 um, so that columns stay on the 0.005 um "
+                                 "grid", f"{item.length / 1000:.3f}")
             group = stick.groups[item.column.group]
             item.widths = {row: nm(group.w[row]) for row in ("p", "n") if not item.column.entry(row).empty}
     diffusion_widths(places)

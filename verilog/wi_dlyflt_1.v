@@ -1,0 +1,13 @@
+`timescale 1ns/1ps
+`celldefine
+module wi_dlyflt_1 (Y, A);
+  output Y;
+  input A;
+
+  assign Y = A;
+
+  specify
+    (A +=> Y) = (0.5238, 0.5360);
+  endspecify
+endmodule
+`endcelldefine

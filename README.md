@@ -24,9 +24,10 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
+| wi_dlyflt_1 | Y = A with pulses under the window removed: a four-inverter delay chain into a C-element with a keeper, and an output inverter | 8.16 um x 3.78 um (17 sites) | 30.84 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met, `doc/wi_dlyflt.rst` |
 | wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
 
-The area is the figure `wi_maj3_1.area_um2` of `signoff run signoff/wistick.toml`, run on 2026-12-19 from the sources of this commit. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
+The areas are the figures `wi_maj3_1.area_um2` (2026-12-19) and `wi_dlyflt_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. wi_detff_1 is not drawn: `doc/wi_detff.rst` (Layout) gives its plan and what keeps it from being wired in the cell template. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
 Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-20 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
 
@@ -34,8 +35,10 @@ Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistic
 |---|---|---|---|---|---|---|
 | wi_maj3_1 | typ_1p20V_25C | 195.6 ps | 195.5 ps | 5.22 fF | 5.14 fF | 2.99 fF |
 | wi_maj3_1 | slow_1p08V_125C | 299.6 ps | 299.2 ps | 5.03 fF | 4.95 fF | 2.89 fF |
+| wi_dlyflt_1 | typ_1p20V_25C | 523.8 ps | 536.0 ps | 4.70 fF | | |
+| wi_dlyflt_1 | slow_1p08V_125C | 838.0 ps | 846.3 ps | 4.56 fF | | |
 
-The last three columns are the input pin capacitances.
+The last three columns are the input pin capacitances. wi_dlyflt_1's delay is its chain's, which sets its window.
 
 ## Characterisation
 
@@ -71,7 +74,7 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
 | `wistick build wi_detff_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet |
 | `make build` | every cell of `signoff/wistick.toml` into `build/`: the drawn cells whole, wi_detff_1 as netlist and CDL |
-| `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows; no cell is characterised there yet |
+| `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows and wi_dlyflt_1 to its window rows; no cell is characterised there yet |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
