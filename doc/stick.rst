@@ -25,7 +25,7 @@ A ``p`` line and the ``n`` line below it form a group. Each entry is a net, a ne
 key      meaning
 ======== ==========================================================================
 ``w=``   finger width of the group's devices in that row, in um
-``l=``   gate length in um, the kit's least length where it is not given
+``l=``   gate length in um, the kit's least length where it is not given, and a whole number of 0.01 um
 ``nf=``  fingers of each gate of the group, an expression of integers and ``drive``
 ======== ==========================================================================
 
@@ -54,7 +54,7 @@ All columns of a composite lie in one group with one finger, and no inner diffus
 Wiring
 ------
 
-``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
+``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, or, on a gate longer than the contact's poly pad (0.30 um), anywhere along the gate, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
 
 ``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
 
@@ -124,7 +124,8 @@ connectivity     a contact with no device beside it; a gate net with no contact;
 composite        a use line whose columns do not match its PCell
 direction        a horizontal Metal2 strap
 grid             a pin with fewer than two access places (the count names the places lost under Metal2 or
-                 beside a via)
+                 beside a via); a gate length that is not a whole number of 0.01 um, which would put half
+                 pitches and so the columns off the 0.005 um grid
 ================ =========================================================================================
 
 A garbled line, an unknown keyword or a missing row stops the check with one error line and exit code 2. So do a missing, empty or non-text file.

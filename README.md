@@ -85,10 +85,11 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `make function` | the function bench on the wi_detff_1 schematic at the keeper design corners; fails when a stored edge is wrong |
 | `make benches` | the hold and write figures of the wi_detff_1 schematic at the keeper design corners, for studies; they are judged by signoff alone |
 | `.venv/bin/python benches/clock_load_study.py` | the clock-load study of wi_detff_1 (about an hour on 8 cores): each variant's CLK pin, energy, clock-to-Q, setup, hold and benches, and the variant it picks |
+| `.venv/bin/python benches/window.py --netlist build/extracted/wi_dlyflt_1.spice --corner tt --vdd 1.2 --temp 25 --dir DIR` | the window bench of wi_dlyflt_1 by hand at one corner: the 237.5 ps and 735 ps pulses and both thresholds; signoff runs the same script as its window bench |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
 | `make decks` | the bench decks in `benches/` written again by their generators |
 
-In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCell `wi_mosrow`; `scripts/pcell_demo.py` shows it under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
+In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCells `wi_mosrow`, `wi_tgate`, `wi_c2inv` and `wi_keeper`; `scripts/pcell_demo.py` shows them under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
 
 The stick format and the compiler are described in `doc/stick.rst`, the cells in their datasheets under `doc/`, and the review findings with their tests in `doc/design_review.rst`.
 
