@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wistick import kit  # noqa: E402
-from wistick.characterise import NUMBER, PROCESS_SECTIONS  # noqa: E402
+from wistick import characterise, kit  # noqa: E402
+from wistick.characterise import NUMBER, PROCESS_SECTIONS, CharacteriseError  # noqa: E402
 
 CELL = "wi_dlyflt_1"
 NODES = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
@@ -99,12 +99,11 @@ def threshold(passes, short, long, short_passed, long_passed, steps=STEPS, floor
 
 
 # decks and logs
-def subckt_ports(text, name):
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b([^\n]*)$", joined, re.M | re.I)
-    if not found:
-        raise WindowError(f"the netlist has no .subckt {name}")
-    return [word for word in found.group(1).split() if "=" not in word]
+def subckt_ports(netlist, name):
+    try:
+        return characterise.subckt_ports(netlist, name)
+    except CharacteriseError as error:
+        raise WindowError(str(error)) from None
 
 
 def instance(ports):
@@ -163,7 +162,7 @@ class Bench:
     def __init__(self, netlist, header, vdd, folder, environment):
         self.netlist, self.header, self.vdd = Path(netlist), Path(header), vdd
         self.folder, self.environment = Path(folder), environment
-        self.ports = subckt_ports(self.netlist.read_text(), CELL)
+        self.ports = subckt_ports(self.netlist, CELL)
         self.transients = 0
 
     def run(self, polarity, width_ps):

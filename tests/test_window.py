@@ -103,7 +103,7 @@ def test_no_transient_past_the_count(tmp_path):
 # hand comparison on the schematic at typ
 def chain_deck(folder, netlist):
     half = VDD / 2
-    dut = window.instance(window.subckt_ports(netlist.read_text(), window.CELL))
+    dut = window.instance(window.subckt_ports(netlist, window.CELL))
     return "\n".join([
         "* wi_dlyflt_1 chain delay", f'.include "{folder / "header.spice"}"', f'.include "{netlist}"',
         ".option reltol=1e-4", f"vsupply vdd 0 {VDD:g}", "vground vss 0 0",

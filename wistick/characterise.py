@@ -155,11 +155,12 @@ class CellSpec:
 
 
 def subckt_ports(netlist, name):
-    text = Path(netlist).read_text()
+    """Ports of a subcircuit in order, its header continued on '+' lines and its parameters left out."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
         raise CharacteriseError(f"{netlist} has no .subckt {name}")
-    return match.group(1).split()
+    return [word for word in match.group(1).split() if "=" not in word]
 
 
 # decks

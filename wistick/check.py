@@ -31,9 +31,6 @@ def lengths(stick, found):
         for row, value in values.items():
             if nm(value) < least:
                 found.append(Conflict(group.line[row], 1, "Gat.a", fmt(least), fmt(nm(value))))
-            if nm(value) % 10:
-                found.append(Conflict(group.line[row], 1, "grid", "a length of whole 0.010 um, so that columns stay "
-                                      "on the 0.005 um grid", fmt(nm(value))))
         if len(values) == 2 and values["p"] != values["n"]:
             found.append(Conflict(group.line["n"], 1, "lengths", f"p and n gate lengths equal",
                                   f"{values['p']} and {values['n']}"))

@@ -56,6 +56,8 @@ def build_once(stick, shift, width=None):
     drawing = Drawing(stick)
     drawing.width = width
     place(drawing, shift)
+    if drawing.conflicts:
+        return drawing, []
     devices = device_runs(drawing)
     draw_poly(drawing)
     draw_columns(drawing)

@@ -41,15 +41,21 @@ def group_length(stick, group_index):
     return nm(value) if value is not None else rule("Gat.a")
 
 
+def clearance_widening(drawing):
+    """Lengthening of a diffusion, on the 10 nm grid, that keeps a narrow gate Gat.d from wider Activ beside it."""
+    short = max(0, rule("Gat.d") - (drawing.contact // 2 + drawing.cont_gate - drawing.tmpl.end_diffusion))
+    return -(-2 * short // 10) * 10
+
+
 def mismatch(drawing, places):
     """Widening of each diffusion shared by two gates of unequal width in a row.
 
     The wider device's Activ reaches past the shared contact towards the narrower gate, whose poly must
     keep Gat.d from it, so the diffusion is lengthened on both sides by what the plain pitch lacks.
     """
-    short = max(0, rule("Gat.d") - (drawing.contact // 2 + drawing.cont_gate - drawing.tmpl.end_diffusion))
+    widening = clearance_widening(drawing)
     found = {}
-    if not short:
+    if not widening:
         return found
     for index, item in enumerate(places[1:-1], start=1):
         before, after = places[index - 1], places[index + 1]
@@ -57,7 +63,7 @@ def mismatch(drawing, places):
             continue
         if any(row in before.widths and row in after.widths and before.widths[row] != after.widths[row]
                for row in ("p", "n")):
-            found[item.column.index] = -(-2 * short // 10) * 10
+            found[item.column.index] = widening
     return found
 
 
@@ -83,7 +89,6 @@ def dogbones(drawing, places):
     The Activ under the contact is drawn at the contacted width, as a dogbone, and the gates beside it must keep
     Gat.d from it, so the column is lengthened as for two gates of unequal width.
     """
-    short = max(0, rule("Gat.d") - (drawing.contact // 2 + drawing.cont_gate - drawing.tmpl.end_diffusion))
     found = {}
     for item in places:
         if item.kind != "diff":
@@ -91,7 +96,7 @@ def dogbones(drawing, places):
         for row, width in item.widths.items():
             if item.column.entry(row).contacted and width < contacted_width(drawing):
                 item.bones[row] = contacted_width(drawing)
-                found[item.column.index] = -(-2 * short // 10) * 10
+                found[item.column.index] = clearance_widening(drawing)
     return found
 
 
@@ -117,13 +122,14 @@ def place(drawing, shift=0):
     tmpl = drawing.tmpl
     places = expand(stick)
     extra = widening(drawing, places)
+    for group in stick.groups:
+        length = group_length(stick, group.index)
+        if length % 10:
+            drawing.conflict(group.line["n"], 1, "grid", "a length of whole 0.010 um, so that columns stay on the "
+                             "0.005 um grid", f"{length / 1000:.3f}")
     for item in places:
         if item.kind == "gate":
             item.length = group_length(stick, item.column.group)
-            line = stick.groups[item.column.group].line["n"]
-            if item.length % 10 and not any(c.line == line and c.rule == "grid" for c in drawing.conflicts):
-                drawing.conflict(line, 1, "grid", "a length of whole 0.010 um, so that columns stay on the 0.005 um "
-                                 "grid", f"{item.length / 1000:.3f}")
             group = stick.groups[item.column.group]
             item.widths = {row: nm(group.w[row]) for row in ("p", "n") if not item.column.entry(row).empty}
     diffusion_widths(places)
