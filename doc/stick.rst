@@ -56,11 +56,13 @@ Wiring
 
 ``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, or, on a gate longer than the contact's poly pad (0.30 um), anywhere along the gate, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
 
-``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
+``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap on a routing track. ``strap m1 y=Y NET FROM TO`` draws the same strap with its centre at Y um, between the routing tracks or on one, as the kit's own inner Metal1 lies. Y must be on the 0.005 um grid and leave the strap clear of both rails by ``M1.b`` (0.48 um to 3.30 um). A pin is never drawn off a routing track, so a pin's net may not use this form. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
 
 ``strap m1 column C NET FROM TO`` draws a vertical Metal1 strap over column C (on the net's own gate contact where C is a gate column) from track FROM to track TO, so that a net can change tracks away from its diffusion columns. It must touch Metal1 of its net.
 
-``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap on the 0.48 um routing track nearest column C, from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. Where the routing track is off the column, a Metal1 bridge on each end's track joins the via's landing to the column. It is meant for a cell that cannot be wired in Metal1 alone, for example a net that must cross a horizontal strap of another net. Its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places. Metal2 runs vertically in a row cell, so the older horizontal form ``strap m2 track T ...`` is refused by the rule check.
+``strap m2 track T NET FROM TO`` (or ``y=Y``) draws a horizontal Metal2 strap, 0.20 um wide at its vias, from column FROM to column TO. It gets a Via1 wherever it meets a contact of its net: a gate contact of the net on its track, whose Metal1 pad is then drawn large enough for the via's enclosures and for ``M1.d`` on its own, or a contacted diffusion of the net, whose column Metal1 reaches the strap and gets a Metal1 landing under the via. A strap with fewer than two vias is a conflict. A horizontal strap blocks every vertical Metal2 track that it crosses, so it is used only where inner Metal1 runs out, as in sg13g2_sdfbbp_1, whose LEF declares its 4.4 um horizontal Metal2 strap as an obstruction. Every Metal2 shape of a cell is an obstruction in its LEF.
+
+``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap on the 0.48 um routing track nearest column C, from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. Where the routing track is off the column, a Metal1 bridge on each end's track joins the via's landing to the column. It is meant for a cell that cannot be wired in Metal1 alone, for example a net that must cross a horizontal strap of another net. Its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places.
 
 ``widen COLUMN UM`` lengthens a diffusion column by UM (a multiple of 0.01 um), half on each side of its centre. It makes room for a pad or a riser where the contacted pitch leaves none. The compiler also lengthens every diffusion shared by two gates of unequal width by 0.06 um, because the wider device's Activ would otherwise come within ``Gat.d`` of the narrower gate's poly.
 
@@ -76,7 +78,7 @@ Pins
 A router reaches a Metal1 pin with a Via1 from Metal2. An access place is a crossing of the 0.48 um vertical and 0.42 um horizontal routing tracks, in cell coordinates, where such a via fits:
 
 * the via's Metal1 enclosure (0.29 um by 0.21 um, in either direction, from ``V1.a``, ``V1.c`` and ``V1.c1``) lies inside the pin's Metal1 and keeps ``M1.b`` from the Metal1 of every other net,
-* the via's Metal2 (0.20 um by 0.29 um, long in the vertical direction, from ``Mn.a``, ``Vn.c`` and ``Vn.c1``) keeps ``Mn.b`` from every Metal2 of the cell,
+* the via's Metal2 (0.20 um by 0.29 um from ``Mn.a``, ``Vn.c`` and ``Vn.c1``), long in the vertical and also long in the horizontal direction, keeps ``Mn.b`` from every Metal2 of the cell, because a router may turn the via either way (a pad one routing track from a 0.20 um strap clears it by 0.175 um when long in y, so that crossing is no place),
 * the via keeps ``V1.b`` from every other via of the cell.
 
 Every pin must have at least two access places. ``wistick stick FILE --places`` compiles a diagram and lists the access places of each pin. After the cell is wired, the compiler grows the via enclosures as pads on the pin's Metal1 at the crossings where these rules allow, up to three a pin, keeping 0.09 um from the cell's side edges for abutment. The rule check then counts the places on the finished cell.
@@ -111,20 +113,22 @@ class            conflicts
 ================ =========================================================================================
 widths           a row narrower than ``Act.a``
 lengths          a gate shorter than ``Gat.a``; p and n lengths of one group that differ
-pitches          straps of different nets on one track and layer closer than ``M1.b`` or ``Mn.b``, allowing
-                 for the sideways room of a contact that a strap ends on;
-                 after compiling, Metal1, Metal2 or poly closer than the kit allows, a notch, a short, or a
-                 piece of Metal1 under ``M1.d``
-fit              a finger wider than the template holds; a track outside 2 to 7; a poly contact closer to
-                 a diffusion than ``Cnt.e``
+pitches          straps of different nets on one layer whose lines come closer than ``M1.b`` or ``Mn.b``,
+                 allowing for the sideways room of a contact that a strap ends on;
+                 after compiling, every strap against every shape of its layer (straps, landings, pads and
+                 contacts' metal): Metal1, Metal2 or poly closer than ``M1.b``, ``Mn.b`` or ``Gat.b``, a
+                 Metal1 or Metal2 line closer than ``M1.e`` or ``Mn.e`` beside a line wider than ``M1.e_w``
+                 or ``Mn.e_w`` over a parallel run longer than ``M1.e_cr`` (as the kit's deck measures it),
+                 a notch, a short, or a piece of Metal1 under ``M1.d``
+fit              a finger wider than the template holds; a track outside 2 to 7 or an inner strap outside
+                 0.48 um to 3.30 um; a poly contact closer to a diffusion than ``Cnt.e``
 connectivity     a contact with no device beside it; a gate net with no contact; a pin on a net that no
                  metal reaches; a net that appears once, other than an inner stack node; a widened column
                  that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it; a vertical
                  Metal1 strap that touches no Metal1 of its net; a split gate net with no contact
 composite        a use line whose columns do not match its PCell
-direction        a horizontal Metal2 strap
 grid             a pin with fewer than two access places (the count names the places lost under Metal2 or
-                 beside a via); a gate length that is not a whole number of 0.01 um, which would put half
+                 beside a via); a pin's net on an inner Metal1 strap off the routing tracks; a gate length that is not a whole number of 0.01 um, which would put half
                  pitches and so the columns off the 0.005 um grid
 ================ =========================================================================================
 

@@ -37,16 +37,31 @@ def lengths(stick, found):
 
 
 def tracks(stick, found):
-    usable = template().usable_tracks()
+    """Gates and straps on a usable track, inner straps inside the band that clears both rails, and no pin
+    off the routing tracks."""
+    tmpl = template()
+    usable = tmpl.usable_tracks()
+    first, last = tmpl.usable_band()
+    pins = {p.net for p in stick.pins}
     for item in list(stick.gates) + list(stick.straps):
-        if item.track not in usable:
-            found.append(Conflict(item.line, item.col, "fit", f"tracks {usable[0]} to {usable[-1]}", str(item.track)))
+        if getattr(item, "y", None) is None:
+            if item.track not in usable:
+                found.append(Conflict(item.line, item.col, "fit", f"tracks {usable[0]} to {usable[-1]}",
+                                      str(item.track)))
+            continue
+        if not first <= item.y <= last:
+            found.append(Conflict(item.line, item.col, "fit", f"y {fmt(first)} to {fmt(last)}", fmt(item.y)))
+        if item.layer == "m1" and item.net in pins:
+            found.append(Conflict(item.line, item.col, "grid", "a pin on the routing tracks",
+                                  f"{item.net} strap at y={fmt(item.y)}"))
 
 
 def strap_pitches(stick, found):
-    """Straps of different nets on one track and layer must keep the metal space.
+    """Straps of different nets on one layer whose lines come closer than the metal space must keep it
+    along the row.
 
-    A strap that ends on a contact of its own gate may gain the sideways room that the contact can move.
+    A strap that ends on a contact of its own gate may gain the sideways room that the contact can move. The
+    finished cell is measured against every shape of each layer after compiling.
     """
     drawing = compiler.Drawing(stick)
     try:
@@ -57,19 +72,24 @@ def strap_pitches(stick, found):
     originals = {p.column.index: p for p in places if p.copy == 0}
     half = rule("M1.a") // 2
     poly_half = rule("Cnt.a") // 2 + rule("Cnt.d")
+    tmpl = template()
     spaces = {"m1": rule("M1.b"), "m2": rule("Mn.b")}
-    contacts = {(g.column, g.track, g.net) for g in stick.gates}
+    widths = {"m1": rule("M1.a"), "m2": rule("Mn.a")}
+    contacts = {(g.column, tmpl.track_y(g.track), g.net) for g in stick.gates}
 
     def room(strap, index):
         item = originals[index]
-        if item.kind == "gate" and (index, strap.track, strap.net) in contacts:
+        if item.kind == "gate" and (index, tmpl.strap_y(strap), strap.net) in contacts:
             return max(poly_half - item.length // 2, 0)
         return 0
 
     straps = [s for s in stick.straps if s.start in originals and s.end in originals]
     for i, first in enumerate(straps):
         for second in straps[i + 1:]:
-            if first.layer != second.layer or first.track != second.track or first.net == second.net:
+            if first.layer != second.layer or first.net == second.net:
+                continue
+            apart = abs(tmpl.strap_y(first) - tmpl.strap_y(second)) - widths[first.layer]
+            if apart >= spaces[first.layer]:
                 continue
             a0, a1 = sorted((first.start, first.end), key=lambda c: originals[c].x)
             b0, b1 = sorted((second.start, second.end), key=lambda c: originals[c].x)
@@ -80,8 +100,9 @@ def strap_pitches(stick, found):
             space = spaces[first.layer]
             if gap < space:
                 later = max(first, second, key=lambda s: s.line)
+                where = f"track {first.track}" if first.on_track else f"y={fmt(first.y)}"
                 found.append(Conflict(later.line, later.col, "M1.b" if first.layer == "m1" else "Mn.b",
-                                      fmt(space), f"{fmt(gap)} between {first.net} and {second.net} on track {first.track}"))
+                                      fmt(space), f"{fmt(gap)} between {first.net} and {second.net} at {where}"))
 
 
 def connectivity(stick, found):
@@ -135,14 +156,6 @@ def connectivity(stick, found):
             found.append(Conflict(line, col, "connectivity", "a net that appears twice or more", f"{net} appears once"))
 
 
-def directions(stick, found):
-    """Metal2 runs vertically in a row cell, its preferred direction."""
-    for strap in stick.straps:
-        if strap.layer == "m2":
-            found.append(Conflict(strap.line, strap.col, "direction", "m2 vertical (strap m2 column C)",
-                                  f"m2 along track {strap.track}"))
-
-
 def grid(stick, built, found):
     """Each pin must have two places where a via with its enclosures fits on a routing-grid crossing."""
     places = compiler.pin_places(built.shapes, built.pins, built.width, built.height)
@@ -160,7 +173,6 @@ def check(stick):
     widths(stick, found)
     lengths(stick, found)
     tracks(stick, found)
-    directions(stick, found)
     connectivity(stick, found)
     strap_pitches(stick, found)
     if not found:

@@ -87,6 +87,11 @@ class Strap:
     end: int
     line: int
     col: int
+    y: int = None
+
+    @property
+    def on_track(self):
+        return self.y is None
 
 
 @dataclass
@@ -239,6 +244,22 @@ def column_kinds(entries, first_group):
     return kinds
 
 
+def inner_strap(words, line, column):
+    """A horizontal strap given by the y of its centre in um, between the routing tracks or on one."""
+    layer_name = words[1][0].lower()
+    if layer_name not in LAYERS:
+        raise StickError(line, words[1][1], f"unknown strap layer '{words[1][0]}'")
+    word, where = words[2]
+    y = number(word[2:], line, where + 2, "strap y")
+    if abs(y * 1000 - round(y * 1000)) > 1e-6 or round(y * 1000) % 5:
+        raise StickError(line, where + 2, f"strap y '{word[2:]}' is off the 0.005 um grid")
+    net = words[3][0]
+    if not NET.match(net):
+        raise StickError(line, words[3][1], f"'{net}' is not a net name")
+    return Strap(layer_name, None, net, integer(words[4][0], line, words[4][1], "column"),
+                 integer(words[5][0], line, words[5][1], "column"), line, column, int(round(y * 1000)))
+
+
 def parse(text, drive=1, path=""):
     if drive < 1:
         raise StickError(1, 1, f"drive {drive} is below 1")
@@ -292,8 +313,12 @@ def parse(text, drive=1, path=""):
                               integer(words[4][0], number_, words[4][1], "track"), number_, column))
             continue
         if keyword == "strap":
+            if len(words) == 6 and words[2][0].startswith("y="):
+                straps.append(inner_strap(words, number_, column))
+                continue
             if len(words) != 7 or words[2][0] not in ("track", "column"):
-                raise StickError(number_, column, "strap takes LAYER track T NET FROM TO or LAYER column C NET FROM TO")
+                raise StickError(number_, column, "strap takes LAYER track T NET FROM TO, LAYER y=Y NET FROM TO or "
+                                 "LAYER column C NET FROM TO")
             layer_name = words[1][0].lower()
             if layer_name not in LAYERS:
                 raise StickError(number_, words[1][1], f"unknown strap layer '{words[1][0]}'")

@@ -40,12 +40,18 @@ class Template:
     def track_y(self, track):
         return track * TRACK_PITCH
 
-    def usable_tracks(self):
-        """Tracks whose Metal1 clears both rails."""
+    def strap_y(self, strap):
+        return strap.y if strap.y is not None else self.track_y(strap.track)
+
+    def usable_band(self):
+        """Lowest and highest centre of a Metal1 line that clears both rails."""
         width = rule("M1.a")
         space = rule("M1.b")
-        first = self.rail_half + space + width // 2
-        last = self.height - self.rail_half - space - width // 2
+        return self.rail_half + space + width // 2, self.height - self.rail_half - space - width // 2
+
+    def usable_tracks(self):
+        """Tracks whose Metal1 clears both rails."""
+        first, last = self.usable_band()
         return [t for t in range(0, self.height // TRACK_PITCH + 1) if first <= self.track_y(t) <= last]
 
 

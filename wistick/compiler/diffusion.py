@@ -56,8 +56,8 @@ def draw_columns(drawing):
                     spans[row].append((rail_y, rail_y))
             if item.copy == 0:
                 half = drawing.m1_width // 2
-                for strap in drawing.straps_at(column.index, net):
-                    y = tmpl.track_y(strap.track)
+                for strap in drawing.straps_at(column.index, net) + drawing.straps_at(column.index, net, "m2"):
+                    y = tmpl.strap_y(strap)
                     side = "n" if y < NWELL_BOTTOM else "p"
                     owner = side if side in spans else rows[0]
                     spans[owner].append((y - half, y + half))
@@ -82,15 +82,16 @@ def foreign_tracks(drawing, item, net):
             low, high = sorted((originals[strap.start].x, originals[strap.end].x))
             crossing = low <= item.x <= high
         if crossing:
-            found.append(tmpl.track_y(strap.track))
+            found.append(tmpl.strap_y(strap))
     if net in RAILS.values():
         for index in (item.column.index - 1, item.column.index + 1):
             for gate in drawing.stick.gates:
                 if gate.column != index or gate.net == net:
                     continue
-                tracks = [gate.track] + [s.track for s in drawing.stick.straps
-                                         if s.net == gate.net and index in (s.start, s.end) and s.layer == "m1"]
-                found += [tmpl.track_y(t) for t in range(min(tracks), max(tracks) + 1)]
+                ys = [tmpl.track_y(gate.track)] + [tmpl.strap_y(s) for s in drawing.stick.straps
+                                                     if s.net == gate.net and index in (s.start, s.end) and s.layer == "m1"]
+                found += list(range(min(ys), max(ys) + 1, tmpl.track_y(1)))
+                found.append(max(ys))
     return found
 
 

@@ -11,8 +11,10 @@ def candidates(drawing, gate, item, via):
     half = drawing.contact // 2
     poly_half = half + drawing.poly_cont
     if via:
-        shapes = [(drawing.via // 2 + drawing.via_m1_end, drawing.via // 2 + drawing.via_m1),
-                  (drawing.via // 2 + drawing.via_m1, drawing.via // 2 + drawing.via_m1_end)]
+        # a pad under a Metal2 via may be a Metal1 island of its own, so it is grown to the least Metal1 area
+        long = drawing.via // 2 + drawing.via_m1_end
+        short = max(drawing.via // 2 + drawing.via_m1, -(-rule("M1.d") * 1000 // (4 * long * 5)) * 5)
+        shapes = [(long, short), (short, long)]
     else:
         shapes = [(half + drawing.m1_end, half), (half, half + drawing.m1_end)]
     # a contact moves sideways while its pad overhangs the gate, or, on a gate wider than the pad, while it stays
@@ -31,7 +33,7 @@ def candidates(drawing, gate, item, via):
 
 def via_ends(drawing, gate):
     """True where a Metal2 strap takes a via on this gate contact."""
-    horizontal = any(s.track == gate.track and gate.column in (s.start, s.end)
+    horizontal = any(drawing.tmpl.strap_y(s) == drawing.tmpl.track_y(gate.track)
                      for s in drawing.straps_at(gate.column, gate.net, "m2"))
     vertical = any(r.layer == "m2" and r.column == gate.column and r.net == gate.net and gate.track in (r.start, r.end)
                    for r in drawing.stick.risers)
@@ -100,9 +102,14 @@ def draw_gate_pads(drawing, budget=200000):
         _, poly, metal = candidate
         for other in range(index):
             other_gate = jobs[other][0]
-            if other_gate.net == gate.net:
-                continue
             _, other_poly, other_metal = chosen[other]
+            if other_gate.net == gate.net:
+                # pads of one net either join or keep the space, to avoid a notch
+                if not (poly.touches(other_poly) or spaced(poly, None, [(other_poly, "")], drawing.poly_space)):
+                    return False
+                if not (metal.touches(other_metal) or spaced(metal, None, [(other_metal, "")], drawing.m1_space)):
+                    return False
+                continue
             if not spaced(poly, gate.net, [(other_poly, other_gate.net)], drawing.poly_space):
                 return False
             if not spaced(metal, gate.net, [(other_metal, other_gate.net)], drawing.m1_space):

@@ -37,9 +37,10 @@ def cut(sizes, x, y):
     return db.Box(x - half, y - half, x + half, y + half)
 
 
-def m2_landing(sizes, x, y):
-    """Metal2 over the via, long along the layer's vertical direction."""
-    return db.Box(x - sizes.m2_short, y - sizes.m2_long, x + sizes.m2_short, y + sizes.m2_long)
+def m2_landings(sizes, x, y):
+    """Metal2 over the via, long along y and long along x."""
+    return [db.Box(x - sizes.m2_short, y - sizes.m2_long, x + sizes.m2_short, y + sizes.m2_long),
+            db.Box(x - sizes.m2_long, y - sizes.m2_short, x + sizes.m2_long, y + sizes.m2_short)]
 
 
 def crossings(box, width, height):
@@ -54,9 +55,12 @@ def crossings(box, width, height):
 
 
 def clear_above(sizes, x, y, metal2, vias):
-    """The via cut and its Metal2 keep their spaces from the cell's own Metal2 and vias."""
-    top = m2_landing(sizes, x, y)
-    if not spaced(top, "", [(b, None) for b in metal2], sizes.m2_space):
+    """The via cut and its Metal2, in either orientation, keep their spaces from the cell's own Metal2 and vias.
+
+    A router may turn the via either way, so a place where one orientation comes too close is no place.
+    """
+    others = [(b, None) for b in metal2]
+    if not all(spaced(top, "", others, sizes.m2_space) for top in m2_landings(sizes, x, y)):
         return False
     return spaced(cut(sizes, x, y), "", [(b, None) for b in vias], sizes.via_space)
 

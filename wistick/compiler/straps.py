@@ -5,17 +5,22 @@ from ..template import GRID_X
 
 
 def provisional(drawing):
-    """Metal1 of the horizontal straps as they will lie, for the contact search."""
+    """Metal1 of the horizontal straps and of the Metal2 straps' landings as they will lie, for the contact search."""
     tmpl = drawing.tmpl
     originals = drawing.originals()
     found = []
     half = drawing.m1_width // 2
     for strap in drawing.stick.straps:
-        if strap.layer != "m1" or strap.start not in originals or strap.end not in originals:
+        if strap.start not in originals or strap.end not in originals:
             continue
         low, high = sorted((strap.start, strap.end))
-        y = tmpl.track_y(strap.track)
-        found.append((db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
+        y = tmpl.strap_y(strap)
+        if strap.layer == "m1":
+            found.append((db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
+            continue
+        for index in range(low, high + 1):
+            if index in originals and contacted_at(originals[index], strap.net):
+                found.append((landings(access(), originals[index].x, y)[0], strap.net))
     for riser in drawing.stick.risers:
         if riser.layer == "m1" and riser.column in originals:
             low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))
@@ -24,12 +29,25 @@ def provisional(drawing):
     return found
 
 
-def strap_end(drawing, index, net, track):
+def contacted_at(item, net):
+    return item.kind == "diff" and any(item.column.entry(r).contacted and item.column.entry(r).net == net
+                                       for r in ("p", "n"))
+
+
+def pad_at(drawing, index, net, y):
+    """The gate contact of net on a column whose track lies at y, or None."""
+    for (column, track), pad in drawing.pads.items():
+        if column == index and pad[3] == net and drawing.tmpl.track_y(track) == y:
+            return pad
+    return None
+
+
+def strap_end(drawing, index, net, y):
     """x extent that a strap of net must reach at a column."""
     item = drawing.originals()[index]
     if item.kind == "gate":
-        pad = drawing.pads.get((index, track))
-        if pad and pad[3] == net:
+        pad = pad_at(drawing, index, net, y)
+        if pad:
             return pad[1].left, pad[1].right
         own = [v for (c, t), v in drawing.pads.items() if c == index and v[3] == net]
         if own:
@@ -38,16 +56,19 @@ def strap_end(drawing, index, net, track):
     return item.x - drawing.contact // 2, item.x + drawing.contact // 2
 
 
-def metal_at(drawing, index, net, track):
-    """True where an M1 strap of net on track covers the column, or the column is a contacted diffusion of net."""
-    item = drawing.originals()[index]
-    if item.kind == "diff" and any(item.column.entry(r).contacted and item.column.entry(r).net == net
-                                   for r in ("p", "n")):
-        return True
-    for strap in drawing.stick.straps:
-        low, high = sorted((strap.start, strap.end))
-        if strap.layer == "m1" and strap.net == net and strap.track == track and low <= index <= high:
+def in_band(drawing, strap, origin):
+    """A strap's centre must leave its Metal1 clear of both rails: on a usable track, or inside their band."""
+    tmpl = drawing.tmpl
+    if strap.on_track:
+        if strap.track in tmpl.usable_tracks():
             return True
+        drawing.conflict(*origin, "fit", f"tracks {tmpl.usable_tracks()[0]} to {tmpl.usable_tracks()[-1]}",
+                         strap.track)
+        return False
+    first, last = tmpl.usable_band()
+    if first <= strap.y <= last:
+        return True
+    drawing.conflict(*origin, "fit", f"y {first / 1000:.3f} to {last / 1000:.3f}", f"{strap.y / 1000:.3f}")
     return False
 
 
@@ -60,42 +81,50 @@ def draw_straps(drawing):
         if bad:
             drawing.conflict(strap.line, strap.col, "connectivity", f"columns 0 to {len(originals) - 1}", bad[0])
             continue
-        if strap.track not in tmpl.usable_tracks():
-            drawing.conflict(strap.line, strap.col, "fit",
-                             f"tracks {tmpl.usable_tracks()[0]} to {tmpl.usable_tracks()[-1]}", strap.track)
+        if not in_band(drawing, strap, origin):
             continue
         low, high = sorted((strap.start, strap.end))
-        left = strap_end(drawing, low, strap.net, strap.track)[0]
-        right = strap_end(drawing, high, strap.net, strap.track)[1]
-        y = tmpl.track_y(strap.track)
+        y = tmpl.strap_y(strap)
         if strap.layer == "m1":
+            left = strap_end(drawing, low, strap.net, y)[0]
+            right = strap_end(drawing, high, strap.net, y)[1]
             drawing.add("Metal1", db.Box(left, y - drawing.m1_width // 2, right, y + drawing.m1_width // 2),
                         strap.net, origin)
             for index in (low, high):
                 gate_riser(drawing, index, strap.net, y, origin)
             continue
-        vias = []
-        for index in (low, high):
-            pad = drawing.pads.get((index, strap.track))
-            item = originals[index]
-            if pad and item.kind == "gate" and pad[3] == strap.net:
-                vias.append((pad[0], False))
-            elif metal_at(drawing, index, strap.net, strap.track):
-                vias.append((item.x, True))
-        if len(vias) < 2:
-            drawing.conflict(strap.line, strap.col, "connectivity", "a via at both ends", f"{len(vias)} vias")
-            continue
-        half_via = drawing.via // 2
-        m2_half_y = max(drawing.m2_width // 2, half_via + drawing.via_m2)
-        end = half_via + drawing.via_m2_end
-        xs = [vx for vx, _ in vias]
-        drawing.add("Metal2", db.Box(min(xs) - end, y - m2_half_y, max(xs) + end, y + m2_half_y), strap.net, origin)
-        for vx, landing in vias:
-            drawing.add("Via1", db.Box(vx - half_via, y - half_via, vx + half_via, y + half_via), strap.net, origin)
-            if landing:
-                drawing.add("Metal1", landings(access(), vx, y)[0], strap.net, origin)
+        draw_metal2(drawing, strap, low, high, y, origin)
     draw_joints(drawing)
     draw_risers(drawing)
+
+
+def draw_metal2(drawing, strap, low, high, y, origin):
+    """A horizontal Metal2 strap with a Via1 wherever it meets a contact of its net: a gate contact on its
+    track, or a contacted diffusion, which gets a Metal1 landing on the column's bar."""
+    originals = drawing.originals()
+    vias = []
+    for index in range(low, high + 1):
+        item = originals.get(index)
+        if item is None:
+            continue
+        pad = pad_at(drawing, index, strap.net, y) if item.kind == "gate" else None
+        if pad:
+            vias.append((pad[0], False))
+        elif contacted_at(item, strap.net):
+            vias.append((item.x, True))
+    if len(vias) < 2:
+        drawing.conflict(strap.line, strap.col, "connectivity", "a via at two contacts of the net at least",
+                         f"{len(vias)} vias")
+        return
+    half_via = drawing.via // 2
+    m2_half_y = max(drawing.m2_width // 2, half_via + drawing.via_m2)
+    end = half_via + drawing.via_m2_end
+    xs = [vx for vx, _ in vias]
+    drawing.add("Metal2", db.Box(min(xs) - end, y - m2_half_y, max(xs) + end, y + m2_half_y), strap.net, origin)
+    for vx, landing in vias:
+        drawing.add("Via1", db.Box(vx - half_via, y - half_via, vx + half_via, y + half_via), strap.net, origin)
+        if landing:
+            drawing.add("Metal1", landings(access(), vx, y)[0], strap.net, origin)
 
 
 def gate_riser(drawing, index, net, y, origin):
@@ -113,7 +142,7 @@ def gate_riser(drawing, index, net, y, origin):
 
 
 def draw_joints(drawing):
-    """Joins straps of one net that end on an uncontacted diffusion column on different tracks."""
+    """Joins straps of one net that end on an uncontacted diffusion column at different heights."""
     tmpl = drawing.tmpl
     half = drawing.m1_width // 2
     for index, item in drawing.originals().items():
@@ -124,11 +153,9 @@ def draw_joints(drawing):
             if strap.layer == "m1" and index in (strap.start, strap.end):
                 ends.setdefault(strap.net, []).append(strap)
         for net, straps in ends.items():
-            tracks = sorted({s.track for s in straps})
-            contacted = any(item.column.entry(r).contacted and item.column.entry(r).net == net for r in ("p", "n"))
-            if len(tracks) < 2 or contacted:
+            ys = sorted({tmpl.strap_y(s) for s in straps})
+            if len(ys) < 2 or contacted_at(item, net):
                 continue
-            ys = [tmpl.track_y(t) for t in tracks]
             drawing.add("Metal1", db.Box(item.x - half, ys[0] - half, item.x + half, ys[-1] + half), net,
                         (straps[0].line, straps[0].col))
 

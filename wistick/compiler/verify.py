@@ -3,6 +3,8 @@ import klayout.db as db
 from ..template import rule
 
 CHECKS = (("Metal1", "M1.a", "M1.b"), ("Metal2", "Mn.a", "Mn.b"), ("GatPoly", "Gat.a", "Gat.b"))
+# space beside a wide line over a long parallel run, as the kit's deck measures it
+WIDE = (("Metal1", "M1.e"), ("Metal2", "Mn.e"))
 
 
 def origin_near(drawing, layer, box):
@@ -36,6 +38,18 @@ def verify(drawing):
                 drawing.conflict(line, column, name, f"{rule(name) / 1000:.3f}",
                                  f"{pair.distance() / 1000:.3f} at {box.center().x / 1000:.3f},"
                                  f"{box.center().y / 1000:.3f} ({' '.join(nets_near)})")
+    for layer, name in WIDE:
+        metal = db.Region([s.box for s in drawing.shapes if s.layer == layer and s.net is not None]).merged()
+        half = rule(name + "_w") // 2
+        wide = metal.sized(-half).sized(half)
+        found = metal.separation_check(wide, rule(name), False, db.Metrics.Euclidian, None,
+                                       rule(name + "_cr") + 1, None)
+        for pair in found.each():
+            box = pair.bbox()
+            line, column = origin_near(drawing, layer, box)
+            drawing.conflict(line, column, name, f"{rule(name) / 1000:.3f}",
+                             f"{pair.distance() / 1000:.3f} at {box.center().x / 1000:.3f},"
+                             f"{box.center().y / 1000:.3f} beside a line over {rule(name + '_w') / 1000:.2f} wide")
     area = rule("M1.d") * 1000
     region = db.Region([s.box for s in drawing.shapes if s.layer == "Metal1" and s.net is not None]).merged()
     for polygon in region.each():
