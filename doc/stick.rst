@@ -54,7 +54,7 @@ All columns of a composite lie in one group with one finger, and no inner diffus
 Wiring
 ------
 
-``gate NET COLUMN track T`` puts a poly contact on a gate at track T. The compiler moves the contact sideways by up to the poly enclosure, or, on a gate longer than the contact's poly pad (0.30 um), anywhere along the gate, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
+``gate NET COLUMN track T`` puts a poly contact on a gate at track T, and ``gate NET COLUMN y=Y`` puts it at Y um, so that it can sit on an inner strap. The compiler moves the contact sideways by up to the poly enclosure, or, on a gate longer than the contact's poly pad (0.30 um), anywhere along the gate, and turns its Metal1 pad, where a neighbouring column or a diffusion needs the room. A contact keeps ``Cnt.e`` and its poly pad keeps ``Gat.d`` from every Activ of the cell, not only from its own gate's.
 
 ``strap m1 track T NET FROM TO`` draws a horizontal Metal1 strap on a routing track. ``strap m1 y=Y NET FROM TO`` draws the same strap with its centre at Y um, between the routing tracks or on one, as the kit's own inner Metal1 lies. Y must be on the 0.005 um grid and leave the strap clear of both rails by ``M1.b`` (0.48 um to 3.30 um). A pin is never drawn off a routing track, so a pin's net may not use this form. A strap joins every contacted diffusion of its net that it reaches and every gate contact of its net on the same track. Where it ends on a gate column whose contact lies on another track, a vertical Metal1 riser joins the two. Straps of one net that end on the same uncontacted diffusion column on different tracks are joined by a vertical Metal1 piece in that column, so that a net can step from one track to another over a stack node.
 
@@ -124,7 +124,8 @@ fit              a finger wider than the template holds; a track outside 2 to 7 
                  0.48 um to 3.30 um; a poly contact closer to a diffusion than ``Cnt.e``
 connectivity     a contact with no device beside it; a gate net with no contact; a pin on a net that no
                  metal reaches; a net that appears once, other than an inner stack node; a widened column
-                 that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it; a vertical
+                 that is not a diffusion; a Metal2 strap end with no Metal1 of its net under it; a horizontal
+                 Metal2 strap with fewer than two vias; a vertical
                  Metal1 strap that touches no Metal1 of its net; a split gate net with no contact
 composite        a use line whose columns do not match its PCell
 grid             a pin with fewer than two access places (the count names the places lost under Metal2 or

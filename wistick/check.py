@@ -51,7 +51,7 @@ def tracks(stick, found):
             continue
         if not first <= item.y <= last:
             found.append(Conflict(item.line, item.col, "fit", f"y {fmt(first)} to {fmt(last)}", fmt(item.y)))
-        if item.layer == "m1" and item.net in pins:
+        if getattr(item, "layer", None) == "m1" and item.net in pins:
             found.append(Conflict(item.line, item.col, "grid", "a pin on the routing tracks",
                                   f"{item.net} strap at y={fmt(item.y)}"))
 
@@ -75,7 +75,7 @@ def strap_pitches(stick, found):
     tmpl = template()
     spaces = {"m1": rule("M1.b"), "m2": rule("Mn.b")}
     widths = {"m1": rule("M1.a"), "m2": rule("Mn.a")}
-    contacts = {(g.column, tmpl.track_y(g.track), g.net) for g in stick.gates}
+    contacts = {(g.column, tmpl.strap_y(g), g.net) for g in stick.gates}
 
     def room(strap, index):
         item = originals[index]

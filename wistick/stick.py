@@ -76,6 +76,7 @@ class Gate:
     track: int
     line: int
     col: int
+    y: int = None
 
 
 @dataclass
@@ -249,15 +250,21 @@ def inner_strap(words, line, column):
     layer_name = words[1][0].lower()
     if layer_name not in LAYERS:
         raise StickError(line, words[1][1], f"unknown strap layer '{words[1][0]}'")
-    word, where = words[2]
-    y = number(word[2:], line, where + 2, "strap y")
-    if abs(y * 1000 - round(y * 1000)) > 1e-6 or round(y * 1000) % 5:
-        raise StickError(line, where + 2, f"strap y '{word[2:]}' is off the 0.005 um grid")
+    y = grid_y(words[2], line, "strap y")
     net = words[3][0]
     if not NET.match(net):
         raise StickError(line, words[3][1], f"'{net}' is not a net name")
     return Strap(layer_name, None, net, integer(words[4][0], line, words[4][1], "column"),
-                 integer(words[5][0], line, words[5][1], "column"), line, column, int(round(y * 1000)))
+                 integer(words[5][0], line, words[5][1], "column"), line, column, y)
+
+
+def grid_y(word_at, line, what):
+    """A y=Y word as nm, on the 0.005 um grid."""
+    word, where = word_at
+    y = number(word[2:], line, where + 2, what)
+    if abs(y * 1000 - round(y * 1000)) > 1e-6 or round(y * 1000) % 5:
+        raise StickError(line, where + 2, f"{what} '{word[2:]}' is off the 0.005 um grid")
+    return int(round(y * 1000))
 
 
 def parse(text, drive=1, path=""):
@@ -304,8 +311,15 @@ def parse(text, drive=1, path=""):
             groups[-1].columns = list(zip(p_entries, n_entries))
             continue
         if keyword == "gate":
+            if len(words) == 4 and words[3][0].startswith("y="):
+                net = words[1][0]
+                if not NET.match(net):
+                    raise StickError(number_, words[1][1], f"'{net}' is not a net name")
+                gates.append(Gate(net, integer(words[2][0], number_, words[2][1], "column"), None, number_, column,
+                                  grid_y(words[3], number_, "gate y")))
+                continue
             if len(words) != 5 or words[3][0] != "track":
-                raise StickError(number_, column, "gate takes NET COLUMN track T")
+                raise StickError(number_, column, "gate takes NET COLUMN track T or NET COLUMN y=Y")
             net = words[1][0]
             if not NET.match(net):
                 raise StickError(number_, words[1][1], f"'{net}' is not a net name")

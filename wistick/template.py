@@ -40,8 +40,9 @@ class Template:
     def track_y(self, track):
         return track * TRACK_PITCH
 
-    def strap_y(self, strap):
-        return strap.y if strap.y is not None else self.track_y(strap.track)
+    def strap_y(self, item):
+        """Centre of a strap or gate contact, given by its track or by its own y."""
+        return item.y if item.y is not None else self.track_y(item.track)
 
     def usable_band(self):
         """Lowest and highest centre of a Metal1 line that clears both rails."""

@@ -29,7 +29,7 @@ def draw_poly(drawing):
             for gate in pads.get(item.column.index, []):
                 if gate.net != net:
                     continue
-                y = tmpl.track_y(gate.track)
+                y = tmpl.strap_y(gate)
                 bottom = min(bottom, y - drawing.contact // 2 - drawing.poly_cont)
                 top = max(top, y + drawing.contact // 2 + drawing.poly_cont)
             half = item.length // 2
@@ -46,15 +46,15 @@ def draw_copy_bars(drawing):
     for index, group in by_column.items():
         if len(group) < 2:
             continue
-        tracks = sorted(t for (c, t) in drawing.pads if c == index)
+        heights = sorted(y for (c, y) in drawing.pads if c == index)
         column = group[0].column
         if len(gate_nets(column)) == 2:
             drawing.conflict(column.n.line, column.n.column, "fingers", "one gate net on a folded gate", "a split gate")
             continue
-        if not tracks:
+        if not heights:
             drawing.conflict(column.n.line, column.n.column, "connectivity", "a contact on a folded gate", "none")
             continue
-        y = tmpl.track_y(tracks[0])
+        y = heights[0]
         half = group[0].length // 2
         xs = [p.x for p in group]
         net = column.p.net or column.n.net

@@ -88,7 +88,7 @@ def foreign_tracks(drawing, item, net):
             for gate in drawing.stick.gates:
                 if gate.column != index or gate.net == net:
                     continue
-                ys = [tmpl.track_y(gate.track)] + [tmpl.strap_y(s) for s in drawing.stick.straps
+                ys = [tmpl.strap_y(gate)] + [tmpl.strap_y(s) for s in drawing.stick.straps
                                                      if s.net == gate.net and index in (s.start, s.end) and s.layer == "m1"]
                 found += list(range(min(ys), max(ys) + 1, tmpl.track_y(1)))
                 found.append(max(ys))

@@ -35,9 +35,9 @@ def contacted_at(item, net):
 
 
 def pad_at(drawing, index, net, y):
-    """The gate contact of net on a column whose track lies at y, or None."""
-    for (column, track), pad in drawing.pads.items():
-        if column == index and pad[3] == net and drawing.tmpl.track_y(track) == y:
+    """The gate contact of net on a column at y, or None."""
+    for (column, height), pad in drawing.pads.items():
+        if column == index and pad[3] == net and height == y:
             return pad
     return None
 
@@ -133,10 +133,10 @@ def gate_riser(drawing, index, net, y, origin):
     if item.kind != "gate" or net not in (item.column.p.net, item.column.n.net):
         return
     pads = [(t, v) for (c, t), v in drawing.pads.items() if c == index and v[3] == net]
-    if not pads or any(drawing.tmpl.track_y(t) == y for t, _ in pads):
+    if not pads or any(height == y for height, _ in pads):
         return
     cx = pads[0][1][0]
-    ys = [drawing.tmpl.track_y(t) for t, _ in pads] + [y]
+    ys = [height for height, _ in pads] + [y]
     half = drawing.m1_width // 2
     drawing.add("Metal1", db.Box(cx - half, min(ys) - half, cx + half, max(ys) + half), net, origin)
 
@@ -204,8 +204,8 @@ def draw_risers(drawing):
         if bad:
             drawing.conflict(riser.line, riser.col, "fit", f"tracks {usable[0]} to {usable[-1]}", bad[0])
             continue
-        pads = [drawing.pads[(riser.column, t)] for t in (riser.start, riser.end)
-                if (riser.column, t) in drawing.pads and drawing.pads[(riser.column, t)][3] == riser.net]
+        keys = [(riser.column, tmpl.track_y(t)) for t in (riser.start, riser.end)]
+        pads = [drawing.pads[key] for key in keys if key in drawing.pads and drawing.pads[key][3] == riser.net]
         column_x = pads[0][0] if pads and item.kind == "gate" else item.x
         x = round(column_x / GRID_X) * GRID_X
         low, high = sorted(tmpl.track_y(t) for t in (riser.start, riser.end))

@@ -1,0 +1,3 @@
+.SUBCKT inv2 A Y VDD VSS
+MP1 m A VDD
+.ENDS
