@@ -1,7 +1,7 @@
 wi_detff
 ========
 
-wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic and the plan of its layout. The drawn layout and the Liberty views come later.
+wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic, the plan of its layout and its CLK pin. The drawn layout and the Liberty views come later.
 
 Ports
 -----
@@ -254,12 +254,74 @@ These figures are from the schematic. signoff's stretch rows energy_ratio_a05, e
 Layout
 ------
 
-The layout is not drawn yet. Its plan follows the kit's row: one row of gate columns with the p devices above the n devices, 3.78 um high, Metal1 inside and Metal2 only in vertical straps.
+The layout is not drawn yet. The cell template now allows inner Metal1 anywhere between the rails at the kit's width and spacing (``strap m1 y=``, ``gate NET COLUMN y=``) and horizontal Metal2 straps (``strap m2 track``), and CLK is planned on one horizontal Metal2 strap with a Via1 on a 0.29 um by 0.32 um pad at each clocked gate. What is still open is a column order whose nets fit the Metal1 lines across the cell.
 
-The 46 devices pair into 23 gate columns. Each clocked stage of the upper half shares its clock column with a stage of the lower half whose clocked device sits in the other row (P3 with N5, P3b with N5b, P6 with N4, P6b with N4b), so that the data path forms four blocks of three gate columns. The keepers are 0.15 um devices whose contacted diffusions are drawn as dogbones, and the keeper pairs share gate columns (PKX with N14, PKM with N15, P16 with NKX, P17 with NKM, PKY with NKY, PKYN with NKYN, P5 with N3).
+The 46 devices pair into 23 gate columns with a p device above an n device on one gate net, or on a split gate. ``benches/detff_columns.py`` holds three such orders, checks that each holds exactly the schematic's 46 devices, and counts, for every column, the signal nets that must pass it (nets with a terminal on both sides and none in the column) against the Metal1 lines that fit. Six lines fit at the 0.34 um pitch between an n contact and a p contact that each keep one contact at the rail side of their row (1.02 um to 2.72 um). Four fit at a column whose net is contacted in both rows and reaches its other columns on a line from each row, and none where such a net has no other column, because its Metal1 then joins the rows across the middle. The count leaves out the order in which the nets' own column Metal1 must cross the lines, so a column that fits may still need a dogleg.
 
-CLK reaches five clock columns spread along the cell, so it runs on track 4 from the first to the last. Inside that span no net can join its p and n drains with Metal1 across the middle of the cell. It joins them through the poly of a gate that it drives, with contacts on tracks 3 and 5, or with a vertical Metal2 strap. Y and Xn drive only gates over 0.60 um n devices, whose Activ leaves no room for a contact on track 3, so they need Metal2.
+``.venv/bin/python benches/detff_columns.py`` gave, on 2026-12-20:
 
-What blocks the drawing is the number of Metal1 tracks that pass a contacted diffusion. The Metal1 of an n contact reaches at least 0.76 um, where track 2 begins, and a VDD contact runs from 3.02 um to the rail, where track 7 ends, so these two tracks never pass such columns. Over a column of dogboned keepers only tracks 3, 5 and 6 pass, and the keepers' own gate contacts also need tracks 3 and 5. Every keeper of the masters ties a first-stage node (hx, fxn, X or Xn) to a second-stage one (MID, MIDn, hm or fmn), so the keepers must sit between the masters' two stages. In each column order tried, four or five nets had to pass some keeper column there, against the three tracks that pass it. The same holds with each master drawn as a block of its own, its keepers beside its stages. In the upper master, hx and hm each need a strap over a VDD column to their keeper (PKX, PKM), kf needs one over a VSS column, X runs forward to the gates of P2 and N2, and MID runs back to the gates of PKX and N14. Four of these pass beside the gate of PKX, where tracks 3, 5 and 6 are the only ones free. These counts come from the column orders, not from compiled cells.
+=============== ================================================ ========== =========================================
+order           columns                                          CLK strap  column most short
+=============== ================================================ ========== =========================================
+clock_together  the four clocked buffer blocks side by side,     8.16 um    9 nets over the MIDb diffusion of PMB and
+                each with its clocked column in the middle,                 NMB, where 4 fit; 10 over the clock
+                the master keepers beyond them                              column P5/N3, where 6 fit
+keepers_between the master keepers between the two master blocks 10.71 um   6 nets over the MIDb diffusion of PMB and
+                                                                            NMB, where 4 fit; 7 over P16/N14 and
+                                                                            P5/N3, where 6 fit
+regions         each master with its own keepers, then both      12.75 um   none short: at most 5 nets over a
+                slaves with theirs and the output inverter                  column where 6 fit
+=============== ================================================ ========== =========================================
 
-The stick compiler gained what the cell needs apart from that: split gates, the wi_tgate, wi_c2inv and wi_keeper composites, dogboned contacts, vertical Metal1 straps and Metal2 straps on the nearest routing track. The remaining step is more room across the keepers, either Metal1 straps between the routing tracks in the middle of the cell (between dogboned contacts, lines at the Metal1 pitch of 0.34 um give six where the tracks give four) or a placement of the keepers that lets fewer nets pass them.
+The CLK strap lengths are the distance between the outer clocked gates at the contacted pitch, without the 0.06 um that each dogboned or unequal diffusion adds. In the first two orders every master keeper ties a first-stage node (hx, fxn, X, Xn) to a second-stage node or its inverted copy (MID, MIDn, MIDb, MIDnb), and up to ten of these nets pass the keeper columns. The keeper columns of the ``keepers_between`` order:
+
+============ ==================== ======== ===== ==============================
+column       devices              pass     fit   nets
+============ ==================== ======== ===== ==============================
+0.77 um      PMNB over NMNB       1        6     Db
+3.83 um      PKX over NKX         3        6     MIDnb X Xn
+4.33 um      PKM over NKM         4        6     MID MIDn X Xn
+5.36 um      P17 over N15         6        6     MID MIDn X Xn fmn hm
+5.87 um      P16 over N14         7        6     MIDb X Xn fmn hm k5 kf
+6.88 um      P5 over N3           7        6     MID MIDb MIDn X Xn fmn hm
+7.39 um      PMB over NMB         6        6     MIDb MIDn X Xn fmn hm
+14.54 um     PKY over NKY         2        6     Y fy
+15.04 um     PKYN over NKYN       2        6     Y fy
+============ ==================== ======== ===== ==============================
+
+and of the ``regions`` order, which fits everywhere:
+
+============ ==================== ======== ===== ==============================
+column       devices              pass     fit   nets
+============ ==================== ======== ===== ==============================
+0.77 um      PMNB over NMNB       1        6     Db
+1.78 um      P17 over NKM         4        6     Db MIDn fmn k5
+3.83 um      P5 over N5           5        6     Db MIDn Xn fxn k5
+4.33 um      P16 over NKX         3        6     Db Xn fxn
+6.38 um      PKX over N14         3        6     MIDn X hx
+6.88 um      P3 over N3           5        6     MID MIDn X hx kf
+7.91 um      PKM over N15         4        6     MID MIDn X hm
+9.95 um      PMB over NMB         2        6     MIDb MIDn
+11.47 um     PKY over NKY         3        6     MIDn Y fy
+16.57 um     PKYN over NKYN       0        6
+============ ==================== ======== ===== ==============================
+
+The ``regions`` order keeps every inner net of a master (X, hx, hm, kf, MIDb and their mirrors) inside that master, so only Db, MID, MIDn and QT cross between regions. It spreads the clocked gates over six columns from 3.83 um to 16.57 um, and its CLK strap is 12.75 um long. That conflicts with the clock-load budget. The devices give 4.87 fF (below) and the wiring about 0.2 fF a clocked column and 0.11 fF a um of strap, so the ``regions`` order is expected near 4.87 + 1.2 + 1.4 = 7.5 fF, 2.25 times the extracted sg13g2_dfrbp_1, and even the ``clock_together`` order, which cannot be wired, near 6.8 fF, 2.04 times. Both estimates are from the figures below and the plan's per-column and per-um allowances, not from a drawn cell.
+
+CLK pin
+~~~~~~~
+
+``benches/clock_pin.py`` measures the charge into CLK over one rising 0.1 ns ramp from an ideal source, with D held low, divided by VDD, at typ_1p20V_25C. The extracted netlists that ``signoff extract`` writes set ``pre_layout=0`` on every device, which leaves out the overlap allowance of the schematic models. Its runs of 2026-12-20 gave:
+
+========================================================= =============== ========
+netlist                                                   device models   CLK (fF)
+========================================================= =============== ========
+sg13g2_dfrbp_1, ``signoff extract signoff/wistick.toml    pre_layout=0    3.317
+sg13g2_dfrbp_1``
+wi_detff_1 schematic (``wistick build wi_detff_1          pre_layout=1    6.905
+--schematic``)
+the same netlist with ``pre_layout=0`` added to every     pre_layout=0    4.868
+device
+========================================================= =============== ========
+
+The limit of twice the extracted kit flip-flop is 6.63 fF. The ten clocked gates alone were also computed by hand: each gate's width times the gate charge per um of width that a 0 V to 1.2 V ramp gives a single device of the same length with ``pre_layout=0`` (nmos 1.275 fF/um at 0.13 um and 2.812 fF/um at 0.30 um with source, drain and bulk at 0 V; pmos 0.919 fF/um and 2.475 fF/um with them at VDD, as the clocked heads sit). N4, N4b, N5 and N5b give 1.53 fF, N3 0.42 fF, P3 and P6 1.76 fF, P3b and P6b 0.88 fF and P5 0.37 fF, 4.97 fF in all, 2.1 % above the simulated 4.868 fF. The same product with the oxide capacitance alone (15.4 fF/um2 for the nmos and 17.5 fF/um2 for the pmos, from ``toxo`` and ``epsroxo`` of the kit's ``sg13g2_moslv_parm.lib``) gives 10.5 fF, because the gate stays below inversion for much of the ramp. The extracted wi_detff_1 comes with its layout.

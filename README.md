@@ -27,7 +27,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | wi_dlyflt_1 | Y = A with pulses under the window removed: a four-inverter delay chain into a C-element with a keeper, and an output inverter | 8.16 um x 3.78 um (17 sites) | 30.84 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met, `doc/wi_dlyflt.rst` |
 | wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
 
-The areas are the figures `wi_maj3_1.area_um2` (2026-12-19) and `wi_dlyflt_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. wi_detff_1 is not drawn: `doc/wi_detff.rst` (Layout) gives its plan and what keeps it from being wired in the cell template. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
+The areas are the figures `wi_maj3_1.area_um2` (2026-12-19) and `wi_dlyflt_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. wi_detff_1 is not drawn: `doc/wi_detff.rst` (Layout) gives the column orders tried, the Metal1 lines each needs against those that fit, and the CLK strap each would take. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
 Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-20 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
 
@@ -87,6 +87,8 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `.venv/bin/python benches/clock_load_study.py` | the clock-load study of wi_detff_1 (about an hour on 8 cores): each variant's CLK pin, energy, clock-to-Q, setup, hold and benches, and the variant it picks |
 | `.venv/bin/python benches/window.py --netlist build/extracted/wi_dlyflt_1.spice --corner tt --vdd 1.2 --temp 25 --dir DIR` | the window bench of wi_dlyflt_1 by hand at one corner: the 237.5 ps and 735 ps pulses and both thresholds; signoff runs the same script as its window bench |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
+| `.venv/bin/python benches/clock_pin.py --netlist build/extracted/sg13g2_dfrbp_1.spice --cell sg13g2_dfrbp_1 --dir DIR` | the CLK pin (charge over one rising ramp over VDD) of each netlist given, at typ_1p20V_25C; `signoff extract signoff/wistick.toml sg13g2_dfrbp_1` writes the kit cell's netlist |
+| `.venv/bin/python benches/detff_columns.py` | the column orders of wi_detff_1, each checked against the schematic's devices, with the nets that must pass each keeper column against the Metal1 lines that fit, and the CLK strap length |
 | `make decks` | the bench decks in `benches/` written again by their generators |
 
 In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCells `wi_mosrow`, `wi_tgate`, `wi_c2inv` and `wi_keeper`; `scripts/pcell_demo.py` shows them under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
