@@ -178,8 +178,189 @@ def test_metal2_strap_over_a_pins_places():
     assert ": grid kit=2 via places" in line and "under Metal2 or a via" in line
 
 
-def test_horizontal_metal2_is_refused():
-    assert rules(conflicts("m2_along_track.stk")) == ["direction"]
+def read(name):
+    from wistick import stick as stick_module
+    return stick_module.read(CHECK / name)
+
+
+def metal(shapes, layer, net=None, line=None):
+    return [s.box for s in shapes if s.layer == layer and (net is None or s.net == net)
+            and (line is None or s.origin[0] == line)]
+
+
+def gap(first, second):
+    """Least distance between two groups of boxes, corners measured as distances, in nm."""
+    least = None
+    for a in first:
+        for b in second:
+            dx = max(b.left - a.right, a.left - b.right, 0)
+            dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+            distance = (dx * dx + dy * dy) ** 0.5
+            least = distance if least is None else min(least, distance)
+    return least
+
+
+def twins(inside, past):
+    """The inside case as compiled, and the past case drawn at the same shift and width."""
+    from wistick.template import template
+    built = compiler.build(read(inside))
+    first = built.places[0]
+    shift = first.x - template().end_diffusion - first.widened // 2
+    drawing, _ = compiler.build_once(read(past), shift, built.width)
+    return built.shapes, drawing
+
+
+@pytest.mark.parametrize("inside,past,rule", [
+    ("landing_space_inside.stk", "landing_space_past.stk", "M1.b"),
+    ("wide_space_inside.stk", "wide_space_past.stk", "M1.e"),
+    ("m2_space_inside.stk", "m2_space_past.stk", "Mn.b"),
+    ("band_low_inside.stk", "band_low_past.stk", "fit"),
+    ("band_high_inside.stk", "band_high_past.stk", "fit"),
+    ("inner_strap_not_pin.stk", "inner_strap_pin.stk", "grid"),
+    ("m2_vias.stk", "m2_one_via.stk", "connectivity"),
+])
+def test_strap_case_is_clean_inside_and_names_only_its_rule_past(inside, past, rule):
+    assert conflicts(inside) == []
+    assert rules(conflicts(past)) == [rule]
+
+
+def test_inner_strap_beside_a_via_landing():
+    space = compiler.rule("M1.b")
+    sizes = pins.access()
+    inside, past = twins("landing_space_inside.stk", "landing_space_past.stk")
+    for shapes, expected in ((inside, space + 5), (past.shapes, space - 5)):
+        landing = metal(shapes, "Metal1", "X", line=8)
+        assert [(b.width(), b.height()) for b in landing] == [(2 * sizes.m1_long, 2 * sizes.m1_short)]
+        strap = metal(shapes, "Metal1", "B", line=9)
+        assert gap(strap, landing) == expected
+        others = [b for b in metal(shapes, "Metal1") if b not in landing and b not in metal(shapes, "Metal1", "B")]
+        assert gap(metal(shapes, "Metal1", "B"), others) >= space
+    assert [(c.rule, c.stick_value.split()[0]) for c in past.conflicts] == [("M1.b", f"{(space - 5) / 1000:.3f}")]
+
+
+def test_strap_beside_a_wide_line():
+    space, wide, run = compiler.rule("M1.e"), compiler.rule("M1.e_w"), compiler.rule("M1.e_cr")
+    inside, past = twins("wide_space_inside.stk", "wide_space_past.stk")
+    for shapes, expected in ((inside, space + 5), (past.shapes, space - 5)):
+        lines = db.Region(metal(shapes, "Metal1", "A", line=7) + metal(shapes, "Metal1", "A", line=8)).merged()
+        assert lines.count() == 1
+        line = lines.bbox()
+        assert line.height() > wide
+        strap = metal(shapes, "Metal1", "B", line=9)
+        assert len(strap) == 1
+        assert min(strap[0].right, line.right) - max(strap[0].left, line.left) > run
+        assert gap(strap, [line]) == expected
+        assert gap(metal(shapes, "Metal1", "B"), metal(shapes, "Metal1", "A")) == expected >= compiler.rule("M1.b")
+    assert [(c.rule, c.stick_value.split()[0]) for c in past.conflicts] == [("M1.e", f"{(space - 5) / 1000:.3f}")]
+
+
+@pytest.mark.parametrize("layer,prefix", [("Metal1", "M1"), ("Metal2", "Mn")])
+@pytest.mark.parametrize("width_step,run_step,space_step,found", [
+    (5, 5, -5, True),
+    (5, 5, 5, False),
+    (5, -5, -5, False),
+    (-5, 5, -5, False),
+])
+def test_wide_line_rule_limits(layer, prefix, width_step, run_step, space_step, found):
+    name = prefix + ".e"
+    width = compiler.rule(name + "_w") + width_step
+    run = compiler.rule(name + "_cr") + run_step
+    space = compiler.rule(name) + space_step
+    narrow = compiler.rule(prefix + ".a")
+    drawing = compiler.Drawing(read("inv.stk"))
+    drawing.add(layer, db.Box(0, 0, 2000, width), "A", (1, 1))
+    drawing.add(layer, db.Box(500, width + space, 500 + run, width + space + narrow), "B", (2, 1))
+    compiler.verify(drawing)
+    assert [c.rule for c in drawing.conflicts] == ([name] if found else [])
+
+
+def test_metal2_straps_of_two_nets():
+    space = compiler.rule("Mn.b")
+    inside, past = twins("m2_space_inside.stk", "m2_space_past.stk")
+    for shapes, expected in ((inside, space + 5), (past.shapes, space - 5)):
+        strap = {net: metal(shapes, "Metal2", net) for net in ("X", "Z")}
+        assert [b.height() for b in strap["X"] + strap["Z"]] == [compiler.rule("Mn.a")] * 2
+        assert gap(strap["X"], strap["Z"]) == expected
+    # the straps' vias sit one above the other on the same columns, so they come V1.b close as well
+    found = sorted({(c.rule, c.stick_value.split()[0]) for c in past.conflicts})
+    assert found == [("Mn.b", f"{(space - 5) / 1000:.3f}"), ("V1.b", f"{(space - 5 + 10) / 1000:.3f}")]
+
+
+def test_metal2_strap_space_names_the_space():
+    line = conflicts("m2_space_past.stk")[0]
+    assert f"stick={(compiler.rule('Mn.b') - 5) / 1000:.3f} " in line
+
+
+def test_horizontal_metal2_strap_draws_a_via_at_each_contact_of_its_net():
+    shapes = compiler.build(read("m2_vias.stk")).shapes
+    strap = metal(shapes, "Metal2", "X")
+    assert len(strap) == 1 and strap[0].height() == compiler.rule("Mn.a")
+    vias = metal(shapes, "Via1", "X")
+    assert len(vias) == 3
+    assert all(strap[0].contains(v.p1) and strap[0].contains(v.p2) for v in vias)
+
+    # a via on each gate contact, in a pad that holds the via's enclosures and M1.d on its own
+    sizes = pins.access()
+    contacts = metal(shapes, "Cont", "X", line=6) + metal(shapes, "Cont", "X", line=7)
+    assert len(contacts) == 2
+    for contact in contacts:
+        via = [v for v in vias if v.center() == contact.center()]
+        assert len(via) == 1
+        centre = contact.center()
+        pad = [b for b in metal(shapes, "Metal1", "X") if b.contains(centre) and b.height() > 2 * sizes.m1_short]
+        assert len(pad) == 1
+        assert pad[0].area() >= compiler.rule("M1.d") * 1000
+        assert any((db.Region(box) - db.Region(pad[0])).is_empty() for box in pins.landings(sizes, centre.x, centre.y))
+
+    # one landing, on the bar of the contacted diffusion
+    landing = metal(shapes, "Metal1", "X", line=9)
+    assert [(b.width(), b.height()) for b in landing] == [(2 * sizes.m1_long, 2 * sizes.m1_short)]
+    assert len([v for v in vias if landing[0].contains(v.center())]) == 1
+    bar = [b for b in metal(shapes, "Metal1", "X") if b.width() == compiler.rule("Cnt.a") and b.overlaps(landing[0])]
+    assert len(bar) == 1
+
+
+def test_metal2_strap_over_one_contact_is_unconnected():
+    lines = conflicts("m2_along_track.stk")
+    assert rules(lines) == ["connectivity"] and "stick=1 vias" in lines[0]
+
+
+def test_overlapping_vias_are_a_conflict():
+    # a riser's via and a strap's via on one column: at a shift where they overlap in part the drawing is refused,
+    # and the cell is built at a shift where they coincide or keep V1.b
+    from wistick.compiler import build_once
+    parsed = read("m2_via_overlap.stk")
+    built = compiler.build(parsed)
+    partial = 0
+    for shift in range(100, 1200, 5):
+        drawing, _ = build_once(parsed, shift, built.width)
+        vias = [s.box for s in drawing.shapes if s.layer == "Via1"]
+        if any(a != b and a.overlaps(b) for a in vias for b in vias):
+            partial += 1
+            assert any(c.rule.startswith("V1.") for c in drawing.conflicts)
+    assert partial
+    assert conflicts("m2_via_overlap.stk") == []
+
+
+def test_vias_of_one_net_keep_their_space():
+    assert "V1.b" in rules(conflicts("via_space_past.stk"))
+    assert "V1.b" not in rules(conflicts("via_space_inside.stk"))
+
+
+@pytest.mark.parametrize("name,past,edge", [
+    ("band_low_inside.stk", "band_low_past.stk", 0),
+    ("band_high_inside.stk", "band_high_past.stk", 1),
+])
+def test_inner_strap_band_edges(name, past, edge):
+    from wistick.template import template
+    band = template().usable_band()
+    assert read(name).straps[-1].y == band[edge]
+    assert read(past).straps[-1].y == band[edge] + (5 if edge else -5)
+    shapes = compiler.build(read(name)).shapes
+    rail = "VDD" if edge else "VSS"
+    strap = metal(shapes, "Metal1", rail, line=8)
+    assert len(strap) == 1
+    assert gap(strap, [s.box for s in shapes if s.layer == "Metal1" and s.origin == (0, 0)]) == compiler.rule("M1.b")
 
 
 # via places, in nm: a pad that holds exactly two landings of 290 by 210 on track 4
@@ -204,10 +385,51 @@ def test_places_keep_the_metal1_space_to_another_net():
 
 
 def test_places_under_metal2_or_beside_a_via_are_lost():
-    assert count(metal2=[(0, 1000, 170, 2400)]) == (2, 0)
-    assert count(metal2=[(0, 1000, 175, 2400)]) == (1, 1)
+    assert count(metal2=[(0, 1000, 125, 2400)]) == (2, 0)
+    assert count(metal2=[(0, 1000, 130, 2400)]) == (1, 1)
     assert count(vias=[(0, 1585, 165, 1775)]) == (2, 0)
     assert count(vias=[(0, 1585, 170, 1775)]) == (1, 1)
+
+
+def strap_beside(side, step):
+    """A Metal2 strap beside the places of PAD that the nearer turn of their via's Metal2 clears by Mn.b + step."""
+    sizes = pins.access()
+    clear = compiler.rule("Mn.b") + step
+    width = compiler.rule("Mn.a")
+    (left, y), (right, _) = pins.crossings(db.Box(*PAD), 3840, 3780)
+    if side == "above":
+        edge = y + sizes.m2_long + clear
+        return (0, edge, 3840, edge + width)
+    if side == "below":
+        edge = y - sizes.m2_long - clear
+        return (0, edge - width, 3840, edge)
+    if side == "right":
+        edge = right + sizes.m2_long + clear
+        return (edge, 1000, edge + width, 2400)
+    edge = left - sizes.m2_long - clear
+    return (edge - width, 1000, edge, 2400)
+
+
+@pytest.mark.parametrize("side,lost,turn", [("above", 2, 0), ("below", 2, 0), ("right", 1, 1), ("left", 1, 1)])
+def test_places_beside_a_metal2_strap(side, lost, turn):
+    from wistick.compiler.drawing import spaced
+    assert count(metal2=[strap_beside(side, 5)]) == (2, 0)
+    assert count(metal2=[strap_beside(side, -5)]) == (2 - lost, lost)
+
+    # turn 0 is long in y and turn 1 long in x, and only the one named comes too close
+    (left, y), (right, _) = pins.crossings(db.Box(*PAD), 3840, 3780)
+    strap = [(db.Box(*strap_beside(side, -5)), None)]
+    tops = pins.m2_landings(pins.access(), left if side == "left" else right, y)
+    assert [spaced(top, "", strap, compiler.rule("Mn.b")) for top in tops] == [turn != 0, turn != 1]
+
+
+def test_place_one_track_from_a_strap_is_lost():
+    from wistick.template import TRACK_PITCH
+    width = compiler.rule("Mn.a")
+    track = (PAD[1] + PAD[3]) // 2
+    y = track + TRACK_PITCH
+    assert y - width // 2 - (track + pins.access().m2_long) < compiler.rule("Mn.b")
+    assert count(metal2=[(0, y - width // 2, 3840, y + width // 2)]) == (0, 2)
 
 
 def test_places_of_no_metal_fail():
@@ -224,7 +446,10 @@ def test_new_drawing_cases_are_clean_in_the_kits_drc_deck(tmp_path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("wi_cases")
-    for number, name in enumerate(("dogbone.stk", "split_inside.stk", "composites.stk")):
+    names = ("dogbone.stk", "split_inside.stk", "composites.stk", "landing_space_inside.stk",
+             "wide_space_inside.stk", "m2_space_inside.stk", "m2_vias.stk", "band_low_inside.stk",
+             "band_high_inside.stk", "inner_strap_not_pin.stk")
+    for number, name in enumerate(names):
         _, cell = compiler.write_layout(compiler.build(stick_module.read(CHECK / name)), layout)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, number * 10000)))
     gds = tmp_path / "cases.gds"

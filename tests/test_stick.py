@@ -59,3 +59,26 @@ def test_columns_alternate():
     diagram = stick.read(CASES / "check" / "pin_reached.stk")
     assert [c.kind for c in diagram.columns] == ["diff", "gate", "diff", "gate", "diff"]
     assert diagram.columns[2].n.net == "m" and not diagram.columns[2].n.contacted
+
+
+@pytest.mark.parametrize("name,word", [("strap_y_word.stk", "'abc'"), ("strap_y_off_grid.stk", "'1.553'")])
+def test_garbled_strap_y_names_its_line_and_word(name, word):
+    with pytest.raises(stick.StickError) as found:
+        stick.read(CASES / "garbled" / name)
+    assert (found.value.line, found.value.column) == (4, 12)
+    assert word in found.value.message
+
+
+INV = (CASES / "check" / "inv.stk").read_text()
+
+
+@pytest.mark.parametrize("layer,word,y", [("m1", "1.555", 1555), ("m1", "0.48", 480), ("m2", "3.3", 3300)])
+def test_inner_strap_y_in_nm(layer, word, y):
+    strap = stick.parse(INV + f"strap {layer} y={word} A 0 1\n").straps[-1]
+    assert (strap.layer, strap.y, strap.track, strap.on_track) == (layer, y, None, False)
+
+
+@pytest.mark.parametrize("word", ["", "nan", "inf", "1.5551", "1.553", "0x10"])
+def test_inner_strap_y_must_be_a_number_on_the_grid(word):
+    with pytest.raises(stick.StickError):
+        stick.parse(INV + f"strap m1 y={word} A 0 1\n")

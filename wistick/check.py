@@ -99,10 +99,12 @@ def strap_pitches(stick, found):
                 gap = originals[a0].x - originals[b1].x - 2 * half + room(first, a0) + room(second, b1)
             space = spaces[first.layer]
             if gap < space:
+                # straps that overlap along the row are as close as their lines
+                value = apart if gap < 0 else gap
                 later = max(first, second, key=lambda s: s.line)
-                where = f"track {first.track}" if first.on_track else f"y={fmt(first.y)}"
+                where = f"track {later.track}" if later.on_track else f"y={fmt(later.y)}"
                 found.append(Conflict(later.line, later.col, "M1.b" if first.layer == "m1" else "Mn.b",
-                                      fmt(space), f"{fmt(gap)} between {first.net} and {second.net} at {where}"))
+                                      fmt(space), f"{fmt(value)} between {first.net} and {second.net} at {where}"))
 
 
 def connectivity(stick, found):

@@ -15,7 +15,7 @@ def origin_near(drawing, layer, box):
 
 
 def verify(drawing):
-    """Shorts, widths, spaces and notches on the routing layers, and the least Metal1 area."""
+    """Shorts, widths, spaces and notches on the routing layers, via size and space, and the least Metal1 area."""
     for layer, width_rule, space_rule in CHECKS:
         shapes = [s for s in drawing.shapes if s.layer == layer and s.net is not None]
         by_net = {}
@@ -50,6 +50,20 @@ def verify(drawing):
             drawing.conflict(line, column, name, f"{rule(name) / 1000:.3f}",
                              f"{pair.distance() / 1000:.3f} at {box.center().x / 1000:.3f},"
                              f"{box.center().y / 1000:.3f} beside a line over {rule(name + '_w') / 1000:.2f} wide")
+    vias = db.Region([s.box for s in drawing.shapes if s.layer == "Via1"]).merged()
+    size = rule("V1.a")
+    for polygon in vias.each():
+        box = polygon.bbox()
+        if not polygon.is_box() or box.width() != size or box.height() != size:
+            line, column = origin_near(drawing, "Via1", box)
+            drawing.conflict(line, column, "V1.a", f"{size / 1000:.3f} square",
+                             f"{box.width() / 1000:.3f} x {box.height() / 1000:.3f} at {box.center().x / 1000:.3f},"
+                             f"{box.center().y / 1000:.3f}")
+    for pair in vias.space_check(rule("V1.b")).each():
+        box = pair.bbox()
+        line, column = origin_near(drawing, "Via1", box)
+        drawing.conflict(line, column, "V1.b", f"{rule('V1.b') / 1000:.3f}",
+                         f"{pair.distance() / 1000:.3f} at {box.center().x / 1000:.3f},{box.center().y / 1000:.3f}")
     area = rule("M1.d") * 1000
     region = db.Region([s.box for s in drawing.shapes if s.layer == "Metal1" and s.net is not None]).merged()
     for polygon in region.each():
