@@ -191,6 +191,87 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - command benches over every core, several strikes per transient, a count first
      - not built yet (``wistick*:spec:seu_flips``, ``plan:bench:qcrit``)
 
+The flip-flop's layout in the cell template
+-------------------------------------------
+
+Findings from the first attempt to draw wi_detff_1, after which the template was widened to inner Metal1 off the routing grid and Metal2 straps in either direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R20
+     - the flip-flop cannot be wired with Metal1 on the routing tracks and vertical Metal2 only
+     - high
+     - four or five nets must pass keeper columns where three tracks do
+     - inner Metal1 anywhere between the rails, horizontal Metal2 straps, CLK on one horizontal strap
+     - the stick format and compiler now draw ``strap m1 y=``, ``gate NET COLUMN y=`` and horizontal
+       ``strap m2`` with a via at each contact of the net (``doc/stick.rst``, ``tests/test_check.py``); the cell is
+       not drawn yet (``plan:cell:wi_detff_1`` and the wi_detff_1 rows of ``signoff/pending``).
+       ``benches/detff_columns.py`` (run of 2026-12-20, ``doc/wi_detff.rst``, Layout) counts three column orders
+       against the Metal1 lines that fit: with the clocked columns together up to 10 nets pass a column where 6
+       fit, and the order that keeps each master's nets in its own region fits the count with a 12.75 um CLK
+       strap
+   * - R21
+     - the CLK pin goal is judged on unlike netlists, and nothing holds it
+     - high
+     - 3.77 fF is the kit flip-flop's schematic, 3.32 fF extracted; a 9 um strap gives 2.07 times
+     - both cells from ``signoff extract``, clocked columns within about 7 um, a [[goal]] on the ratio
+     - ``benches/clock_pin.py`` on ``signoff extract``'s sg13g2_dfrbp_1 gave 3.317 fF at typ_1p20V_25C
+       (2026-12-20), and on the wi_detff_1 schematic 6.905 fF with the models' default and 4.868 fF with
+       ``pre_layout=0`` as the extracted netlists set it; a hand sum of the ten clocked gates gave 4.97 fF
+       (``doc/wi_detff.rst``, CLK pin); ``tests/test_clock_pin.py`` checks the measurement on 5 fF and 10 fF
+       stand-ins. The extracted wi_detff_1 and the [[goal]] are not built yet; the column count puts the strap
+       of the order that fits at 12.75 um, over the 7 um that the goal allows
+   * - R22
+     - a Metal2 strap leaves a pin's access places dead
+     - medium
+     - a via pad one track from a strap clears it by 0.175 um turned long in y
+     - an access place counts only where a via in either turn clears every Metal2 by M2.b
+     - ``tests/test_check.py``: ``test_places_beside_a_metal2_strap`` (a strap above, below, left and right of
+       a pad at Mn.b plus and minus 5 nm, each turn shown to matter on its own),
+       ``test_place_one_track_from_a_strap_is_lost`` (the 0.175 um case) and
+       ``test_places_under_metal2_or_beside_a_via_are_lost``; the pin-access test on wi_detff_1 with both track
+       sets waits for the cell
+   * - R23
+     - the stick check measures strap pitch against straps only
+     - medium
+     - a strap 0.105 um from a CLK landing, and a 0.16 um strap 0.22 um from a wide pad, pass the check
+     - each strap measured against every shape of its layer, with M1.b, M1.e and M2.b
+     - the compiler's check measures every shape of Metal1, Metal2, Via1 and poly after drawing, M1.e and Mn.e as
+       the kit's deck does; ``tests/test_check.py`` holds cases 0.005 um either side of M1.b beside a Metal2
+       strap's landing (``landing_space_*.stk``), of M1.e beside a line wider than 0.30 um over more than
+       1 um (``wide_space_*.stk``, and ``test_wide_line_rule_limits`` on drawn shapes for Metal1 and Metal2), of
+       Mn.b between two Metal2 straps (``m2_space_*.stk``) and of V1.b (``via_space_*.stk``), each limit read
+       from the kit's rule file; ``test_new_drawing_cases_are_clean_in_the_kits_drc_deck`` runs the kit's deck
+       on the inside cases
+
+A routed block that the project has not seen
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R24
+     - dont_touch leaves the cells' supply pins unconnected
+     - high
+     - the power grid's global connection skips dont_touch instances, so every wistick VDD and VSS has no net
+     - lift dont_touch around the power-grid step in the shipped Tcl
+     - not built yet: the routed block and its supply-pin test (``plan:block:wi_block``, ``wistick*:routed``)
+
 Second review
 -------------
 
