@@ -3,6 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 WISTICK := $(VENV)/bin/wistick
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1 wi_dlyflt_1
@@ -15,7 +16,7 @@ CONFIG := signoff/wistick.toml
 CORNERS_CONFIG := signoff/wistick_corners.toml
 LIMITS := signoff/wistick.limits.toml
 
-.PHONY: venv build pex lib views drive2 check pinaccess function benches schematics corners energy decks drc lvs signoff test clean
+.PHONY: venv build pex lib views drive2 check pinaccess function benches schematics corners energy decks block block-check block-timing drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -77,6 +78,33 @@ energy: venv
 
 decks: venv
 	for maker in benches/make_*.py; do $(PY) $$maker || exit 1; done
+
+# wi_block through the OpenROAD flow scripts on ihp-sg13g2, with the library added as block/config.mk adds it
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/wi_block/base
+NPROC := $(shell nproc)
+
+block: build
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	cd $(BLOCK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NPROC) > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+	for suffix in odb gds v def spef sdc; do cp $(BLOCK_RESULTS)/6_final.$$suffix $(BLOCK)/ || exit 1; done
+
+# every wistick cell of the source in the routed netlist, cell by cell, every signed-off row cell in the source,
+# and every wistick supply pin on its net in the final database
+block-check: venv
+	$(PY) -m wistick.block count --source block/wi_block.v --routed $(BLOCK)/6_final.v
+	$(PY) -m wistick.block cells --source block/wi_block.v --config $(CONFIG)
+	$(PY) -m wistick.block supplies $(BLOCK)/6_final.odb
+
+# worst setup and hold slack of the routed block through the wistick cells, at each CI corner; a report only
+block-timing:
+	for corner in typ_1p20V_25C slow_1p08V_125C; do \
+		CORNER=$$corner KIT_LIB=$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$$corner.lib \
+		WISTICK_LIB=lib/wistick_$$corner.lib BLOCK=$(BLOCK) \
+		sta -no_init -no_splash -exit block/timing.tcl > $(BLOCK)/timing_$$corner.log 2>&1 || exit 1; \
+		grep "^$$corner " $(BLOCK)/timing_$$corner.log; \
+	done
 
 drc: build
 	signoff run $(CONFIG) --only drc

@@ -18,7 +18,13 @@ Each finding of the plan's design review, with the case that fails without its f
      - high
      - remove_buffers deletes wi_dlyflt_1 (Y = A); repair_timing may swap equivalent cells
      - set_dont_touch on every wistick instance, every wistick cell in DONT_USE_CELLS, the Tcl shipped
-     - not built yet: the routed block and its instance count (``plan:block:wi_block``, ``wistick*:routed``)
+     - ``make block`` routes wi_block (``block/``) in CI with dont_touch set by ``block/pre_floorplan.tcl`` and
+       every wistick cell in ``DONT_USE_CELLS``, and signoff's routed check judges it;
+       ``python -m wistick.block count`` (``make block-check`` in CI) compares each wistick cell's instances in
+       the routed netlist with the elaborated source, and ``tests/test_block.py`` shows it failing on stand-in
+       netlists with one instance missing, one extra, and one exchanged in each direction, and fails when a
+       signed-off row cell has no instance in ``block/wi_block.v``. A flow run of 2026-12-20 without the hooks
+       (``PRE_FLOORPLAN_TCL=`` on the make line) routed 0 of the 4 wi_dlyflt_1 and the count failed
    * - R2
      - the shortened-chain fault is not caught at the CI corners
      - high
@@ -270,7 +276,12 @@ A routed block that the project has not seen
      - high
      - the power grid's global connection skips dont_touch instances, so every wistick VDD and VSS has no net
      - lift dont_touch around the power-grid step in the shipped Tcl
-     - not built yet: the routed block and its supply-pin test (``plan:block:wi_block``, ``wistick*:routed``)
+     - ``block/pre_pdn.tcl`` and ``block/post_pdn.tcl``; ``python -m wistick.block supplies`` (``make
+       block-check`` in CI) fails on any wistick VDD or VSS pin without its supply net in the final database, and
+       ``tests/test_block.py`` shows it failing on a database whose global connection ran without the hook
+       (ODB-0383 logged) and passing with it. A flow run of 2026-12-20 without the power-grid hooks left 24
+       supply pins of the 12 wistick instances without a net, and the check failed on its final database;
+       signoff's routed LVS of the block passes with the hooks
 
 Second review
 -------------

@@ -83,3 +83,8 @@ Metal2                              none
 The chain inverters stand apart, each between diffusion breaks. A runs over them on track 4 to the C-element. Each chain output reaches the next gate on track 3 from its n row and on track 5 from its p row, so that the gate's poly joins the two and track 4 stays free for A. The C-element is drawn as a ``wi_c2inv`` composite and the keeper as a mirrored ``wi_keeper``. The keeper shares the Yb diffusion with the C-element and the rail diffusion with the output inverter.
 
 The block flow takes a cell whose function is Y = A for a buffer, so the routed block must keep every wi_dlyflt_1 instance with set_dont_touch and list the cell in DONT_USE_CELLS (design review R1).
+
+Use in a flow
+-------------
+
+The cell is instantiated in the netlist and is in the flow's ``DONT_USE_CELLS``, and every instance gets dont_touch before floorplan (``block/pre_floorplan.tcl``). Its function is Y = A, so without dont_touch the flow's remove_buffers takes it for a buffer and deletes it, and repair_timing may exchange it for another cell of the same function. The power grid's global connection skips dont_touch instances, so ``block/pre_pdn.tcl`` and ``block/post_pdn.tcl`` lift it around that step. The README (Routed block) gives the configuration lines, and ``make block`` routes the cell in wi_block, which signoff's routed check judges.

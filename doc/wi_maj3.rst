@@ -76,3 +76,8 @@ slow_1p08V_125C sg13g2_a21o_1    276.0 ps     277.8 ps     164.8 ps   139.5 ps
 =============== ================ ============ ============ ========== ========== ======= ======= =======
 
 C drives one device in each network, where A and B drive two, so C has about half their capacitance. signoff's logic check runs the extracted cell through every input vector against the Verilog model and the Liberty function, and its arcs check simulates the tables, pin capacitances, energies and leakage again.
+
+Use in a flow
+-------------
+
+The cell is instantiated in the netlist and is in the flow's ``DONT_USE_CELLS``, so that synthesis and the resizer never choose it, and every instance gets dont_touch before floorplan (``block/pre_floorplan.tcl``), so that repair_timing never exchanges it for another cell of the same function. The power grid's global connection skips dont_touch instances, so ``block/pre_pdn.tcl`` and ``block/post_pdn.tcl`` lift it around that step. The README (Routed block) gives the configuration lines, and ``make block`` routes the cell in wi_block, which signoff's routed check judges.

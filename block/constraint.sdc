@@ -1,0 +1,5 @@
+set clk_period 10.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_delay 1.0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 1.0 -clock clk [all_outputs]
+set_load 0.01 [all_outputs]

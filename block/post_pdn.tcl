@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] wistick.tcl]
+wistick_dont_touch 1

@@ -1,0 +1,4 @@
+name = "wistick"
+
+[[cell]]
+name = "wi_maj3_1"

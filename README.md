@@ -65,6 +65,38 @@ The errors are medians over every point of our grid that the kit's tables hold (
 
 The characteriser prints its transients and CPU time for each cell and corner. On 2026-12-20, on 8 cores, `make lib` ran 173 transients for wi_maj3_1 at typ_1p20V_25C and 231 at slow_1p08V_125C, 404 in all, in 6.2 CPU-minutes; before the settle rule it ran 306 in 2.9 CPU-minutes. The longer windows at heavy loads at the slow corner are most of the difference.
 
+## Routed block
+
+`wi_block` (`block/wi_block.v`) places the signed-off row cells among the kit's cells: three banks of eight sg13g2_dfrbp_1 voted bit by bit by wi_maj3_1 into a fourth bank, a parity chain of sg13g2_xor2_1 on the voted byte, and a wi_dlyflt_1 on each of four asynchronous inputs before its two-flop synchroniser. `make block` takes it through the OpenROAD flow scripts on the ihp-sg13g2 platform into `build/block/` with the platform's own routing tracks, a 110 um core and fill cells without decap, and signoff's routed check judges `build/block/6_final.odb` and `.gds` (DRC and LVS of the whole block, and every row cell used as now drawn).
+
+On 2026-12-20 the flow took 72 s of wall time with NUM_CORES=4 for 2,537 instances, 12 of them wistick cells, and its detailed router ended with no violation. CI prints the time of its `block` stage. `make block-timing` runs OpenSTA on the routed netlist and its SPEF with the kit's and the library's Liberty at 10 ns and gave, in ns:
+
+| corner | worst setup slack | through a wistick cell | worst hold slack | through a wistick cell |
+|---|---|---|---|---|
+| typ_1p20V_25C | 7.341 | 7.341 | 0.210 | 0.337 |
+| slow_1p08V_125C | 6.383 | 6.383 | 0.331 | 0.538 |
+
+The SPEF is the flow's one extraction, used at both corners. The figures are a report, not a pass mark.
+
+### Using the library in an ORFS design
+
+A design adds the views and the three Tcl hooks that `block/config.mk` uses:
+
+```make
+WISTICK_HOME = /path/to/wistick
+WISTICK_CELLS = wi_maj3_1 wi_dlyflt_1
+export ADDITIONAL_LEFS += $(foreach cell,$(WISTICK_CELLS),$(WISTICK_HOME)/lef/$(cell).lef)
+export ADDITIONAL_GDS += $(foreach cell,$(WISTICK_CELLS),$(WISTICK_HOME)/build/gds/$(cell).gds)
+export ADDITIONAL_TYP_LIBS += $(WISTICK_HOME)/lib/wistick_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(WISTICK_HOME)/lib/wistick_slow_1p08V_125C.lib
+export DONT_USE_CELLS += $(WISTICK_CELLS)
+export PRE_FLOORPLAN_TCL = $(WISTICK_HOME)/block/pre_floorplan.tcl
+export PRE_PDN_TCL = $(WISTICK_HOME)/block/pre_pdn.tcl
+export POST_PDN_TCL = $(WISTICK_HOME)/block/post_pdn.tcl
+```
+
+The Liberty files go in the per-corner lists, because on this platform `ADDITIONAL_LIBS` does not reach `LIB_FILES`. The cells are instantiated in the netlist, never chosen by synthesis or the resizer, so they are in `DONT_USE_CELLS`. `pre_floorplan.tcl` sets dont_touch on every wistick instance: without it the flow's remove_buffers deletes wi_dlyflt_1, whose function is Y = A, and repair_timing may swap cells that it finds equivalent. The power grid's global connection skips dont_touch instances (ODB-0383) and would leave the cells' VDD and VSS pins without a net, so `pre_pdn.tcl` lifts dont_touch for the power grid and `post_pdn.tcl` sets it again. The GDS comes from `make build`.
+
 ## Commands
 
 | command | result |
@@ -90,6 +122,8 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 | `.venv/bin/python benches/clock_pin.py --netlist build/extracted/sg13g2_dfrbp_1.spice --cell sg13g2_dfrbp_1 --dir DIR` | the CLK pin (charge over one rising ramp over VDD) of each netlist given, at typ_1p20V_25C; `signoff extract signoff/wistick.toml sg13g2_dfrbp_1` writes the kit cell's netlist |
 | `.venv/bin/python benches/detff_columns.py` | the column orders of wi_detff_1, each checked against the schematic's devices, with the nets that must pass each keeper column against the Metal1 lines that fit, and the CLK strap length |
 | `make decks` | the bench decks in `benches/` written again by their generators |
+| `make block` | wi_block through the OpenROAD flow scripts into `build/block/` (the final database, GDS, netlist, DEF, SPEF and SDC there, the flow's own folders under it) |
+| `make block-timing` | OpenSTA on the routed wi_block at both CI corners: worst setup and hold slack, overall and through a wistick cell |
 
 In Python, `wistick.lib.cell("wi_maj3_1")` gives a cell with `netlist()`, `cdl()`, `layout()` and `lef()`. In KLayout the library "wistick" holds the PCells `wi_mosrow`, `wi_tgate`, `wi_c2inv` and `wi_keeper`; `scripts/pcell_demo.py` shows them under `klayout -zz -r` with `KLAYOUT_PATH` at the kit's klayout folder.
 
@@ -102,6 +136,7 @@ The stick format and the compiler are described in `doc/stick.rst`, the cells in
 | `wistick/` | stick parser and check, the compiler (`wistick/compiler/`, one module for each step), PCells, schematic, LEF and Liberty writers, characteriser, pin-access run, command line |
 | `cells/` | stick diagrams and schematic modules |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `block/` | wi_block's netlist, constraints, ORFS configuration, the Tcl hooks for users' flows and the timing script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by signoff |
 | `benches/` | bench decks and the generators that write them |
 | `doc/` | datasheets, the stick format, the design review table |
