@@ -345,7 +345,8 @@ class Queue:
     """Jobs run as ngspice sessions, one thread each, as many at once as there are cores."""
 
     def __init__(self, workers=None, timeout=1800):
-        self.workers = workers or os.cpu_count() or 1
+        # the cores this process may run on, which a pinned run (taskset) narrows
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.timeout = timeout
 
     def run_one(self, job):
