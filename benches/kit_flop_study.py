@@ -17,17 +17,11 @@ sys.path.insert(0, str(ROOT))
 
 from wistick import characterise as ch  # noqa: E402
 from wistick import kit  # noqa: E402
+from wistick.liberty import indexed  # noqa: E402
 from wistick import sequential as sq  # noqa: E402
 
 CELL = "sg13g2_dfrbp_1"
 CORNER = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
-
-
-def indexed(group):
-    first = [float(v) for v in group.get_array("index_1")[0]]
-    second = [float(v) for v in group.get_array("index_2")[0]]
-    values = group.get_array("values")
-    return {(a, b): float(values[i][j]) for i, a in enumerate(first) for j, b in enumerate(second)}
 
 
 def kit_figures():
@@ -39,12 +33,20 @@ def kit_figures():
     cells = [c for c in parse_liberty(path.read_text()).get_groups("cell") if str(c.args[0]).strip('"') == CELL]
     if len(cells) != 1:
         raise SystemExit(f"{path} has no single {CELL}")
-    found = {"delay": {}, "slew": {}, "constraint": {}, "capacitance": {}}
+    found = {"delay": {}, "slew": {}, "constraint": {}, "capacitance": {}, "energy": {}}
     for pin in cells[0].get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         if name in ("CLK", "D"):
             found["capacitance"][name] = {"rise": float(pin["rise_capacitance"]),
                                           "fall": float(pin["fall_capacitance"])}
+        # the clock's own energy with D and Q low and held, by clock slew, as the plan's last two edges leave them
+        for power in pin.get_groups("internal_power") if name == "CLK" else []:
+            if str(power["when"]).strip('"') == "(!D * RESET_B * !Q * Q_N)":
+                for edge in ("rise", "fall"):
+                    group = power.get_group(f"{edge}_power")
+                    slews = [float(v) for v in group.get_array("index_1")[0]]
+                    values = [float(v) for v in group.get_array("values")[0]]
+                    found["energy"][edge] = dict(zip(slews, values))
         for timing in pin.get_groups("timing"):
             kind = str(timing["timing_type"]).strip('"')
             if name == "Q" and kind == "rising_edge":
@@ -55,7 +57,7 @@ def kit_figures():
             if name == "D" and kind in ("setup_rising", "hold_rising"):
                 for sense in ("rise", "fall"):
                     found["constraint"][(kind.split("_")[0], sense)] = indexed(timing.get_group(f"{sense}_constraint"))
-    for part in ("delay", "constraint", "capacitance"):
+    for part in ("delay", "constraint", "capacitance", "energy"):
         if not found[part]:
             raise SystemExit(f"{path}: no {part} figures for {CELL}")
     return found
@@ -111,6 +113,13 @@ def main():
         theirs = kit_side["constraint"][(search.kind, search.sense)][(search.data_slew, search.clock_slew)]
         print(f"| {search.kind} | {search.sense} | {search.data_slew} | {search.clock_slew} | "
               f"{constraints[search]:.3f} | {theirs:.3f} |")
+    print("\nCLK internal energy with D and Q held low, load 0.001 pF (fJ)")
+    print("| CLK slew | rise | kit | fall | kit |")
+    print("|---|---|---|---|---|")
+    for i, slew in enumerate(ch.SLEWS_NS):
+        energy = table[(i, 0)]["energy"]
+        print(f"| {slew} | {energy[('rise', 'none')] * 1e15:.2f} | {kit_side['energy']['rise'][slew] * 1e3:.2f} | "
+              f"{energy[('fall', 'none')] * 1e15:.2f} | {kit_side['energy']['fall'][slew] * 1e3:.2f} |")
     print("\npin capacitance (fF)")
     print("| pin | edge | ours | kit |")
     print("|---|---|---|---|")

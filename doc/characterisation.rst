@@ -26,17 +26,22 @@ setup and hold               a search for each clock edge, each data sense and e
                              last failing and the first passing offset. In each cycle a storing edge first loads
                              the old value. A sweep that does not turn from failing to passing exactly once is an
                              error, as is a reference cycle that does not store.
+clock energy                 in the same transient, the supply's energy over each clock edge's half period, less
+                             the supply current at its end over the same time (the new state's leakage) and the
+                             charge the load took where the output rose, for each edge kind with the output
+                             rising, falling and held; the sequence ends with one edge of each kind that changes
+                             nothing, with the data and the output low
 pin capacitance              the charge into the clock over a 0.0966 ns rise and fall with the data low, and into
                              the data over a rise and fall with the clock low, over VDD, with no stored value
                              changing
 ============================ ====================================================================================
 
-Minimum pulse width, internal energy on the clock and leakage are not measured yet, and no Liberty or Verilog is written from these tables yet. They come with wi_detff_1, whose layout is not drawn (``plan:characterise:sequential`` in ``signoff/pending``).
+Minimum pulse width and leakage are not measured yet, and no Liberty or Verilog is written from these tables yet. They come with wi_detff_1, whose layout is not drawn (``plan:characterise:sequential`` in ``signoff/pending``).
 
 sg13g2_dfrbp_1 beside the kit's Liberty
 ---------------------------------------
 
-``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 took 58 transients and 24.8 CPU-minutes (417 s on 5 workers).
+``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 took 58 transients and 21.0 CPU-minutes (262 s on 6 workers).
 
 Clock to Q, CLK rising, in ns. Over all 25 points the median error against the kit's table is -3.1 % for delays and -0.7 % for slews.
 
@@ -71,6 +76,18 @@ hold   fall 2.5074    0.0186     -0.280 -0.415
 hold   fall 2.5074    2.5074     -0.260 -0.242
 ====== ==== ========= ========== ====== ======
 
+Energy of the clock's own edges with D and Q held low, at 1 fF on Q, against the kit's internal power of CLK when (!D * RESET_B * !Q * Q_N), in fJ:
+
+=========== ====== ====== ====== ======
+CLK slew    rise   kit    fall   kit
+=========== ====== ====== ====== ======
+0.0186      9.03   10.82  13.25  10.71
+0.0966      8.67   10.45  12.95  10.37
+0.3294      9.03   10.70  13.36  10.75
+1.263       12.35  13.78  16.74  13.90
+2.5074      17.62  18.73  22.04  18.97
+=========== ====== ====== ====== ======
+
 Pin capacitance, in fF:
 
 ==== ===== ===== =====
@@ -82,7 +99,7 @@ D    rise  2.055 1.417
 D    fall  2.055 1.682
 ==== ===== ===== =====
 
-This is a comparison, not a pass mark. The extracted netlist sets ``pre_layout=0`` on every device and holds the drawn wiring instead of the models' overlap allowance, and the kit's tables come from its own characterisation, whose input edge and constraint criterion are not stated in its Liberty. The clock-to-Q delays of the extracted cell sit 3 % below the kit's in the median, and 15.5 % below at the fastest clock and lightest load of the table above. The setup times found here lie 0.03 ns to 0.15 ns above the kit's, which points to a stricter criterion than the kit's (a 10 % push-out of clock-to-Q with 4.8 fF on Q). The hold times mostly agree within 0.03 ns, and differ by up to 0.15 ns where one of the two slews is at 2.5074 ns. The capacitances count the whole charge over the swing, Miller charge included, as the combinational characteriser does.
+This is a comparison, not a pass mark. The extracted netlist sets ``pre_layout=0`` on every device and holds the drawn wiring instead of the models' overlap allowance, and the kit's tables come from its own characterisation, whose input edge and constraint criterion are not stated in its Liberty. The clock-to-Q delays of the extracted cell sit 3 % below the kit's in the median, and 15.5 % below at the fastest clock and lightest load of the table above. The setup times found here lie 0.03 ns to 0.15 ns above the kit's, which points to a stricter criterion than the kit's (a 10 % push-out of clock-to-Q with 4.8 fF on Q). The hold times mostly agree within 0.03 ns, and differ by up to 0.15 ns where one of the two slews is at 2.5074 ns. The capacitances count the whole charge over the swing, Miller charge included, as the combinational characteriser does. The clock's rising edge draws 6 % to 17 % less than the kit states and its falling edge 16 % to 25 % more, so that a whole clock period lies 3.5 % to 5.2 % above the kit's.
 
 Checks of the method
 --------------------

@@ -125,15 +125,52 @@ POINT = (1, 1, 0.0966, 0.0234, 1.585)
 
 
 def clock_job(spec, log):
-    return ch.Job(spec, TYPICAL, "clock", "", 1, folder=Path("point_1_1"), points=[POINT], log=log)
+    return ch.Job(spec, TYPICAL, "clock", "", 1, folder=Path("point_1_1"), points=[POINT], log=log + edge_log(spec))
+
+
+# supply charge of each edge's half period: 20 fC, and 20 fC more where the output rises and charges the load
+EDGE_CHARGE, LEAK = -2e-14, -1e-12
+
+
+def edge_log(spec):
+    """EDGE lines of an ideal flip-flop through the plan of a spec, as clock_deck prints them."""
+    lines, stored = [], 0
+    for index, (edge, before, _) in enumerate(sq.edge_plan(spec)):
+        was = stored
+        if edge in spec.edges:
+            stored = before
+        charge = EDGE_CHARGE * (2 if stored > was else 1)
+        lines.append(f"EDGE 1 1 {index} {charge:g} {LEAK:g} {VDD * was:g} {VDD * stored:g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_edge_energy_is_the_supply_energy_less_leakage_and_the_load():
+    table, _ = sq.clock_results(clock_job(SPECS["rising"], "POINT 1 1 2.8E-10 1.0E-10 1.2 2.5E-10 7.8E-11 0\n"))
+    energy = table[(1, 1)]["energy"]
+    half = (2 * ch.ramp_ns(POINT[2]) + POINT[4]) * 1e-9
+    unchanged = -VDD * (EDGE_CHARGE - LEAK * half)
+    assert energy[("rise", "none")] == pytest.approx(unchanged, rel=1e-9)
+    assert energy[("fall", "none")] == pytest.approx(unchanged, rel=1e-9)
+    assert energy[("rise", "fall")] == pytest.approx(unchanged, rel=1e-9)
+    rising = -VDD * (2 * EDGE_CHARGE - LEAK * half) - POINT[3] * 1e-12 * VDD * VDD
+    assert energy[("rise", "rise")] == pytest.approx(rising, rel=1e-9)
+    assert set(energy) == {("rise", "none"), ("fall", "none"), ("rise", "rise"), ("rise", "fall")}
+
+
+def test_missing_edge_lines_fail():
+    job = clock_job(SPECS["rising"], "POINT 1 1 2.8E-10 1.0E-10 1.2 2.5E-10 7.8E-11 0\n")
+    job.log = "\n".join(line for line in job.log.splitlines() if not line.startswith("EDGE 1 1 3 "))
+    with pytest.raises(ch.CharacteriseError):
+        sq.clock_results(job)
 
 
 def test_every_arc_of_a_point_is_read():
     log = "POINT 1 1 2.80282E-10 1.02462E-10 1.2 2.48813E-10 7.80382E-11 5.63637E-08\n"
     table, unsettled = sq.clock_results(clock_job(SPECS["rising"], log))
     assert unsettled == []
-    assert table == {(1, 1): {("rise", "rise"): {"delay": 2.80282e-10, "slew": 1.02462e-10},
-                              ("rise", "fall"): {"delay": 2.48813e-10, "slew": 7.80382e-11}}}
+    arcs = {arc: values for arc, values in table[(1, 1)].items() if arc != "energy"}
+    assert arcs == {("rise", "rise"): {"delay": 2.80282e-10, "slew": 1.02462e-10},
+                    ("rise", "fall"): {"delay": 2.48813e-10, "slew": 7.80382e-11}}
 
 
 def test_every_arc_of_a_dual_edge_point_is_read():
@@ -141,7 +178,7 @@ def test_every_arc_of_a_dual_edge_point_is_read():
     log = "POINT 1 1 1E-10 1.1E-11 1.2 2E-10 2.1E-11 0 3E-10 3.1E-11 1.2 4E-10 4.1E-11 0\n"
     table, unsettled = sq.clock_results(clock_job(SPECS["dual"], log))
     assert unsettled == []
-    assert {arc: values["delay"] for arc, values in table[(1, 1)].items()} == {
+    assert {arc: values["delay"] for arc, values in table[(1, 1)].items() if arc != "energy"} == {
         ("rise", "rise"): 1e-10, ("fall", "fall"): 2e-10, ("fall", "rise"): 3e-10, ("rise", "fall"): 4e-10}
     assert table[(1, 1)][("fall", "rise")]["slew"] == 3.1e-11
 

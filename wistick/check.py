@@ -75,11 +75,11 @@ def strap_pitches(stick, found):
     tmpl = template()
     spaces = {"m1": rule("M1.b"), "m2": rule("Mn.b")}
     widths = {"m1": rule("M1.a"), "m2": rule("Mn.a")}
-    contacts = {(g.column, tmpl.strap_y(g), g.net) for g in stick.gates}
+    contacts = {(g.column, tmpl.centre_y(g), g.net) for g in stick.gates}
 
     def room(strap, index):
         item = originals[index]
-        if item.kind == "gate" and (index, tmpl.strap_y(strap), strap.net) in contacts:
+        if item.kind == "gate" and (index, tmpl.centre_y(strap), strap.net) in contacts:
             return max(poly_half - item.length // 2, 0)
         return 0
 
@@ -88,7 +88,7 @@ def strap_pitches(stick, found):
         for second in straps[i + 1:]:
             if first.layer != second.layer or first.net == second.net:
                 continue
-            apart = abs(tmpl.strap_y(first) - tmpl.strap_y(second)) - widths[first.layer]
+            apart = abs(tmpl.centre_y(first) - tmpl.centre_y(second)) - widths[first.layer]
             if apart >= spaces[first.layer]:
                 continue
             a0, a1 = sorted((first.start, first.end), key=lambda c: originals[c].x)

@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import (CAP_LOAD_PF, CAP_SLEW_NS, DELAY_PCT, KIT_SLEWS_NS, LOADS_PF, MAX_STEP_PS, SETTLE_PCT,
-                           SETTLE_TRIES, SLEW_HIGH_PCT, SLEW_LOW_PCT, SLEWS_NS, CharacteriseError, Job, header,
+from .characterise import (CAP_LOAD_PF, CAP_SLEW_NS, DELAY_PCT, KIT_SLEWS_NS, LOADS_PF, MAX_STEP_PS,
+                           SETTLE_AVERAGE_NS, SETTLE_PCT, SETTLE_TRIES, SLEW_HIGH_PCT, SLEW_LOW_PCT, SLEWS_NS, CharacteriseError, Job, header,
                            parse_rows, ramp_ns, settle_ns)
 
 EDGES = ("rise", "fall")
@@ -50,7 +50,7 @@ class FlopSpec:
 def edge_plan(spec):
     """Clock edges from CLK low as (edge, D before it, measured arc or None), until every arc has been measured
     once: two edges of D low first, then at each storing edge D is set to change Q where that arc is still
-    wanted."""
+    wanted, and two edges at the end that change nothing."""
     wanted = spec.arcs()
     plan, level, stored = [], 0, 0
     for _ in range(2):
@@ -72,6 +72,11 @@ def edge_plan(spec):
             plan.append((edge, stored, None))
         if len(plan) > 4 * (len(spec.arcs()) + 2):
             raise CharacteriseError(f"{spec.name}: no clock sequence measures every arc")
+    # one edge of each kind more, with the data at the stored value, for the energy of an edge that changes nothing
+    for _ in range(2):
+        edge = "rise" if level == 0 else "fall"
+        level = 1 - level
+        plan.append((edge, stored, None))
     return plan
 
 
@@ -139,7 +144,18 @@ def clock_deck(spec, corner, point):
         lines += measure_arc(tag, spec, vdd, edge, arc[1], starts[index] - 0.001)
         lines.append(f"meas tran y{tag} find v({spec.output.lower()}) at={starts[index] + half - 0.002:.4f}n")
         values += [f"$&d{tag}", f"$&s{tag}", f"$&y{tag}"]
-    lines += [f'echo "POINT {i} {j} {" ".join(values)}"', ".endc", ".end"]
+    lines.append(f'echo "POINT {i} {j} {" ".join(values)}"')
+    # supply charge over each clock edge's half period, the current over its last SETTLE_AVERAGE_NS, and the
+    # output at its start and end
+    out = spec.output.lower()
+    for index, start in enumerate(starts):
+        end = start + half
+        lines += [f"meas tran q{index} integ i(vdd) from={start:.4f}n to={end - 0.001:.4f}n",
+                  f"meas tran i{index} avg i(vdd) from={end - SETTLE_AVERAGE_NS - 0.01:.4f}n to={end - 0.01:.4f}n",
+                  f"meas tran a{index} find v({out}) at={start:.4f}n",
+                  f"meas tran b{index} find v({out}) at={end - 0.002:.4f}n",
+                  f'echo "EDGE {i} {j} {index} $&q{index} $&i{index} $&a{index} $&b{index}"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -158,10 +174,37 @@ def clock_jobs(spec, corner, folder, slews=SLEWS_NS, loads=LOADS_PF, tries=1, po
     return found
 
 
+def edge_energies(job, plan):
+    """Internal energy of each clock edge of a clock job's point, keyed by (edge, output change: "rise", "fall"
+    or "none"): the supply's energy over the edge's half period, less the current at its end over the same time
+    and the charge that the load took on a rising output. Of several edges of one key the last is kept, so that
+    the edges that change nothing are those at the end of the plan, with the data and the output low, and the
+    first two edges of the plan are left out."""
+    _, _, slew, load, settle = job.points[0]
+    half = (ramp_ns(slew) + settle + ramp_ns(DATA_SLEW_NS)) * 1e-9
+    rows = parse_rows(job.log, "EDGE", 7, (len(plan), 4))
+    vdd = job.corner.vdd
+    found = {}
+    for (_, _, index), (charge, current, before, after) in sorted(rows.items()):
+        if index >= len(plan):
+            raise CharacteriseError(f"{job.folder}: edge {index} was not asked for")
+        # the first two edges set the output from wherever the operating point left it
+        if index < 2:
+            continue
+        change = "none" if abs(after - before) < vdd / 2 else ("rise" if after > before else "fall")
+        energy = -vdd * (charge - current * half)
+        if change == "rise":
+            energy -= load * 1e-12 * vdd * (after - before)
+        found[(plan[index][0], change)] = energy
+    return found
+
+
 def clock_results(job):
-    """{(i, j): {(edge, sense): {"delay": s, "slew": s}}} of a settled point, and the points whose output did not
-    reach its rail within SETTLE_PCT of VDD at the end of a measured edge's half period."""
-    arcs = [arc for _, _, arc in edge_plan(job.cell) if arc is not None]
+    """{(i, j): {(edge, sense): {"delay": s, "slew": s}, "energy": {(edge, change): J}}} of a settled point, and
+    the points whose output did not reach its rail within SETTLE_PCT of VDD at the end of a measured edge's half
+    period."""
+    plan = edge_plan(job.cell)
+    arcs = [arc for _, _, arc in plan if arc is not None]
     rows = parse_rows(job.log, "POINT", 2 + 3 * len(arcs), (len(job.points), 3 * len(arcs)))
     vdd = job.corner.vdd
     table, unsettled = {}, []
@@ -182,6 +225,7 @@ def clock_results(job):
         if reason:
             unsettled.append(((i, j), reason))
         else:
+            found["energy"] = edge_energies(job, plan)
             table[(i, j)] = found
     return table, unsettled
 

@@ -40,7 +40,7 @@ class Template:
     def track_y(self, track):
         return track * TRACK_PITCH
 
-    def strap_y(self, item):
+    def centre_y(self, item):
         """Centre of a strap or gate contact, given by its track or by its own y."""
         return item.y if item.y is not None else self.track_y(item.track)
 

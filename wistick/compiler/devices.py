@@ -29,7 +29,7 @@ def draw_poly(drawing):
             for gate in pads.get(item.column.index, []):
                 if gate.net != net:
                     continue
-                y = tmpl.strap_y(gate)
+                y = tmpl.centre_y(gate)
                 bottom = min(bottom, y - drawing.contact // 2 - drawing.poly_cont)
                 top = max(top, y + drawing.contact // 2 + drawing.poly_cont)
             half = item.length // 2

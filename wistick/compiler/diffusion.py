@@ -57,7 +57,7 @@ def draw_columns(drawing):
             if item.copy == 0:
                 half = drawing.m1_width // 2
                 for strap in drawing.straps_at(column.index, net) + drawing.straps_at(column.index, net, "m2"):
-                    y = tmpl.strap_y(strap)
+                    y = tmpl.centre_y(strap)
                     side = "n" if y < NWELL_BOTTOM else "p"
                     owner = side if side in spans else rows[0]
                     spans[owner].append((y - half, y + half))
@@ -82,13 +82,13 @@ def foreign_tracks(drawing, item, net):
             low, high = sorted((originals[strap.start].x, originals[strap.end].x))
             crossing = low <= item.x <= high
         if crossing:
-            found.append(tmpl.strap_y(strap))
+            found.append(tmpl.centre_y(strap))
     if net in RAILS.values():
         for index in (item.column.index - 1, item.column.index + 1):
             for gate in drawing.stick.gates:
                 if gate.column != index or gate.net == net:
                     continue
-                ys = [tmpl.strap_y(gate)] + [tmpl.strap_y(s) for s in drawing.stick.straps
+                ys = [tmpl.centre_y(gate)] + [tmpl.centre_y(s) for s in drawing.stick.straps
                                                      if s.net == gate.net and index in (s.start, s.end) and s.layer == "m1"]
                 found += list(range(min(ys), max(ys) + 1, tmpl.track_y(1)))
                 found.append(max(ys))

@@ -7,7 +7,7 @@ from ..template import rule
 
 def candidates(drawing, gate, item, via):
     """Contact positions on a gate, nearest the gate's centre first, each as (x, poly box, metal box)."""
-    y = drawing.tmpl.strap_y(gate)
+    y = drawing.tmpl.centre_y(gate)
     half = drawing.contact // 2
     poly_half = half + drawing.poly_cont
     if via:
@@ -33,7 +33,7 @@ def candidates(drawing, gate, item, via):
 
 def via_ends(drawing, gate):
     """True where a Metal2 strap takes a via on this gate contact."""
-    horizontal = any(drawing.tmpl.strap_y(s) == drawing.tmpl.strap_y(gate)
+    horizontal = any(drawing.tmpl.centre_y(s) == drawing.tmpl.centre_y(gate)
                      for s in drawing.straps_at(gate.column, gate.net, "m2"))
     vertical = any(r.layer == "m2" and r.column == gate.column and r.net == gate.net and gate.y is None
                    and gate.track in (r.start, r.end) for r in drawing.stick.risers)
@@ -46,7 +46,7 @@ def draw_gate_pads(drawing, budget=200000):
     originals = drawing.originals()
     drawing.pads = {}
     jobs = []
-    for gate in sorted(drawing.stick.gates, key=lambda g: (g.column, tmpl.strap_y(g))):
+    for gate in sorted(drawing.stick.gates, key=lambda g: (g.column, tmpl.centre_y(g))):
         item = originals.get(gate.column)
         if item is None or item.kind != "gate":
             drawing.conflict(gate.line, gate.col, "connectivity", "a gate column", f"column {gate.column}")
@@ -64,7 +64,7 @@ def draw_gate_pads(drawing, budget=200000):
             drawing.conflict(gate.line, gate.col, "fit", f"y {first / 1000:.3f} to {last / 1000:.3f}",
                              f"{gate.y / 1000:.3f}")
             continue
-        y = tmpl.strap_y(gate)
+        y = tmpl.centre_y(gate)
         half = drawing.contact // 2
         bad = False
         for row, width in item.widths.items():
@@ -90,7 +90,7 @@ def draw_gate_pads(drawing, budget=200000):
         cx, poly, metal = candidate
         if not spaced(poly, gate.net, activ, activ_poly):
             return False
-        y = tmpl.strap_y(gate)
+        y = tmpl.centre_y(gate)
         half = drawing.contact // 2
         if not spaced(db.Box(cx - half, y - half, cx + half, y + half), gate.net, activ, activ_contact):
             return False
@@ -142,7 +142,7 @@ def draw_gate_pads(drawing, budget=200000):
         return
     for (gate, item, via, _), (cx, poly, metal) in zip(jobs, chosen):
         origin = (gate.line, gate.col)
-        y = tmpl.strap_y(gate)
+        y = tmpl.centre_y(gate)
         half = drawing.contact // 2
         drawing.add("GatPoly", poly, gate.net, origin)
         drawing.add("Cont", db.Box(cx - half, y - half, cx + half, y + half), gate.net, origin)

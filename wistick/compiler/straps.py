@@ -14,7 +14,7 @@ def provisional(drawing):
         if strap.start not in originals or strap.end not in originals:
             continue
         low, high = sorted((strap.start, strap.end))
-        y = tmpl.strap_y(strap)
+        y = tmpl.centre_y(strap)
         if strap.layer == "m1":
             found.append((db.Box(originals[low].x - half, y - half, originals[high].x + half, y + half), strap.net))
             continue
@@ -84,7 +84,7 @@ def draw_straps(drawing):
         if not in_band(drawing, strap, origin):
             continue
         low, high = sorted((strap.start, strap.end))
-        y = tmpl.strap_y(strap)
+        y = tmpl.centre_y(strap)
         if strap.layer == "m1":
             left = strap_end(drawing, low, strap.net, y)[0]
             right = strap_end(drawing, high, strap.net, y)[1]
@@ -99,8 +99,8 @@ def draw_straps(drawing):
 
 
 def draw_metal2(drawing, strap, low, high, y, origin):
-    """A horizontal Metal2 strap with a Via1 wherever it meets a contact of its net: a gate contact on its
-    track, or a contacted diffusion, which gets a Metal1 landing on the column's bar."""
+    """A horizontal Metal2 strap with a Via1 wherever it meets a contact of its net: a gate contact at its
+    height, or a contacted diffusion, which gets a Metal1 landing on the column's bar."""
     originals = drawing.originals()
     vias = []
     for index in range(low, high + 1):
@@ -153,7 +153,7 @@ def draw_joints(drawing):
             if strap.layer == "m1" and index in (strap.start, strap.end):
                 ends.setdefault(strap.net, []).append(strap)
         for net, straps in ends.items():
-            ys = sorted({tmpl.strap_y(s) for s in straps})
+            ys = sorted({tmpl.centre_y(s) for s in straps})
             if len(ys) < 2 or contacted_at(item, net):
                 continue
             drawing.add("Metal1", db.Box(item.x - half, ys[0] - half, item.x + half, ys[-1] + half), net,
