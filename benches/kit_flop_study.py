@@ -33,7 +33,7 @@ def kit_figures():
     cells = [c for c in parse_liberty(path.read_text()).get_groups("cell") if str(c.args[0]).strip('"') == CELL]
     if len(cells) != 1:
         raise SystemExit(f"{path} has no single {CELL}")
-    found = {"delay": {}, "slew": {}, "constraint": {}, "capacitance": {}, "energy": {}}
+    found = {"delay": {}, "slew": {}, "constraint": {}, "capacitance": {}, "energy": {}, "pulse": {}}
     for pin in cells[0].get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         if name in ("CLK", "D"):
@@ -54,10 +54,16 @@ def kit_figures():
                 found["delay"]["fall"] = indexed(timing.get_group("cell_fall"))
                 found["slew"]["rise"] = indexed(timing.get_group("rise_transition"))
                 found["slew"]["fall"] = indexed(timing.get_group("fall_transition"))
+            if name == "CLK" and kind == "min_pulse_width":
+                for level, edge in (("high", "rise"), ("low", "fall")):
+                    group = timing.get_group(f"{edge}_constraint")
+                    slews = [float(v) for v in group.get_array("index_1")[0]]
+                    values = [float(v) for v in group.get_array("values")[0]]
+                    found["pulse"][level] = dict(zip(slews, values))
             if name == "D" and kind in ("setup_rising", "hold_rising"):
                 for sense in ("rise", "fall"):
                     found["constraint"][(kind.split("_")[0], sense)] = indexed(timing.get_group(f"{sense}_constraint"))
-    for part in ("delay", "constraint", "capacitance", "energy"):
+    for part in ("delay", "constraint", "capacitance", "energy", "pulse"):
         if not found[part]:
             raise SystemExit(f"{path}: no {part} figures for {CELL}")
     return found
@@ -84,7 +90,8 @@ def main():
     queue.run([pins])
     capacitance = sq.pin_results(pins)
     constraints, sweep_runs = sq.constraint_searches(queue, spec, CORNER, folder)
-    runs = clock_runs + sweep_runs + [pins]
+    widths, pulse_runs = sq.pulse_searches(queue, spec, CORNER, folder)
+    runs = clock_runs + sweep_runs + pulse_runs + [pins]
     kit_side = kit_figures()
 
     print(f"{CELL} at {CORNER.name}: {len(runs)} transients, {sum(j.cpu for j in runs) / 60:.1f} CPU-minutes, "
@@ -113,6 +120,12 @@ def main():
         theirs = kit_side["constraint"][(search.kind, search.sense)][(search.data_slew, search.clock_slew)]
         print(f"| {search.kind} | {search.sense} | {search.data_slew} | {search.clock_slew} | "
               f"{constraints[search]:.3f} | {theirs:.3f} |")
+    print("\nminimum pulse width of CLK (ns)")
+    print("| level | CLK slew | ours | kit |")
+    print("|---|---|---|---|")
+    for pulse in sorted(widths, key=lambda p: p.label):
+        print(f"| {pulse.level} | {pulse.clock_slew} | {widths[pulse]:.3f} | "
+              f"{kit_side['pulse'][pulse.level][pulse.clock_slew]:.3f} |")
     print("\nCLK internal energy with D and Q held low, load 0.001 pF (fJ)")
     print("| CLK slew | rise | kit | fall | kit |")
     print("|---|---|---|---|---|")

@@ -1,7 +1,7 @@
 Characterisation of flip-flops
 ==============================
 
-``wistick/sequential.py`` characterises flip-flops that store on one clock edge or on both, on the netlist that ``signoff extract`` writes. It shares the job queue, the decks' header, the ramp and settling rules and the result parsing of ``wistick/characterise.py``. Inputs are straight ramps, thresholds are the kit's (50 % for delays, 20 % to 80 % for slews) and the maximum time step is 5 ps.
+``wistick/sequential.py`` characterises flip-flops that store on one clock edge or on both, on the netlist that ``signoff extract`` writes. It shares the job queue, the decks' header, the ramp and settling rules and the result parsing of ``wistick/characterise.py``. Inputs are straight ramps, thresholds are the kit's (50 % for delays, 20 % to 80 % for slews) and the maximum time step is 5 ps. An input held at one level (RESET_B of sg13g2_dfrbp_1) is tied through 1 ohm, because with an ideal source on it ngspice stopped with "timestep too small" at corners of the clock and data waveforms.
 
 Tables
 ------
@@ -31,17 +31,23 @@ clock energy                 in the same transient, the supply's energy over eac
                              charge the load took where the output rose, for each edge kind with the output
                              rising, falling and held; the sequence ends with one edge of each kind that changes
                              nothing, with the data and the output low
+minimum pulse width          the narrowest clock pulse, high and low, 50 % to 50 %, after which the new data is
+                             stored, each width tried with the output rising and then falling, at the two clock
+                             slews of the constraint index. A pulse narrower than the clock ramp is a triangle
+                             whose peak still passes the middle. A first sweep of 21 widths from 0.02 ns to the
+                             ramp plus 0.6 ns and a second of 21 between its last failing and first storing width
+                             make two transients
 pin capacitance              the charge into the clock over a 0.0966 ns rise and fall with the data low, and into
                              the data over a rise and fall with the clock low, over VDD, with no stored value
                              changing
 ============================ ====================================================================================
 
-Minimum pulse width and leakage are not measured yet, and no Liberty or Verilog is written from these tables yet. They come with wi_detff_1, whose layout is not drawn (``plan:characterise:sequential`` in ``signoff/pending``).
+Leakage is not measured yet, and no Liberty or Verilog is written from these tables yet. They come with wi_detff_1, whose layout is not drawn (``plan:characterise:sequential`` in ``signoff/pending``).
 
 sg13g2_dfrbp_1 beside the kit's Liberty
 ---------------------------------------
 
-``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 took 58 transients and 21.0 CPU-minutes (262 s on 6 workers).
+``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 took 66 transients and 30.6 CPU-minutes (481 s on 6 workers).
 
 Clock to Q, CLK rising, in ns. Over all 25 points the median error against the kit's table is -3.1 % for delays and -0.7 % for slews.
 
@@ -76,6 +82,17 @@ hold   fall 2.5074    0.0186     -0.280 -0.415
 hold   fall 2.5074    2.5074     -0.260 -0.242
 ====== ==== ========= ========== ====== ======
 
+Minimum pulse width of CLK, in ns:
+
+===== ========= ====== ======
+level CLK slew  ours   kit
+===== ========= ====== ======
+high  0.0186    0.101  0.112
+high  2.5074    0.543  4.138
+low   0.0186    0.136  0.131
+low   2.5074    0.460  4.138
+===== ========= ====== ======
+
 Energy of the clock's own edges with D and Q held low, at 1 fF on Q, against the kit's internal power of CLK when (!D * RESET_B * !Q * Q_N), in fJ:
 
 =========== ====== ====== ====== ======
@@ -99,7 +116,7 @@ D    rise  2.055 1.417
 D    fall  2.055 1.682
 ==== ===== ===== =====
 
-This is a comparison, not a pass mark. The extracted netlist sets ``pre_layout=0`` on every device and holds the drawn wiring instead of the models' overlap allowance, and the kit's tables come from its own characterisation, whose input edge and constraint criterion are not stated in its Liberty. The clock-to-Q delays of the extracted cell sit 3 % below the kit's in the median, and 15.5 % below at the fastest clock and lightest load of the table above. The setup times found here lie 0.03 ns to 0.15 ns above the kit's, which points to a stricter criterion than the kit's (a 10 % push-out of clock-to-Q with 4.8 fF on Q). The hold times mostly agree within 0.03 ns, and differ by up to 0.15 ns where one of the two slews is at 2.5074 ns. The capacitances count the whole charge over the swing, Miller charge included, as the combinational characteriser does. The clock's rising edge draws 6 % to 17 % less than the kit states and its falling edge 16 % to 25 % more, so that a whole clock period lies 3.5 % to 5.2 % above the kit's.
+This is a comparison, not a pass mark. The extracted netlist sets ``pre_layout=0`` on every device and holds the drawn wiring instead of the models' overlap allowance, and the kit's tables come from its own characterisation, whose input edge and constraint criterion are not stated in its Liberty. The clock-to-Q delays of the extracted cell sit 3 % below the kit's in the median, and 15.5 % below at the fastest clock and lightest load of the table above. The setup times found here lie 0.03 ns to 0.15 ns above the kit's, which points to a stricter criterion than the kit's (a 10 % push-out of clock-to-Q with 4.8 fF on Q). The hold times mostly agree within 0.03 ns, and differ by up to 0.15 ns where one of the two slews is at 2.5074 ns. At the fast clock the minimum pulse widths lie within 0.011 ns of the kit's. At 2.5074 ns the kit's figure is close to the whole ramp (4.18 ns), as if its pulse had to reach both rails, whereas the search here lets a triangular pulse store the data once its peak has passed the middle, so the two are not the same measure there. The capacitances count the whole charge over the swing, Miller charge included, as the combinational characteriser does. The clock's rising edge draws 6 % to 17 % less than the kit states and its falling edge 16 % to 25 % more, so that a whole clock period lies 3.5 % to 5.2 % above the kit's.
 
 Checks of the method
 --------------------

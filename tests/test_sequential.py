@@ -374,3 +374,65 @@ def test_kit_flop_against_a_second_deck_at_1ps(tmp_path):
         assert not stored("shorter"), "Q took D 10 ps short of the setup time, but its delay was not measured"
     else:
         assert not (stored("shorter") and hand["shorter_delay"] <= limit), (hand["shorter_delay"], limit)
+
+
+# minimum pulse width
+def crossing_width(points, level):
+    found = crossings([(t, v) for t, v in points], level)
+    assert len(found) == 2, found
+    return found[1][0] - found[0][0]
+
+
+@pytest.mark.parametrize("width,ramp", [(0.5, 0.2), (0.2, 0.5), (0.05, 0.031), (0.031, 0.05)])
+def test_a_pulse_is_as_wide_as_asked_at_the_middle(width, ramp):
+    for base, top in ((0.0, VDD), (VDD, 0.0)):
+        points = sq.pulse_points(10.0, width, ramp, base, top)
+        assert crossing_width(points, VDD / 2) == pytest.approx(width, abs=1e-9)
+        assert points[0] == (10.0, base) and points[-1][1] == base
+
+
+def pulse_log(levels):
+    return "".join(f"PULSE {index} {level:g}\n" for index, level in enumerate(levels))
+
+
+def test_a_width_stores_only_when_both_cycles_store():
+    widths = [0.1, 0.2, 0.3]
+    # the rising cycle fails at the first width, the falling one at the second
+    levels = [0.5, 0.0, VDD, 0.6, VDD, 0.0]
+    assert sq.pulse_results(pulse_log(levels), widths, VDD) == [False, False, True]
+    levels = [VDD, 0.0, VDD * 0.995, VDD * 0.005, VDD * 0.98, 0.0]
+    assert sq.pulse_results(pulse_log(levels), widths, VDD) == [True, True, False]
+
+
+@pytest.mark.parametrize("log", ["", pulse_log([VDD, 0.0, VDD]), pulse_log([VDD, 0.0, VDD, 0.0, VDD, 0.0, 1.0]),
+                                 "PULSE 0 1.2\nPULSE 1 x\nPULSE 2 1.2\nPULSE 3 0\nPULSE 4 1.2\nPULSE 5 0\n"])
+def test_missing_or_garbled_pulse_results_fail(log):
+    with pytest.raises(ch.CharacteriseError):
+        sq.pulse_results(log, [0.1, 0.2, 0.3], VDD)
+
+
+PULSE = sq.Pulse("high", 0.0186)
+
+
+def test_pulse_bracket_finds_the_turn():
+    widths = [0.1, 0.2, 0.3, 0.4]
+    assert sq.pulse_bracket(PULSE, widths, [False, False, True, True]) == (0.2, 0.3)
+    assert sq.pulse_bracket(PULSE, widths, [False, True, True, True]) == (0.1, 0.2)
+
+
+@pytest.mark.parametrize("stored", [[False] * 4, [True] * 4, [False, True, False, True], [False, True, True, False],
+                                    [False, True, True]])
+def test_pulse_bracket_refuses_a_sweep_that_does_not_turn_once(stored):
+    with pytest.raises(ch.CharacteriseError):
+        sq.pulse_bracket(PULSE, [0.1, 0.2, 0.3, 0.4], stored)
+
+
+def test_pulse_sweep_tries_each_width_with_the_output_rising_then_falling():
+    for name in SPECS:
+        for level in ("high", "low"):
+            widths = sq.pulse_widths(sq.Pulse(level, 0.0966))
+            clock, data, ends = sq.pulse_waves(SPECS[name], sq.Pulse(level, 0.0966), widths, VDD)
+            assert len(ends) == 2 * len(widths)
+            changes = crossings(data, VDD / 2)
+            assert [direction for _, direction in changes] == ["rise", "fall"] * len(widths)
+            assert all(t < end for (t, _), end in zip(changes, ends))

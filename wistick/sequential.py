@@ -87,7 +87,10 @@ def pwl(points):
 def source_lines(spec, vdd, clock, data):
     lines = [f"vdd VDD 0 {vdd:g}", "vss VSS 0 0", f"vclk {spec.clock} 0 {pwl(clock)}",
              f"vdata {spec.data} 0 {pwl(data)}"]
-    lines += [f"v{pin.lower()} {pin} 0 {vdd if level else 0:g}" for pin, level in spec.held.items()]
+    # a held pin is tied through 1 ohm: with an ideal source on it ngspice stopped with "timestep too small"
+    # at corners of the clock and data waveforms of the extracted sg13g2_dfrbp_1, at its RESET_B source
+    for pin, level in spec.held.items():
+        lines += [f"v{pin.lower()} {pin}_tie 0 {vdd if level else 0:g}", f"r{pin.lower()} {pin}_tie {pin} 1"]
     lines.append(f"xdut {' '.join(spec.node(p) for p in spec.ports)} {spec.name}")
     return lines
 
@@ -476,3 +479,142 @@ def worst_edge(found, kind, sense, data_slew, clock_slew):
         if option[0] > best[0]:
             best = option
     return best
+
+
+# minimum pulse width
+PULSE_STEPS = 20
+PULSE_MARGIN_NS = 0.6
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """The shortest clock pulse of one level that still stores the data, at one clock slew."""
+    level: str
+    clock_slew: float
+
+    @property
+    def label(self):
+        return f"pulse_{self.level}_{self.clock_slew:g}"
+
+
+def pulses(slews=CONSTRAINT_SLEWS_NS):
+    return [Pulse(level, slew) for level in ("high", "low") for slew in slews]
+
+
+def pulse_points(start, width, ramp, base, top):
+    """A clock pulse whose 50 % crossings lie width apart: a trapezoid with ramps of ramp, or below width = ramp a
+    triangle whose peak still passes the middle."""
+    if width > ramp:
+        return [(start, base), (start + ramp, top), (start + width, top), (start + width + ramp, base)]
+    rise = (width + ramp) / 2
+    return [(start, base), (start + rise, base + (top - base) * rise / ramp), (start + 2 * rise, base)]
+
+
+def pulse_widths(pulse, low=None, high=None):
+    """The coarse widths of a search, from 0.02 ns to the clock ramp and PULSE_MARGIN_NS in PULSE_STEPS, or
+    PULSE_STEPS between two widths of a coarse sweep."""
+    ramp = ramp_ns(pulse.clock_slew)
+    low = 0.02 if low is None else low
+    high = ramp + PULSE_MARGIN_NS if high is None else high
+    return [round(low + (high - low) * k / PULSE_STEPS, 4) for k in range(PULSE_STEPS + 1)]
+
+
+def pulse_waves(spec, pulse, widths, vdd):
+    """Clock and data of a pulse sweep. In each cycle a storing edge loads the old value with the clock settled
+    at the level before the pulse, the data moves to the new value, and a pulse of the searched level follows;
+    the new value must be stored at the end of the cycle. Each width is tried with the output rising and then
+    falling. Returns (clock, data, [end of each cycle])."""
+    ramp, data_ramp = ramp_ns(pulse.clock_slew), ramp_ns(DATA_SLEW_NS)
+    settle = ramp + SWEEP_SETTLE_NS
+    rest = 0 if pulse.level == "high" else 1
+    level = rest
+    clock, data, ends = [(0, vdd * level)], [(0, 0.0)], []
+    t, value = 1.0, 0
+    # each width twice, so that the output rises in one cycle and falls in the next
+    for width in (w for w in widths for _ in range(2)):
+        old = value
+        new = 1 - old
+        # a storing edge with the old value, the clock back at its resting level after it
+        stored = False
+        while not (stored and level == rest):
+            edge = "rise" if level == 0 else "fall"
+            clock += [(t, vdd * level), (t + ramp, vdd * (1 - level))]
+            stored = stored or edge in spec.edges
+            level, t = 1 - level, t + settle
+        data += [(t, vdd * old), (t + data_ramp, vdd * new)]
+        t += data_ramp + SWEEP_SETTLE_NS
+        clock += pulse_points(t, width, ramp, vdd * rest, vdd * (1 - rest))
+        t = clock[-1][0] + settle
+        ends.append(t)
+        value = new
+        t += SWEEP_SETTLE_NS
+    if any(b[0] <= a[0] for a, b in zip(clock, clock[1:])):
+        raise CharacteriseError(f"{spec.name} {pulse.label}: the sweep's edges overlap")
+    return clock, data, ends
+
+
+def pulse_deck(spec, corner, pulse, widths):
+    vdd = corner.vdd
+    clock, data, ends = pulse_waves(spec, pulse, widths, vdd)
+    lines = header(f"* {spec.name} {pulse.label} at {corner.name}", spec, corner)
+    lines += [f"cload {spec.output} 0 {CAP_LOAD_PF}p"] + source_lines(spec, vdd, clock, data)
+    lines += [".control", "set num_threads=1", f"tran 1p {ends[-1] + 0.01:.4f}n 0 {MAX_STEP_PS}p"]
+    for index, end in enumerate(ends):
+        lines += [f"meas tran y{index} find v({spec.output.lower()}) at={end - 0.002:.4f}n",
+                  f'echo "PULSE {index} $&y{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_results(log, widths, vdd):
+    """True for each width whose two cycles both stored their new value: the output ends within SETTLE_PCT of
+    VDD of the rail that each cycle's data asks for, high in the first of the two and low in the second."""
+    rows = parse_rows(log, "PULSE", 2, (2 * len(widths), 1))
+    found = []
+    for k in range(len(widths)):
+        high, low = rows[(2 * k,)][0], rows[(2 * k + 1,)][0]
+        found.append(abs(high - vdd) <= SETTLE_PCT / 100 * vdd and abs(low) <= SETTLE_PCT / 100 * vdd)
+    return found
+
+
+def pulse_bracket(pulse, widths, stored):
+    """The two neighbouring widths between which the sweep turns from failing to storing; anything else is an
+    error."""
+    pattern = "".join("P" if v else "f" for v in stored)
+    if len(stored) != len(widths):
+        raise CharacteriseError(f"{pulse.label}: {len(stored)} results for {len(widths)} widths")
+    turns = [k for k in range(1, len(widths)) if not stored[k - 1] and stored[k]]
+    if len(turns) != 1 or stored[0] or not stored[-1] or \
+            any(stored[k - 1] and not stored[k] for k in range(1, len(widths))):
+        raise CharacteriseError(f"{pulse.label}: the sweep from {widths[0]} to {widths[-1]} ns does not bracket "
+                                f"the pulse width ({pattern})")
+    return widths[turns[0] - 1], widths[turns[0]]
+
+
+def pulse_searches(queue, spec, corner, folder, chosen=None):
+    """Every minimum pulse width of a cell at a corner, each in two sweep transients; returns ({Pulse: width in
+    ns}, every job run)."""
+    chosen = pulses() if chosen is None else chosen
+    base = Path(folder) / corner.name / spec.name
+    first = []
+    for pulse in chosen:
+        widths = pulse_widths(pulse)
+        job = Job(spec, corner, "pulse_coarse", pulse_deck(spec, corner, pulse, widths), 1,
+                  folder=base / f"{pulse.label}_coarse")
+        job.search, job.times = pulse, widths
+        first.append(job)
+    queue.run(first)
+    second = []
+    for job in first:
+        low, high = pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, corner.vdd))
+        widths = pulse_widths(job.search, low, high)
+        fine = Job(spec, corner, "pulse_fine", pulse_deck(spec, corner, job.search, widths), 1,
+                   folder=base / f"{job.search.label}_fine")
+        fine.search, fine.times = job.search, widths
+        second.append(fine)
+    queue.run(second)
+    found = {}
+    for job in second:
+        _, width = pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, corner.vdd))
+        found[job.search] = width
+    return found, first + second

@@ -50,7 +50,7 @@ Internal energy is the supply's energy over the edge's window, less the leakage 
 
 `tests/test_characterise.py` checks the accounting three ways: by hand; on a stand-in cell (`tests/cases/energy/rc_buf.spice`, ideal switches and a 2 kohm resistor charging 10 fF inside the cell), where every rising edge must give 10 fF x VDD^2 = 14.4 fJ within 2 % and every falling one zero; and at the heaviest point of wi_maj3_1 (0.0966 ns, 0.3 pF, slow_1p08V_125C, A with B high and C low), where the two edges together must lie within 5 % of one whole cycle integrated at a 1 ps step (`tests/cases/energy/maj3_cycle_1ps.sp`). On 2026-12-20 the stand-in gave 14.357 fJ to 14.398 fJ on the rise and at most 0.0002 fJ in magnitude on the fall over all 25 points, and wi_maj3_1 gave 3.70 fJ + 11.51 fJ = 15.21 fJ against 15.10 fJ for the whole cycle; that point took its second window.
 
-Flip-flops are characterised by `wistick/sequential.py` (clock-to-output tables, setup and hold searches of two sweep transients each, pin capacitance), shown so far on the extracted sg13g2_dfrbp_1 against the kit's Liberty by `benches/kit_flop_study.py`; `doc/characterisation.rst` gives the method and that comparison with its run.
+Flip-flops are characterised by `wistick/sequential.py` (clock-to-output tables with the clock's energy, setup, hold and minimum pulse width searches of two sweep transients each, pin capacitance), shown so far on the extracted sg13g2_dfrbp_1 against the kit's Liberty by `benches/kit_flop_study.py`; `doc/characterisation.rst` gives the method and that comparison with its run.
 
 `benches/kit_cells_study.py` characterises kit cells on the netlists that `signoff extract` writes and compares them with the kit's Liberty. Its run of 2026-12-20, from the sources of this commit, gave:
 
