@@ -111,10 +111,17 @@ def library(name, corner, results, generator):
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 ({row_text([f'{s:g}' for s in ch.SLEWS_NS])});",
               f"    index_2 ({row_text([f'{c:g}' for c in ch.LOADS_PF])});", "  }"]
+    flops = [result for result in results if hasattr(result, "constraints")]
+    if flops:
+        from . import flop_views
+        lines += flop_views.templates()
     for result in results:
         if result.corner != corner:
             raise LibertyError(f"{result.cell.name} was characterised at {result.corner.name}, not {corner.name}")
-        lines += cell_lines(result)
+        if result in flops:
+            lines += flop_views.cell_lines(result)
+        else:
+            lines += cell_lines(result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
