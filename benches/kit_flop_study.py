@@ -85,16 +85,11 @@ def main():
     folder = Path(args.dir or tempfile.mkdtemp(prefix="kit_flop_"))
     queue = ch.Queue(args.workers)
     begin = time.monotonic()
-    table, clock_runs = sq.clock_table(queue, spec, CORNER, folder)
-    pins = sq.pin_job(spec, CORNER, folder)
-    queue.run([pins])
-    capacitance = sq.pin_results(pins)
-    constraints, sweep_runs = sq.constraint_searches(queue, spec, CORNER, folder)
-    widths, pulse_runs = sq.pulse_searches(queue, spec, CORNER, folder)
-    runs = clock_runs + sweep_runs + pulse_runs + [pins]
+    result = sq.characterise([spec], [CORNER], folder, {CELL: None}, queue)[(CELL, CORNER.name)]
+    table, constraints, widths, capacitance = result.table, result.constraints, result.pulses, result.capacitance
     kit_side = kit_figures()
 
-    print(f"{CELL} at {CORNER.name}: {len(runs)} transients, {sum(j.cpu for j in runs) / 60:.1f} CPU-minutes, "
+    print(f"{CELL} at {CORNER.name}: {result.transients} transients, {result.cpu / 60:.1f} CPU-minutes, "
           f"{time.monotonic() - begin:.0f} s")
     print("\nclock-to-Q, CLK rising (ns)")
     print("| CLK slew | load | Q rise | kit | Q fall | kit |")

@@ -42,12 +42,17 @@ pin capacitance              the charge into the clock over a 0.0966 ns rise and
                              changing
 ============================ ====================================================================================
 
-Leakage is not measured yet, and no Liberty or Verilog is written from these tables yet. They come with wi_detff_1, whose layout is not drawn (``plan:characterise:sequential`` in ``signoff/pending``).
+``sequential.characterise`` runs every table and search of every flip-flop at every corner through the characteriser's one queue: the clock tables, the pins and every first sweep together, then every second sweep, then the clock points that had not settled. Leakage is not measured yet. No wistick flip-flop is characterised yet, because wi_detff_1 has no layout (``plan:characterise:sequential`` in ``signoff/pending``).
+
+Views
+-----
+
+``wistick/flop_views.py`` writes a flip-flop's Liberty and Verilog from these results. The Liberty keeps the state in one ff group for each storing edge, IQ1 clocked on CLK and IQ2 on !CLK, and a dual-edge cell's Q is (CLK & IQ1) | (!CLK & IQ2). Q has a rising_edge and, for a dual-edge cell, a falling_edge arc, each with both senses of Q, and D has setup and hold against each storing edge with rise and fall constraints at the 2 by 2 points. CLK has its minimum pulse widths (rise_constraint for the high pulse, fall_constraint for the low one) and its energy with the output held, and Q's internal power is the clock edge's energy with Q moving, the larger of the two edges. The Verilog model keeps one state register loaded with a nonblocking assignment on every storing edge and drives Q from it alone, so that a dual-edge register does not race in zero-delay simulation. Its specify block takes the clock-to-Q delays at one table point and ``$setuphold`` and ``$width`` at the fastest slews, because a hold time may be negative. ``tests/test_flop_views.py`` writes both for stand-in single- and dual-edge results, and shows that OpenSTA and Yosys read the Liberty without a warning and that the dual-edge model in Icarus Verilog stores D on each of 40 clock edges.
 
 sg13g2_dfrbp_1 beside the kit's Liberty
 ---------------------------------------
 
-``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 took 66 transients and 30.6 CPU-minutes (481 s on 6 workers).
+``benches/kit_flop_study.py`` characterises sg13g2_dfrbp_1, extracted by ``signoff extract signoff/wistick.toml sg13g2_dfrbp_1``, at typ_1p20V_25C with RESET_B held high, and reads the kit's Liberty of the same corner at the same points. Its run of 2026-12-20 through ``sequential.characterise`` took 66 transients, 45.5 CPU-minutes and 769 s on 6 workers while a CI run used the machine's other cores. An earlier run of the same searches one after the other, on an otherwise idle machine, took 30.6 CPU-minutes and gave the same tables.
 
 Clock to Q, CLK rising, in ns. Over all 25 points the median error against the kit's table is -3.1 % for delays and -0.7 % for slews.
 

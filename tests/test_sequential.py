@@ -436,3 +436,59 @@ def test_pulse_sweep_tries_each_width_with_the_output_rising_then_falling():
             changes = crossings(data, VDD / 2)
             assert [direction for _, direction in changes] == ["rise", "fall"] * len(widths)
             assert all(t < end for (t, _), end in zip(changes, ends))
+
+
+# the whole characterisation through one queue, on stand-in results
+class StandInQueue:
+    """Writes the log each job's deck would give for an ideal flip-flop whose setup and hold are THRESHOLD_NS
+    and whose minimum pulse width is PULSE_NS, and records each batch."""
+    THRESHOLD_NS, PULSE_NS = 0.12, 0.1
+
+    def __init__(self):
+        self.batches = []
+
+    def run(self, jobs):
+        self.batches.append([job.kind for job in jobs])
+        for job in jobs:
+            job.log = self.log(job)
+        return jobs
+
+    def log(self, job):
+        spec = job.cell
+        if job.kind == "clock":
+            i, j = job.points[0][:2]
+            arcs = [arc for _, _, arc in sq.edge_plan(spec) if arc is not None]
+            values = " ".join(f"2E-10 1E-10 {VDD if arc[1] == 'rise' else 0:g}" for arc in arcs)
+            return f"POINT {i} {j} {values}\n" + edge_log(spec).replace("EDGE 1 1", f"EDGE {i} {j}")
+        if job.kind == "pins":
+            return "PINS 0 -4E-15 4E-15 -2.4E-15 2.4E-15\n"
+        if job.kind.startswith("pulse"):
+            levels = []
+            for width in job.times:
+                stored = width >= self.PULSE_NS
+                levels += [VDD if stored else 0.0, 0.0 if stored else VDD]
+            return pulse_log(levels)
+        rail = VDD if job.search.sense == "rise" else 0.0
+        lines = ["CYCLE 0 2E-10 " + f"{rail:g}"]
+        for index, time_ns in enumerate(job.times, start=1):
+            stored = time_ns >= self.THRESHOLD_NS - 1e-9
+            lines.append(f"CYCLE {index} {'2E-10' if stored else '5E-10'} {rail if stored else VDD - rail:g}")
+        return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", ["rising", "dual"])
+def test_one_queue_runs_first_sweeps_with_the_tables_then_second_sweeps(name, tmp_path):
+    spec = SPECS[name]
+    queue = StandInQueue()
+    results = sq.characterise([spec], [TYPICAL], tmp_path, {spec.name: 12.0}, queue)
+    result = results[(spec.name, TYPICAL.name)]
+    assert len(queue.batches) == 2
+    first, second = (set(kinds) for kinds in queue.batches)
+    assert first == {"clock", "pins", "setup_coarse", "hold_coarse", "pulse_coarse"}
+    assert second == {"setup_fine", "hold_fine", "pulse_fine"}
+    assert len(result.table) == len(ch.SLEWS_NS) * len(ch.LOADS_PF)
+    assert set(result.constraints) == set(sq.searches(spec))
+    assert all(value == pytest.approx(StandInQueue.THRESHOLD_NS) for value in result.constraints.values())
+    assert all(StandInQueue.PULSE_NS <= value < StandInQueue.PULSE_NS + 0.05 for value in result.pulses.values())
+    assert result.capacitance["clock"]["rise"] == pytest.approx(4e-15 / VDD)
+    assert result.transients == 25 + 1 + 2 * len(sq.searches(spec)) + 2 * len(sq.pulses())

@@ -1,5 +1,3 @@
-from dataclasses import dataclass
-
 from . import characterise as ch
 from . import sequential as sq
 from .liberty import LibertyError, number, row_text, table
@@ -12,17 +10,7 @@ CONSTRAINT_TYPES = {("setup", "rise"): "setup_rising", ("setup", "fall"): "setup
                     ("hold", "rise"): "hold_rising", ("hold", "fall"): "hold_falling"}
 
 
-@dataclass
-class FlopResult:
-    cell: sq.FlopSpec
-    area: float
-    corner: ch.Corner
-    table: dict
-    constraints: dict
-    pulses: dict
-    capacitance: dict
-    transients: int = 0
-    cpu: float = 0.0
+FlopResult = sq.FlopResult
 
 
 def templates():

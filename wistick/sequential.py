@@ -237,11 +237,9 @@ def arc_name(arc):
     return f"clock {arc[0]} to output {arc[1]}"
 
 
-def clock_table(queue, spec, corner, folder):
-    """The clock-to-output table of a cell at a corner, points that have not settled run again with a longer
+def settled_table(queue, spec, corner, jobs):
+    """The table of clock jobs that have run, with points that have not settled run again with a longer
     settling time, up to SETTLE_TRIES; returns (table, every job run)."""
-    jobs = clock_jobs(spec, corner, Path(folder) / corner.name / spec.name / "clock")
-    queue.run(jobs)
     table, ran, waiting = {}, list(jobs), jobs
     while waiting:
         again = []
@@ -261,6 +259,13 @@ def clock_table(queue, spec, corner, folder):
             ran += again
         waiting = again
     return table, ran
+
+
+def clock_table(queue, spec, corner, folder):
+    """The clock-to-output table of a cell at a corner; returns (table, every job run)."""
+    jobs = clock_jobs(spec, corner, Path(folder) / corner.name / spec.name / "clock")
+    queue.run(jobs)
+    return settled_table(queue, spec, corner, jobs)
 
 
 # constraint searches
@@ -408,27 +413,42 @@ def bracket(search, times, results):
     return times[k - 1], times[k]
 
 
-def constraint_searches(queue, spec, corner, folder, chosen=None):
-    """Every setup and hold search of a cell at a corner, each in two sweep transients; returns
-    ({Search: constraint in ns}, every job run)."""
+def constraint_first(spec, corner, folder, chosen=None):
+    """The first sweep of every setup and hold search of a cell at a corner."""
     chosen = searches(spec) if chosen is None else chosen
     base = Path(folder) / corner.name / spec.name
     coarse = offsets(*COARSE_NS, COARSE_STEP_NS)
-    first = [sweep_job(spec, corner, s, coarse, base / f"{s.label}_coarse", "coarse") for s in chosen]
-    queue.run(first)
+    return [sweep_job(spec, corner, s, coarse, base / f"{s.label}_coarse", "coarse") for s in chosen]
+
+
+def constraint_second(first):
+    """The second sweep of each search, between the last failing and the first passing time of its first."""
     second = []
     for job in first:
-        results = cycle_results(job.log, len(job.times) + 1, corner.vdd, job.search.sense)
+        results = cycle_results(job.log, len(job.times) + 1, job.corner.vdd, job.search.sense)
         low, high = bracket(job.search, job.times, results)
-        second.append(sweep_job(spec, corner, job.search, offsets(low, high, FINE_STEP_NS),
-                                base / f"{job.search.label}_fine", "fine"))
-    queue.run(second)
+        second.append(sweep_job(job.cell, job.corner, job.search, offsets(low, high, FINE_STEP_NS),
+                                job.folder.parent / f"{job.search.label}_fine", "fine"))
+    return second
+
+
+def constraint_found(second):
+    """{Search: the first passing time of its second sweep, in ns}."""
     found = {}
     for job in second:
-        results = cycle_results(job.log, len(job.times) + 1, corner.vdd, job.search.sense)
-        _, passing = bracket(job.search, job.times, results)
-        found[job.search] = passing
-    return found, first + second
+        results = cycle_results(job.log, len(job.times) + 1, job.corner.vdd, job.search.sense)
+        found[job.search] = bracket(job.search, job.times, results)[1]
+    return found
+
+
+def constraint_searches(queue, spec, corner, folder, chosen=None):
+    """Every setup and hold search of a cell at a corner, each in two sweep transients; returns
+    ({Search: constraint in ns}, every job run)."""
+    first = constraint_first(spec, corner, folder, chosen)
+    queue.run(first)
+    second = constraint_second(first)
+    queue.run(second)
+    return constraint_found(second), first + second
 
 
 # pin capacitance
@@ -591,30 +611,76 @@ def pulse_bracket(pulse, widths, stored):
     return widths[turns[0] - 1], widths[turns[0]]
 
 
+def pulse_job(spec, corner, pulse, widths, folder, stage):
+    job = Job(spec, corner, f"pulse_{stage}", pulse_deck(spec, corner, pulse, widths), 1,
+              folder=Path(folder) / f"{pulse.label}_{stage}")
+    job.search, job.times = pulse, widths
+    return job
+
+
+def pulse_first(spec, corner, folder, chosen=None):
+    chosen = pulses() if chosen is None else chosen
+    base = Path(folder) / corner.name / spec.name
+    return [pulse_job(spec, corner, pulse, pulse_widths(pulse), base, "coarse") for pulse in chosen]
+
+
+def pulse_second(first):
+    second = []
+    for job in first:
+        low, high = pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, job.corner.vdd))
+        second.append(pulse_job(job.cell, job.corner, job.search, pulse_widths(job.search, low, high),
+                                job.folder.parent, "fine"))
+    return second
+
+
+def pulse_found(second):
+    return {job.search: pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, job.corner.vdd))[1]
+            for job in second}
+
+
 def pulse_searches(queue, spec, corner, folder, chosen=None):
     """Every minimum pulse width of a cell at a corner, each in two sweep transients; returns ({Pulse: width in
     ns}, every job run)."""
-    chosen = pulses() if chosen is None else chosen
-    base = Path(folder) / corner.name / spec.name
-    first = []
-    for pulse in chosen:
-        widths = pulse_widths(pulse)
-        job = Job(spec, corner, "pulse_coarse", pulse_deck(spec, corner, pulse, widths), 1,
-                  folder=base / f"{pulse.label}_coarse")
-        job.search, job.times = pulse, widths
-        first.append(job)
+    first = pulse_first(spec, corner, folder, chosen)
     queue.run(first)
-    second = []
-    for job in first:
-        low, high = pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, corner.vdd))
-        widths = pulse_widths(job.search, low, high)
-        fine = Job(spec, corner, "pulse_fine", pulse_deck(spec, corner, job.search, widths), 1,
-                   folder=base / f"{job.search.label}_fine")
-        fine.search, fine.times = job.search, widths
-        second.append(fine)
+    second = pulse_second(first)
     queue.run(second)
-    found = {}
-    for job in second:
-        _, width = pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, corner.vdd))
-        found[job.search] = width
-    return found, first + second
+    return pulse_found(second), first + second
+
+
+@dataclass
+class FlopResult:
+    cell: FlopSpec
+    area: float
+    corner: object
+    table: dict
+    constraints: dict
+    pulses: dict
+    capacitance: dict
+    transients: int = 0
+    cpu: float = 0.0
+
+
+def characterise(specs, corner_list, folder, areas, queue):
+    """Every table and search of every flip-flop at every corner through one queue: the clock tables, the pins
+    and every first sweep together, then the second sweeps, then points of the clock tables run again where
+    they had not settled; returns {(cell, corner): FlopResult}. areas maps each cell to its area in um2."""
+    pairs = [(spec, corner) for corner in corner_list for spec in specs]
+    keys = [(spec.name, corner.name) for spec, corner in pairs]
+    clocks = {key: clock_jobs(spec, corner, Path(folder) / corner.name / spec.name / "clock")
+              for key, (spec, corner) in zip(keys, pairs)}
+    pins = {key: pin_job(spec, corner, folder) for key, (spec, corner) in zip(keys, pairs)}
+    firsts = {key: constraint_first(spec, corner, folder) for key, (spec, corner) in zip(keys, pairs)}
+    widths = {key: pulse_first(spec, corner, folder) for key, (spec, corner) in zip(keys, pairs)}
+    queue.run([job for key in keys for job in clocks[key] + [pins[key]] + firsts[key] + widths[key]])
+    seconds = {key: constraint_second(firsts[key]) for key in keys}
+    narrow = {key: pulse_second(widths[key]) for key in keys}
+    queue.run([job for key in keys for job in seconds[key] + narrow[key]])
+    results = {}
+    for key, (spec, corner) in zip(keys, pairs):
+        table, ran = settled_table(queue, spec, corner, clocks[key])
+        spent = ran + [pins[key]] + firsts[key] + seconds[key] + widths[key] + narrow[key]
+        results[key] = FlopResult(spec, areas[spec.name], corner, table, constraint_found(seconds[key]),
+                                  pulse_found(narrow[key]), pin_results(pins[key]),
+                                  sum(j.transients for j in spent), sum(j.cpu for j in spent))
+    return results
