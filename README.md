@@ -40,6 +40,10 @@ Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistic
 
 The last three columns are the input pin capacitances. wi_dlyflt_1's delay is its chain's, which sets its window.
 
+## CI time
+
+`.ci/run` on a fresh clone with an empty HOME took 876 s on 8 cores (commit 915f2c7, 2026-12-20) and 1136 s pinned to two cores with `taskset -c 0,1` (commit 3c06edd, 2026-12-20). Each stage prints its time. wi_maj3_1 and wi_dlyflt_1 are the only characterised cells in both runs.
+
 ## Characterisation
 
 `make lib` characterises every signed-off cell at the two CI corners of `signoff/wistick.limits.toml` on the netlists that `signoff extract` writes. Each job is one table of one cell at one corner and runs as its own ngspice session with one thread, in its own folder under `build/char/`. As many sessions run at once as there are cores. Inputs are straight ramps whose 20 % to 80 % time is the table's slew, delays are taken at 50 %, slews from 20 % to 80 %, and the time step is at most 5 ps. The delay tables use 5 of the kit's 7 slews and loads, with its end points. An arc whose output depends on other inputs is simulated in every side state that lets the output follow, and each table point keeps the slowest state. Leakage is the power of every source in each input state.
@@ -71,7 +75,7 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 
 `wi_block` (`block/wi_block.v`) places the signed-off row cells among the kit's cells: three banks of eight sg13g2_dfrbp_1 voted bit by bit by wi_maj3_1 into a fourth bank, a parity chain of sg13g2_xor2_1 on the voted byte, and a wi_dlyflt_1 on each of four asynchronous inputs before its two-flop synchroniser. `make block` takes it through the OpenROAD flow scripts on the ihp-sg13g2 platform into `build/block/` with the platform's own routing tracks, a 110 um core and fill cells without decap, and signoff's routed check judges `build/block/6_final.odb` and `.gds` (DRC and LVS of the whole block, and every row cell used as now drawn).
 
-On 2026-12-20 the flow took 72 s of wall time with NUM_CORES=4 for 2,537 instances, 12 of them wistick cells, and its detailed router ended with no violation. CI prints the time of its `block` stage. `make block-timing` runs OpenSTA on the routed netlist and its SPEF with the kit's and the library's Liberty at 10 ns and gave, in ns:
+On 2026-12-20 the flow took 72 s of wall time with NUM_CORES=4 for 2,537 instances, 12 of them wistick cells, and its detailed router ended with no violation. CI prints the time of its `block` stage: 90 s on 8 cores in the run of commit 915f2c7 below. `make block-timing` runs OpenSTA on the routed netlist and its SPEF with the kit's and the library's Liberty at 10 ns and gave, in ns:
 
 | corner | worst setup slack | through a wistick cell | worst hold slack | through a wistick cell |
 |---|---|---|---|---|
