@@ -261,13 +261,6 @@ def settled_table(queue, spec, corner, jobs):
     return table, ran
 
 
-def clock_table(queue, spec, corner, folder):
-    """The clock-to-output table of a cell at a corner; returns (table, every job run)."""
-    jobs = clock_jobs(spec, corner, Path(folder) / corner.name / spec.name / "clock")
-    queue.run(jobs)
-    return settled_table(queue, spec, corner, jobs)
-
-
 # constraint searches
 @dataclass(frozen=True)
 class Search:
@@ -636,16 +629,6 @@ def pulse_second(first):
 def pulse_found(second):
     return {job.search: pulse_bracket(job.search, job.times, pulse_results(job.log, job.times, job.corner.vdd))[1]
             for job in second}
-
-
-def pulse_searches(queue, spec, corner, folder, chosen=None):
-    """Every minimum pulse width of a cell at a corner, each in two sweep transients; returns ({Pulse: width in
-    ns}, every job run)."""
-    first = pulse_first(spec, corner, folder, chosen)
-    queue.run(first)
-    second = pulse_second(first)
-    queue.run(second)
-    return pulse_found(second), first + second
 
 
 @dataclass

@@ -37,8 +37,7 @@ def draw_poly(drawing):
 
 
 def draw_copy_bars(drawing):
-    """Poly bars that join the folded copies of a gate column at its contact track."""
-    tmpl = drawing.tmpl
+    """Poly bars that join the folded copies of a gate column at its lowest contact."""
     by_column = {}
     for item in drawing.places:
         if item.kind == "gate":
