@@ -41,15 +41,18 @@ Each finding of the plan's design review, with the case that fails without its f
      - drive sets the number of output fingers
      - ``tests/cases/check/fit_n_past.stk`` (0.965 um, one step past the 0.96 um n finger) and
        ``fit_p_past.stk`` in ``tests/test_check.py``; the CI stage ``drive2`` runs
-       ``wistick build wi_maj3_1 --drive 2``, and ``tests/test_build.py`` checks its two fingers
+       ``wistick build wi_maj3_1 --drive 2``, and ``tests/test_build.py`` checks its two fingers; the build of
+       wi_detff_2 waits for the wi_detff_1 stick diagram (``plan:cell:wi_detff_2``)
    * - R4
      - characterisation does not fit its time
      - high
      - 14,148 transients and 415 CPU-minutes for ten cells at two corners
      - one job per table, one queue, two-transient constraint searches, capped counts
      - the characteriser's job queue (one job per table, cell and corner) and its printed transient and
-       CPU counts in the CI stage ``views``; the two-core CI run is not measured yet
-       (``plan:budget:two_cores``)
+       CPU counts in the CI stage ``views``; flip-flop constraint and pulse-width searches of two sweep
+       transients each, all through the same queue (``wistick/sequential.py``, ``tests/test_sequential.py``
+       with a stand-in queue); ``.ci/run`` pinned to two cores took 1136 s on 2026-12-20 before any flip-flop is
+       characterised, and is measured again with wi_detff_1 (``plan:budget:two_cores``)
    * - R5
      - a time step tied to the input slew breaks the arcs agreement
      - high
@@ -57,7 +60,9 @@ Each finding of the plan's design review, with the case that fails without its f
      - a fixed 5 ps step
      - the characteriser's fixed 5 ps step; ``tests/test_characterise.py`` compares one table point of
        wi_maj3_1 (A to Y, 1.263 ns, 64.8 fF) with the hand-written deck ``tests/cases/maj3_a_1ps.sp`` at a
-       1 ps step within 2 %, at a point where rise and fall differ by more than 6 %; signoff's arcs check
+       1 ps step within 2 %, at a point where rise and fall differ by more than 6 %; ``tests/test_sequential.py``
+       compares sg13g2_dfrbp_1's clock-to-Q and one setup point with ``tests/cases/sequential/dfrbp_1ps.sp`` at a
+       1 ps step (within 0.1 %); signoff's arcs check
    * - R6
      - committed views cannot be compared with rebuilt ones
      - high
@@ -320,5 +325,6 @@ Cases found by reading the plan a second time. All four concern parts that are n
      - the Verilog model keeps one state register loaded with a nonblocking assignment on both edges and drives
        Q from it; the Liberty keeps the two-ff form. ``tests/test_verilog_race.py`` shows the case in Icarus
        Verilog with two-stage shift registers of both forms: the multiplexer form stored 29 of 62 edges wrongly,
-       the one-register form none
-     - ``plan:review:verilog_race``
+       the one-register form none. ``wistick/flop_views.py`` writes that form, and ``tests/test_flop_views.py``
+       shows OpenSTA and Yosys reading the two-ff Liberty without warning and the model storing D on 40 edges
+     - ``plan:review:verilog_race`` until wi_detff_1's own Verilog view is written
