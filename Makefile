@@ -8,7 +8,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1 wi_dlyflt_1
 # cells in sign-off whose layout is not drawn yet: netlist and CDL only, so that signoff holds the schematic to the rows
-SCHEMATIC_CELLS := wi_detff_1
+SCHEMATIC_CELLS := wi_detff_1 wi_tmrdet_1
 # cells whose schematic exists, checked for floating gate-driving nets
 SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2 wi_dlyflt_1
 VIEWS := lef cdl lib verilog
@@ -16,7 +16,7 @@ CONFIG := signoff/wistick.toml
 CORNERS_CONFIG := signoff/wistick_corners.toml
 LIMITS := signoff/wistick.limits.toml
 
-.PHONY: venv build pex lib views drive2 check pinaccess function benches schematics corners energy decks block block-check block-timing drc lvs signoff test clean
+.PHONY: venv build pex lib views drive2 check pinaccess function benches schematics corners study energy decks block block-check block-timing drc lvs signoff test clean
 
 venv: $(VENV)/installed
 
@@ -71,6 +71,19 @@ schematics: venv
 # hold and write rows there
 corners: schematics
 	signoff run $(CORNERS_CONFIG)
+
+# outside CI: the critical charge of every net, stored value and clock phase of wi_detff_1, and a random strike draw
+# on wi_tmrdet_1, each at typ_1p20V_25C on the schematic that signoff converts for its run, for the datasheets
+STUDY := build/study
+SIM_RUN = build/signoff/wistick.sim.$(1)/spec/$(1)/typ_1p20V_25C
+study: schematics
+	rm -rf $(STUDY) && mkdir -p $(STUDY)/qcrit $(STUDY)/draw
+	signoff sim $(CONFIG) qcrit --schematic --corner typ_1p20V_25C > $(STUDY)/qcrit_sim.log
+	SIGNOFF_HEADER=$(call SIM_RUN,qcrit)/header.spice SIGNOFF_NETLIST=$(call SIM_RUN,qcrit)/cells.spice \
+		SIGNOFF_VDD=1.2 SIGNOFF_DIR=$(STUDY)/qcrit $(PY) benches/qcrit.py --table > $(STUDY)/qcrit_table.txt
+	signoff sim $(CONFIG) seu --schematic --corner typ_1p20V_25C > $(STUDY)/seu_sim.log
+	SIGNOFF_HEADER=$(call SIM_RUN,seu)/header.spice SIGNOFF_NETLIST=$(call SIM_RUN,seu)/cells.spice \
+		SIGNOFF_VDD=1.2 SIGNOFF_DIR=$(STUDY)/draw $(PY) benches/seu.py --seed 1 --draws 200 > $(STUDY)/draw.txt
 
 energy: venv
 	$(WISTICK) bench benches/energy.sp --cell wi_detff_1 --corner typ_1p20V_25C --temp 25 --out build \

@@ -98,13 +98,19 @@ Each finding of the plan's design review, with the case that fails without its f
      - medium
      - 1000 fC on a transparent master's input never flips Q
      - both ends first; a net above 1000 fC is recorded as such
-     - not built yet: the qcrit bench (``plan:bench:qcrit``)
+     - ``benches/qcrit.py``, a command bench of ``signoff/wistick.toml`` on wi_detff_1's schematic until its layout
+       exists: 1 fC and 1000 fC first, then at most ten log bisections; 57 of 80 cases do not flip at 1000 fC at
+       typ_1p20V_25C and are recorded as above it (signoff run of 2026-12-20). ``tests/test_qcrit.py`` fails the
+       search on a flip at 1 fC and on no flip at 1000 fC, and brackets flips at the lowest and highest charges
    * - R10
      - the seu net list is wrong when read from the extracted netlist
      - medium
      - x1's output is named after the voter input; shared nets would be struck
      - the list from the schematic hierarchy, each net present after extraction
-     - not built yet: the seu bench (``wistick*:spec:seu_flips``, ``wistick*:spec:seu_unstruck``)
+     - ``benches/seu.py`` takes its 63 nets from ``cells/wi_tmrdet.py`` and ``cells/wi_detff.py`` and fails when one is
+       missing from the netlist under test; ``tests/test_seu.py`` checks the list (CLK, D, VDD and VSS left out),
+       the hierarchical and the flat probe names, and the failure on a missing net. The seu rows pass on the
+       schematic at both CI corners (signoff run of 2026-12-20) and the voter-tie fault entry fails them
    * - R11
      - a fault's build can crash instead of failing its check
      - medium
@@ -112,8 +118,9 @@ Each finding of the plan's design review, with the case that fails without its f
      - a fault's build remakes netlist, layout and extraction only
      - the ``[[fault]]`` entries in ``signoff/wistick.toml``: the shortened chain's build is
        ``wistick.cli build wi_dlyflt_1`` (netlist, layout, CDL and LEF) and keeps the committed Liberty, and the
-       keeper fault's builds the schematic only; the faults check in CI. The voter-tie and D-SE faults are not built
-       yet (``plan:fault:*``)
+       keeper fault's and the voter-tie fault's build the schematic only (``wistick.cli build ... --schematic``);
+       the faults check in CI caught all three in the signoff run of 2026-12-20. The D-SE fault is not built yet
+       (``plan:fault:detffs_d_se_swap``)
 
 Review of the first landed cells
 --------------------------------
@@ -200,7 +207,9 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - high
      - over 1,000 strike runs of a three-copy cell in one session per corner
      - command benches over every core, several strikes per transient, a count first
-     - not built yet (``wistick*:spec:seu_flips``, ``plan:bench:qcrit``)
+     - ``benches/seu.py`` and ``benches/qcrit.py`` run sixteen strikes to a transient through the characteriser's
+       queue and print their transients and CPU time; the count is in ``doc/wi_tmrdet.rst`` (Count): about 25
+       CPU-minutes for both CI corners with the voter-tie fault and qcrit in the signoff run of 2026-12-20
 
 The flip-flop's layout in the cell template
 -------------------------------------------
@@ -306,13 +315,19 @@ Cases found by reading the plan a second time. All four concern parts that are n
        and maj(x1, x2, x2) follows x2; wi_tmrdff_1 has no seu row at all
      - the seu bench strikes the stored nets and outputs of all three copies, in wi_tmrdet_1 and wi_tmrdff_1,
        and counts them in the same flip and unstruck figures; a fault feeds one voter input from another copy
-     - ``plan:review:seu_other_copies``
+     - ``benches/seu.py`` strikes every net of x1, x2 and x3 (the seu rows); ``signoff sim ... seu --schematic`` on a
+       copy with voter input C fed from x2 gave 26 flips, all on x2's nets (run of 2026-12-20,
+       ``doc/wi_tmrdet.rst``, Faults), and ``tests/faults/tmrdet_voter_tie.patch`` is a ``[[fault]]`` entry that
+       the faults check catches; wi_tmrdff_1 is not built (``plan:cell:wi_tmrdff_1``)
    * - S2
      - a strike on the voter of one register just before a clock edge is sampled by all three copies of the
        next register, whose D is shared
      - the seu bench also strikes the voter's nets with a second register as load, and the register design
        must keep at most one copy able to sample a voter transient
-     - ``plan:review:voter_transient``
+     - ``benches/seu.py`` strikes the voter's nets and Q before each edge with a second wi_tmrdet_1 as load: it
+       stored 15 of 96 at typ_1p20V_25C and 9 of 96 at slow_1p08V_125C (seu.voter_stored, signoff run of
+       2026-12-20); D is not skewed, the voter is named unprotected in ``doc/wi_tmrdet.rst`` and
+       ``plan:seu:voter_stored`` stands in ``signoff/pending``
    * - S3
      - a filter that blocks high pulses can pass shorter low pulses, since rising and falling delays differ
      - the window bench applies high pulses from 0 and low pulses from 1, and both thresholds are held to the

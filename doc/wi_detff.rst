@@ -171,6 +171,66 @@ That run was made with the clocked widths before the clock-load study; the chose
 
 At 0.13 um a minimum keeper wins against its writer at mos_fs, 1.08 V and -40 C, so a net never reaches its new rail and the stored value is lost. 0.15/0.30 passes at every keeper corner with the write well inside its limit, and a longer keeper holds a struck node with less current, so 0.15/0.30 is kept on the schematic. A 0.15 um diffusion cannot hold a contact, whose least Activ width is 0.30 um. The layout must therefore either widen the diffusion at each keeper contact or use 0.30 um keepers, which need about 1 um of length for the same margin.
 
+Critical charge
+---------------
+
+``benches/qcrit.py`` searches, for each of the 20 nets inside the cell, each stored value and the middle of each
+clock phase, the least charge of the seu bench's double exponential (5 ps and 50 ps) that flips Q, in the sense that
+disturbs the net (``doc/wi_tmrdet.rst``, Strike bench). It tries 1 fC and 1000 fC first, then bisects the logarithm
+of the charge in at most ten steps; a case that does not flip at 1000 fC is recorded as above it, because a
+transparent stage's input is restored before the next edge whatever the charge (design review R9). The bench fails
+if 1 fC flips Q, if no case flips at 1000 fC, or if a run fails. Q, CLK, D and the supplies are not struck: Q's own
+transient is restored by the output inverter within the phase and is the voter's concern in wi_tmrdet_1, and the
+others are ideal sources in the bench.
+
+signoff runs it as a command bench on the schematic until the layout exists. In CI the cases run in step, sixteen
+strikes to a transient, and a case is dropped once its bracket's lower end reaches the least charge found so far, so
+that CI pays for the least charge only; it prints ``qcrit.least_fc`` for the stretch row qcrit (at least 10 fC).
+The signoff run of 2026-12-20 gave 6.66 fC at typ_1p20V_25C and 5.55 fC at slow_1p08V_125C, both on MID with 0
+stored in the high phase, below the stretch row's 10 fC; the row gates nothing, and ``plan:stretch:qcrit`` stands
+in ``signoff/pending`` with the figure. The extracted cell adds wiring capacitance to every net.
+
+``make study`` searches every case to the end (``benches/qcrit.py --table``). Its run of 2026-12-20 at
+typ_1p20V_25C on the schematic (11 rounds, 31 transients, 2.3 CPU-minutes) gave these 23 cases that flip Q; the
+other 57 do not flip at 1000 fC, among them every case of Db, hx, fxn, k5, kf and fq.
+
+======= ====== ====== ========== ======
+net     stored phase  charge     fC
+======= ====== ====== ========== ======
+MID     0      high   taken off     6.7
+MIDn    1      low    put on        8.0
+hm      0      high   taken off     8.5
+MIDb    0      high   put on        8.9
+fmn     1      low    put on       11.7
+Y       0      high   put on       18.6
+Yn      1      low    taken off    18.6
+Xn      1      low    taken off    19.3
+QT      1      low    put on       24.5
+QT      0      high   taken off    24.6
+X       0      high   put on       25.8
+Y       1      low    taken off    29.4
+Yn      0      high   put on       30.6
+QT      0      low    taken off    31.2
+Yn      0      low    put on       32.1
+QT      1      high   put on       33.2
+Y       1      high   taken off    33.2
+hqn     0      high   taken off    45.5
+hyn     1      low    taken off    54.6
+MIDnb   1      low    taken off    69.6
+MIDn    0      low    taken off    78.1
+hqn     0      low    taken off    97.6
+fy      0      high   put on      121.9
+======= ====== ====== ========== ======
+
+The least case was checked by hand. In the same state (0 stored, 0.5 ns into the high phase), 0.1 fC taken off MID in
+1 ps lowered it by 32.6 mV, so MID holds 3.07 fF; a constant current of 20 uA taken off MID over the rest of the
+phase held it at 0.597 V, half of VDD, so what holds MID restores about 20 uA there (two ngspice runs of
+2026-12-20 on signoff's converted schematic). A strike that flips Q must move MID through its swing, C x VDD =
+3.69 fC, and outrun the restoring current while its own current exceeds it: a 6.66 fC strike starts at 148 uA and
+falls below 20 uA after 50 ps x ln(148/20) = 100 ps, in which the keeper puts back 2.0 fC. The sum, 5.7 fC, is
+15 % below the searched 6.66 fC; a searched charge twice or half as large would differ from it by a factor of at
+least 1.7.
+
 Clock load
 ----------
 

@@ -14,8 +14,9 @@ FAMILIES = {
     "wi_maj3": ("cells/wi_maj3_1.stk", "cells/wi_maj3.py", "wi_maj3"),
     "wi_detff": (None, "cells/wi_detff.py", "wi_detff"),
     "wi_dlyflt": ("cells/wi_dlyflt_1.stk", "cells/wi_dlyflt.py", "wi_dlyflt"),
+    "wi_tmrdet": (None, "cells/wi_tmrdet.py", "wi_tmrdet"),
 }
-DRIVES = {"wi_maj3": (1, 2), "wi_detff": (1, 2), "wi_dlyflt": (1,)}
+DRIVES = {"wi_maj3": (1, 2), "wi_detff": (1, 2), "wi_dlyflt": (1,), "wi_tmrdet": (1,)}
 
 
 def known():

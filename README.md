@@ -26,6 +26,7 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
 | wi_dlyflt_1 | Y = A with pulses under the window removed: a four-inverter delay chain into a C-element with a keeper, and an output inverter | 8.16 um x 3.78 um (17 sites) | 30.84 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met, `doc/wi_dlyflt.rst` |
 | wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
+| wi_tmrdet_1 | triple-redundant dual-edge D flip-flop: three wi_detff_1 copies into a wi_maj3_1 voter | schematic only | | not drawn; signoff holds the schematic to the seu rows: no 500 fC strike on any net of any copy flips Q at either CI corner, `doc/wi_tmrdet.rst` |
 
 The areas are the figures `wi_maj3_1.area_um2` (2026-12-19) and `wi_dlyflt_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. wi_detff_1 is not drawn: `doc/wi_detff.rst` (Layout) gives the column orders tried, the Metal1 lines each needs against those that fit, and the CLK strap each would take. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
@@ -110,7 +111,7 @@ The Liberty files go in the per-corner lists, because on this platform `ADDITION
 | `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
 | `wistick stick cells/wi_maj3_1.stk --places` | the cell's width and each pin's via access places on the routing grid |
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
-| `wistick build wi_detff_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet |
+| `wistick build wi_detff_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet; for wi_tmrdet_1 the CDL holds the copies and the voter as subcircuit calls |
 | `make build` | every cell of `signoff/wistick.toml` into `build/`: the drawn cells whole, wi_detff_1 as netlist and CDL |
 | `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows and wi_dlyflt_1 to its window rows; no cell is characterised there yet |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
@@ -124,6 +125,8 @@ The Liberty files go in the per-corner lists, because on this platform `ADDITION
 | `make benches` | the hold and write figures of the wi_detff_1 schematic at the keeper design corners, for studies; they are judged by signoff alone |
 | `.venv/bin/python benches/clock_load_study.py` | the clock-load study of wi_detff_1 (about an hour on 8 cores): each variant's CLK pin, energy, clock-to-Q, setup, hold and benches, and the variant it picks |
 | `.venv/bin/python benches/window.py --netlist build/extracted/wi_dlyflt_1.spice --corner tt --vdd 1.2 --temp 25 --dir DIR` | the window bench of wi_dlyflt_1 by hand at one corner: the 237.5 ps and 735 ps pulses and both thresholds; signoff runs the same script as its window bench |
+| `make study` | outside CI, at typ_1p20V_25C on the schematic: the critical charge of every net, stored value and clock phase of wi_detff_1 (`build/study/qcrit_table.txt`) and a random strike draw on wi_tmrdet_1, seed 1 and 200 draws (`build/study/draw.txt`) |
+| `signoff sim signoff/wistick.toml seu --schematic` | the strike bench of wi_tmrdet_1 at both CI corners: strikes planned and made, flips of Q, upsets of the struck copy, and the voter strikes that a second register stores |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
 | `.venv/bin/python benches/clock_pin.py --netlist build/extracted/sg13g2_dfrbp_1.spice --cell sg13g2_dfrbp_1 --dir DIR` | the CLK pin (charge over one rising ramp over VDD) of each netlist given, at typ_1p20V_25C; `signoff extract signoff/wistick.toml sg13g2_dfrbp_1` writes the kit cell's netlist |
 | `.venv/bin/python benches/detff_columns.py` | the column orders of wi_detff_1, each checked against the schematic's devices, with the nets that must pass each keeper column against the Metal1 lines that fit, and the CLK strap length |
@@ -144,7 +147,7 @@ The stick format and the compiler are described in `doc/stick.rst`, the cells in
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `block/` | wi_block's netlist, constraints, ORFS configuration, the Tcl hooks for users' flows and the timing script |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, compared with the rebuilt ones by signoff |
-| `benches/` | bench decks and the generators that write them |
+| `benches/` | bench decks and the generators that write them, and the command benches (window, seu, qcrit) |
 | `doc/` | datasheets, the stick format, the design review table |
 | `scripts/` | the PCell demonstration for KLayout |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
