@@ -19,7 +19,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wistick.characterise import CharacteriseError, Job, Queue, subckt_ports  # noqa: E402
 from wistick.lib import load_module  # noqa: E402
 
 seu = load_module("benches/seu.py")
@@ -100,54 +99,23 @@ def next_round(all_cases, prune=True):
     return plan
 
 
-def deck(strikes, paths, vdd, header, netlist, ports):
-    """One transient of several strikes on bare wi_detff_1, Q judged after each."""
-    times, stop, changes = seu.slots(strikes)
-    nodes = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "vss"}
-    if sorted(p.upper() for p in ports) != sorted(nodes):
-        raise SeuError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(nodes)}")
-    lines = [f"* {CELL} critical charge strikes", f'.include "{header}"', f'.include "{netlist}"',
-             ".option reltol=1e-4", f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", seu.clock_line(stop, vdd),
-             seu.data_line(changes, stop, vdd), f"cq q 0 {seu.LOAD_FF}f",
-             f"xdut {' '.join(nodes[p.upper()] for p in ports)} {CELL}"]
-    for k, (strike, at) in enumerate(zip(strikes, times)):
-        lines.append(seu.source_line(f"istrike{k}", paths[strike.net], strike.sense, at, strike.charge_fc))
-    lines += [".control", "set num_threads=1", f"tran 1p {stop:.4f}p 0 {seu.MAX_STEP_PS}p"]
-    for k, at in enumerate(times):
-        lines += seu.measure_lines(k, at, "q", "q")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-class Bench:
+class Bench(seu.Bench):
     def __init__(self, netlist, header, vdd, folder, queue=None):
-        self.netlist, self.header, self.vdd = Path(netlist).resolve(), Path(header).resolve(), vdd
-        self.folder, self.queue = Path(folder), queue or Queue()
-        try:
-            self.ports = subckt_ports(self.netlist, CELL)
-        except CharacteriseError as error:
-            raise SeuError(str(error)) from None
-        self.text = self.netlist.read_text()
-        self.transients, self.cpu, self.rounds = 0, 0.0, 0
+        super().__init__(netlist, header, vdd, folder, queue, CELL)
+        self.rounds = 0
 
-    def run(self, tried, paths):
-        """Q flipped or not for each (case, charge)."""
+    def flips(self, tried, paths):
+        """Q flipped or not for each (case, charge); a strike without a result fails."""
         strikes = [Strike(case.net, case.value, case.phase, charge, case.sense) for case, charge in tried]
         runs = seu.batches(strikes)
         self.rounds += 1
-        jobs = [Job(None, None, "qcrit", deck(run, paths, self.vdd, self.header, self.netlist, self.ports), 1,
-                    folder=self.folder / f"round{self.rounds:02d}_{k:03d}") for k, run in enumerate(runs)]
-        try:
-            done = self.queue.run(jobs)
-        except CharacteriseError as error:
-            raise SeuError(str(error)) from None
-        self.transients += len(done)
-        self.cpu += sum(job.cpu for job in done)
+        decks = [seu.strike_deck(run, paths, self.vdd, self.header, self.netlist, self.ports, "critical charge",
+                                 cell=CELL) for run in runs]
         outcome = {}
-        for run, job in zip(runs, done):
-            results = seu.strike_results(job.log, len(run))
+        for run, log in zip(runs, self.run(decks, f"round{self.rounds:02d}")):
+            results = seu.strike_results(log, len(run))
             if len(results) != len(run):
-                raise SeuError(f"{job.folder}: {len(run) - len(results)} strikes gave no result")
+                raise SeuError(f"round {self.rounds}: {len(run) - len(results)} strikes gave no result")
             for k, (q_least, q_greatest, _, _) in results.items():
                 strike = run[k]
                 outcome[(strike.net, strike.value, strike.phase, strike.charge_fc)] = seu.flipped(
@@ -157,14 +125,14 @@ class Bench:
 
 def search(bench, all_cases, paths, prune=True):
     ends = [(case, charge) for case in all_cases for charge in (LEAST_FC, MOST_FC)]
-    for (case, charge), flip in zip(ends, bench.run(ends, paths)):
+    for (case, charge), flip in zip(ends, bench.flips(ends, paths)):
         record(case, charge, flip)
     check_ends(all_cases)
     while True:
         plan = next_round(all_cases, prune)
         if not plan:
             break
-        for (case, charge), flip in zip(plan, bench.run(plan, paths)):
+        for (case, charge), flip in zip(plan, bench.flips(plan, paths)):
             record(case, charge, flip)
             case.steps += 1
     return least(all_cases)
@@ -179,7 +147,7 @@ def main(argv=None):
         bench = Bench(netlist, header, vdd, folder)
         nets = seu.copy_nets()
         paths = seu.probes(nets, bench.text, top=CELL)
-        levels = seu_levels(bench, paths)
+        levels = bench.levels(paths)
         all_cases = cases(nets)
         for case in all_cases:
             case.sense = seu.sense_of(levels.get((case.net, (case.value, case.phase))), vdd)
@@ -199,32 +167,6 @@ def main(argv=None):
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-def seu_levels(bench, paths):
-    """Each net's level at each strike moment in an unstruck run of the bare flip-flop."""
-    situations = [(value, phase) for value in seu.VALUES for phase in seu.PHASES]
-    strikes = [Strike("", value, phase) for value, phase in situations]
-    times, stop, changes = seu.slots(strikes)
-    nodes = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "vss"}
-    names = sorted(paths)
-    lines = [f"* {CELL} levels at the strike moments, no strike", f'.include "{bench.header}"',
-             f'.include "{bench.netlist}"', ".option reltol=1e-4", f"vsupply vdd 0 {bench.vdd:g}", "vground vss 0 0",
-             seu.clock_line(stop, bench.vdd), seu.data_line(changes, stop, bench.vdd), f"cq q 0 {seu.LOAD_FF}f",
-             f"xdut {' '.join(nodes[p.upper()] for p in bench.ports)} {CELL}", ".control", "set num_threads=1",
-             f"tran 1p {stop:.4f}p 0 {seu.MAX_STEP_PS}p"]
-    for s, at in enumerate(times):
-        for i, net in enumerate(names):
-            lines += [f"meas tran l{s}_{i} find v({paths[net]}) at={at:.4f}p", f'echo "seu_level {s} {i} $&l{s}_{i}"']
-    lines += [".endc", ".end"]
-    job = Job(None, None, "levels", "\n".join(lines) + "\n", 1, folder=bench.folder / "levels")
-    try:
-        job, = bench.queue.run([job])
-    except CharacteriseError as error:
-        raise SeuError(str(error)) from None
-    bench.transients += 1
-    bench.cpu += job.cpu
-    return seu.parse_levels(job.log, situations, names)
 
 
 if __name__ == "__main__":

@@ -21,8 +21,7 @@ import os
 import random
 import re
 import sys
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,17 +68,11 @@ class SeuError(Exception):
 class Strike:
     net: str            # as the net list names it: x1.MID, or q1 for a copy's output
     value: int          # the stored value, which D holds throughout the strike's slot
-    phase: str          # the clock phase whose middle the strike starts in
+    phase: str          # "high" or "low", the phase whose middle the strike starts in, or "rise@L" and "fall@L", L ps
+                        # before that edge
     charge_fc: float = STRIKE_FC
     sense: str = ""     # "down" takes charge off the net, "up" puts charge on it; "" until the levels are known
     at_ps: float = None # start in a random draw, where the slot's phase middle is not used
-
-
-@dataclass
-class Run:
-    strikes: list
-    deck: str = ""
-    times: list = field(default_factory=list)
 
 
 # the net list
@@ -258,16 +251,16 @@ def data_line(changes, stop_ps, vdd):
     return "vd d 0 pwl(" + " ".join(f"{t:.4f}p {v:g}" for t, v in points) + ")"
 
 
-def strike_deck(strikes, paths, vdd, header, netlist, ports, title="strikes", load=False):
-    """One transient of several strikes. Q is judged, or with load the output of a second wi_tmrdet_1 that Q
-    feeds."""
+def strike_deck(strikes, paths, vdd, header, netlist, ports, title="strikes", load=False, cell=CELL):
+    """One transient of several strikes. Q is judged, or with load the output of a second cell that Q feeds; the
+    struck copy's output is watched as well where the cell has copies."""
     times, stop, changes = slots(strikes)
-    lines = [f"* {CELL} {title}", f'.include "{header}"', f'.include "{netlist}"', ".option reltol=1e-4",
+    lines = [f"* {cell} {title}", f'.include "{header}"', f'.include "{netlist}"', ".option reltol=1e-4",
              f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", clock_line(stop, vdd), data_line(changes, stop, vdd),
-             instance(ports)]
+             instance(ports, cell=cell)]
     judged = "q"
     if load:
-        lines += [instance(ports, "xload", "q", "qload"), f"cqload qload 0 {LOAD_FF}f"]
+        lines += [instance(ports, "xload", "q", "qload", cell), f"cqload qload 0 {LOAD_FF}f"]
         judged = "qload"
     else:
         lines.append(f"cq q 0 {LOAD_FF}f")
@@ -277,7 +270,7 @@ def strike_deck(strikes, paths, vdd, header, netlist, ports, title="strikes", lo
     lines += [".control", "set num_threads=1", f"tran 1p {stop:.4f}p 0 {MAX_STEP_PS}p"]
     for k, (strike, at) in enumerate(zip(strikes, times)):
         start = strike.at_ps if strike.at_ps is not None else at
-        output = "q" if load else paths[copy_output(strike.net)]
+        output = "q" if load or cell != CELL else paths[copy_output(strike.net)]
         lines += measure_lines(k, start, judged, output)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -293,13 +286,13 @@ def measure_lines(k, start_ps, judged, other):
             f'echo "seu_strike {k} $&qn{k} $&qx{k} $&cn{k} $&cx{k}"']
 
 
-def level_deck(situations, paths, vdd, header, netlist, ports):
+def level_deck(situations, paths, vdd, header, netlist, ports, cell=CELL):
     """The unstruck run: each net's level at the moment of each situation's strike."""
     strikes = [Strike("", value, phase) for value, phase in situations]
     times, stop, changes = slots(strikes)
-    lines = [f"* {CELL} levels at the strike moments, no strike", f'.include "{header}"', f'.include "{netlist}"',
+    lines = [f"* {cell} levels at the strike moments, no strike", f'.include "{header}"', f'.include "{netlist}"',
              ".option reltol=1e-4", f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", clock_line(stop, vdd),
-             data_line(changes, stop, vdd), f"cq q 0 {LOAD_FF}f", instance(ports),
+             data_line(changes, stop, vdd), f"cq q 0 {LOAD_FF}f", instance(ports, cell=cell),
              ".control", "set num_threads=1", f"tran 1p {stop:.4f}p 0 {MAX_STEP_PS}p"]
     names = sorted(paths)
     for s, at in enumerate(times):
@@ -310,46 +303,46 @@ def level_deck(situations, paths, vdd, header, netlist, ports):
     return "\n".join(lines) + "\n", names
 
 
-def instance(ports, name="xdut", d="d", q="q"):
+def instance(ports, name="xdut", d="d", q="q", cell=CELL):
     nodes = {"CLK": "clk", "D": d, "Q": q, "VDD": "vdd", "VSS": "vss"}
     if sorted(p.upper() for p in ports) != sorted(nodes):
-        raise SeuError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(nodes)}")
-    return f"{name} {' '.join(nodes[p.upper()] for p in ports)} {CELL}"
+        raise SeuError(f"{cell} has ports {' '.join(ports)}, not {' '.join(nodes)}")
+    return f"{name} {' '.join(nodes[p.upper()] for p in ports)} {cell}"
 
 
 # results
-def strike_results(log, count):
-    """(Q's least, Q's greatest, the struck copy's output least and greatest) after each strike k; a missing
-    strike is left out, for the unstruck count."""
+def tagged(log, tag, width):
+    """The numbers of each line that starts with tag; an ngspice error or a line of other length or with a word that
+    is no number fails."""
     bad = [line for line in log.splitlines() if ERROR.search(line)]
     if bad:
         raise SeuError(f"ngspice reported: {bad[0].strip()}")
-    found = {}
+    found = []
     for line in log.splitlines():
         words = line.split()
-        if words[:1] != ["seu_strike"]:
+        if words[:1] != [tag]:
             continue
-        if len(words) != 6 or not all(re.fullmatch(NUMBER, w) for w in words[1:]):
+        if len(words) != width + 1 or not all(re.fullmatch(NUMBER, w) for w in words[1:]):
             raise SeuError(f"unreadable result line: {line.strip()}")
-        k = int(words[1])
+        found.append((line.strip(), [float(w) for w in words[1:]]))
+    return found
+
+
+def strike_results(log, count):
+    """(Q's least, Q's greatest, the struck copy's output least and greatest) after each strike k; a missing
+    strike is left out, for the unstruck count."""
+    found = {}
+    for line, numbers in tagged(log, "seu_strike", 5):
+        k = int(numbers[0])
         if not 0 <= k < count or k in found:
-            raise SeuError(f"unexpected strike number in: {line.strip()}")
-        found[k] = tuple(float(w) for w in words[2:])
+            raise SeuError(f"unexpected strike number in: {line}")
+        found[k] = tuple(numbers[1:])
     return found
 
 
 def parse_levels(log, situations, names):
     """Each (net, situation)'s level from an unstruck run; an error, an unreadable line or a missing level fails."""
-    bad = [line for line in log.splitlines() if ERROR.search(line)]
-    if bad:
-        raise SeuError(f"ngspice reported: {bad[0].strip()}")
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["seu_level"]:
-            if len(words) != 4 or not all(re.fullmatch(NUMBER, w) for w in words[1:]):
-                raise SeuError(f"unreadable result line: {line.strip()}")
-            found[(int(words[1]), int(words[2]))] = float(words[3])
+    found = {(int(numbers[0]), int(numbers[1])): numbers[2] for _, numbers in tagged(log, "seu_level", 3)}
     if len(found) != len(situations) * len(names):
         raise SeuError(f"the unstruck run gave {len(found)} levels of {len(situations) * len(names)}")
     return {(names[i], situations[s]): level for (s, i), level in found.items()}
@@ -377,12 +370,12 @@ def batches(strikes, size=STRIKES_PER_RUN):
 
 # the bench
 class Bench:
-    def __init__(self, netlist, header, vdd, folder, queue=None):
+    def __init__(self, netlist, header, vdd, folder, queue=None, cell=CELL):
         self.netlist, self.header, self.vdd = Path(netlist).resolve(), Path(header).resolve(), vdd
-        self.folder = Path(folder)
+        self.folder, self.cell = Path(folder), cell
         self.queue = queue or Queue()
         try:
-            self.ports = subckt_ports(self.netlist, CELL)
+            self.ports = subckt_ports(self.netlist, cell)
         except CharacteriseError as error:
             raise SeuError(str(error)) from None
         self.text = self.netlist.read_text()
@@ -401,7 +394,7 @@ class Bench:
 
     def levels(self, paths, moments=PHASES):
         situations = [(value, phase) for value in VALUES for phase in moments]
-        deck, names = level_deck(situations, paths, self.vdd, self.header, self.netlist, self.ports)
+        deck, names = level_deck(situations, paths, self.vdd, self.header, self.netlist, self.ports, self.cell)
         log, = self.run([deck], "levels")
         return parse_levels(log, situations, names)
 
@@ -409,7 +402,7 @@ class Bench:
         """(strike, Q flipped, the struck copy's output flipped) for each strike made; the ones without a result
         are left out. With load, the first is the second register's output and the second Q."""
         runs = batches(strikes)
-        decks = [strike_deck(run, paths, self.vdd, self.header, self.netlist, self.ports, title, load)
+        decks = [strike_deck(run, paths, self.vdd, self.header, self.netlist, self.ports, title, load, self.cell)
                  for run in runs]
         logs = self.run(decks, title)
         made = []
@@ -440,7 +433,6 @@ def main(argv=None):
     parser.add_argument("--draws", type=int)
     parser.add_argument("--voter", action="store_true")
     args = parser.parse_args(argv)
-    began = time.process_time()
     try:
         netlist, header, vdd, folder = environment()
         bench = Bench(netlist, header, vdd, folder)

@@ -1,7 +1,6 @@
 """The critical-charge search on stand-in results: the bracket, the least pick, pruning and the failures. Its
 figure on the cell is signoff's (the qcrit row)."""
 import pytest
-from wistick.characterise import Job
 from wistick.lib import load_module
 
 qcrit = load_module("benches/qcrit.py")
@@ -14,7 +13,7 @@ class StandIn:
         self.thresholds = thresholds
         self.strikes = 0
 
-    def run(self, tried, paths):
+    def flips(self, tried, paths):
         self.strikes += len(tried)
         found = []
         for case, charge in tried:
@@ -101,21 +100,17 @@ def bench(tmp_path, logs):
 
 def test_a_strike_without_a_result_fails(tmp_path):
     case = qcrit.Case("MID", 0, "high", "down")
-    with pytest.raises(qcrit.SeuError, match="1 strikes gave no result"):
-        bench(tmp_path, ["seu_strike 0 0 0 0 0\n"]).run([(case, 1.0), (case, 1000.0)], {"MID": "xdut.mid"})
+    with pytest.raises(qcrit.SeuError, match="round 1: 1 strikes gave no result"):
+        bench(tmp_path, ["seu_strike 0 0 0 0 0\n"]).flips([(case, 1.0), (case, 1000.0)], {"MID": "xdut.mid"})
 
 
 def test_a_garbled_result_fails(tmp_path):
     case = qcrit.Case("MID", 0, "high", "down")
     with pytest.raises(qcrit.SeuError, match="unreadable"):
-        bench(tmp_path, ["seu_strike 0 0 0 0\n"]).run([(case, 1.0)], {"MID": "xdut.mid"})
+        bench(tmp_path, ["seu_strike 0 0 0 0\n"]).flips([(case, 1.0)], {"MID": "xdut.mid"})
 
 
 def test_results_come_back_in_the_order_tried(tmp_path):
     case = qcrit.Case("MID", 0, "high", "down")
     log = "seu_strike 0 0 0.01 0 0.01\nseu_strike 1 0 1.1 0 1.1\n"
-    assert bench(tmp_path, [log]).run([(case, 1.0), (case, 1000.0)], {"MID": "xdut.mid"}) == [False, True]
-
-
-def test_jobs_are_the_characterisers():
-    assert qcrit.Job is Job
+    assert bench(tmp_path, [log]).flips([(case, 1.0), (case, 1000.0)], {"MID": "xdut.mid"}) == [False, True]
