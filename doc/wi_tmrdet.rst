@@ -86,9 +86,10 @@ qcrit, each corner             80 cases, at most 11 rounds                   abo
 
 The signoff run of 2026-12-20 took 5.4 and 5.5 CPU-minutes for the seu bench at the two corners, 6.3 and 6.4 under
 the voter-tie fault, and 0.8 each for qcrit: about 25 CPU-minutes, 3 to 4 minutes on 8 cores and about 13 minutes
-on 2, against the 60-minute CI limit. ``make corners`` does not run the strike bench: seven more corners and the
-fault again would add about 80 CPU-minutes, 40 minutes on two cores, so the rows are held at the two CI corners,
-and ``wistick_corners:spec:seu_flips`` says so in ``signoff/pending``.
+on 2, against the 60-minute CI limit. The benches' ``minutes = 20`` in ``signoff/wistick.toml`` is about six times
+the two-core time of one corner's seu run, the longer of the two. ``make corners`` does not run the strike bench: its seven corners would add
+about 40 CPU-minutes, 20 minutes on two cores, so the rows are held at the two CI corners, and
+``wistick_corners:spec:seu_flips`` says so in ``signoff/pending``.
 
 Results
 ~~~~~~~
