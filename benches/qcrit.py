@@ -13,7 +13,7 @@ restores within a phase and is the voter's concern in wi_tmrdet_1, and the other
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,6 @@ class Case:
     high: float = None          # the least charge known to flip Q
     steps: int = 0
     dropped: bool = False
-    tried: list = field(default_factory=list)
 
     @property
     def key(self):
@@ -56,7 +55,6 @@ def cases(nets):
 
 def record(case, charge, flipped):
     """Narrows a case's bracket with one result; the first two results are the range's ends."""
-    case.tried.append((charge, flipped))
     if flipped:
         case.high = charge if case.high is None else min(case.high, charge)
     else:

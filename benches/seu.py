@@ -16,6 +16,7 @@ After the copies it strikes the voter's own nets and Q just before each clock ed
 and counts the strikes that the second register stores (seu.voter_stored); --voter runs that part alone.
 """
 import argparse
+import functools
 import math
 import os
 import random
@@ -76,6 +77,12 @@ class Strike:
 
 
 # the net list
+@functools.lru_cache(maxsize=None)
+def tmrdet():
+    """The wi_tmrdet schematic's source, read once: its copies, voter and shared nets."""
+    return lib.load_module("cells/wi_tmrdet.py")
+
+
 def copy_nets():
     """Nets inside wi_detff_1, from its schematic module: every signal that is not a port."""
     module = lib.cell(COPY_CELL).module()
@@ -84,7 +91,7 @@ def copy_nets():
 
 def net_list():
     """Every net inside each copy and each copy's output, in the order of the copies."""
-    source = lib.load_module("cells/wi_tmrdet.py")
+    source = tmrdet()
     found = []
     for copy in source.COPIES:
         found += [f"{copy}.{net}" for net in copy_nets()]
@@ -94,8 +101,7 @@ def net_list():
 
 def copy_output(net):
     """The output net of the copy that a listed net belongs to: q1 for x1.MID and for q1 itself."""
-    source = lib.load_module("cells/wi_tmrdet.py")
-    outputs = source.OUTPUTS
+    outputs = tmrdet().OUTPUTS
     copy, _, _ = net.rpartition(".")
     if copy:
         if copy not in outputs:
@@ -108,13 +114,12 @@ def copy_output(net):
 
 def voter_nets():
     """The voter's own nets, from wi_maj3's schematic module, and Q."""
-    source = lib.load_module("cells/wi_tmrdet.py")
     module = lib.cell(VOTER_CELL).module()
-    return [f"{source.VOTER}.{name}" for name, signal in module.signals.items() if name not in module.ports] + ["Q"]
+    return [f"{tmrdet().VOTER}.{name}" for name, signal in module.signals.items() if name not in module.ports] + ["Q"]
 
 
 def shared_nets():
-    return list(lib.load_module("cells/wi_tmrdet.py").SHARED)
+    return list(tmrdet().SHARED)
 
 
 def planned(nets):
@@ -423,8 +428,11 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SeuError(f"not run by signoff: {', '.join(missing)} unset")
-    return (os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"]),
-            os.environ["SIGNOFF_DIR"])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SeuError(f"SIGNOFF_VDD is no number: {os.environ['SIGNOFF_VDD']}") from None
+    return os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], vdd, os.environ["SIGNOFF_DIR"]
 
 
 def main(argv=None):

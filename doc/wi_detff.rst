@@ -222,7 +222,7 @@ hqn     0      low    taken off    97.6
 fy      0      high   put on      121.9
 ======= ====== ====== ========== ======
 
-The least case was checked by hand. In the same state (0 stored, 0.5 ns into the high phase), 0.1 fC taken off MID in
+The least case was compared with a hand calculation. In the same state (0 stored, 0.5 ns into the high phase), 0.1 fC taken off MID in
 1 ps lowered it by 32.6 mV, so MID holds 3.07 fF; a constant current of 20 uA taken off MID over the rest of the
 phase held it at 0.597 V, half of VDD, so what holds MID restores about 20 uA there (two ngspice runs of
 2026-12-20 on signoff's converted schematic). A strike that flips Q must move MID through its swing, C x VDD =

@@ -181,6 +181,14 @@ def test_a_short_or_garbled_level_run_fails(log, match):
         seu.parse_levels(log, [(0, "high")], ["a", "b"])
 
 
+def test_a_supply_that_is_no_number_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    with pytest.raises(seu.SeuError, match="no number"):
+        seu.environment()
+
+
 def test_not_run_by_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
