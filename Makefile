@@ -7,8 +7,10 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 # cells in sign-off, and the committed views built for them
 CELLS := wi_maj3_1 wi_dlyflt_1
+# drawn cells not characterised yet: layout, LEF and CDL only
+LAYOUT_ONLY := wi_detff_1
 # cells in sign-off whose layout is not drawn yet: netlist and CDL only, so that signoff holds the schematic to the rows
-SCHEMATIC_CELLS := wi_detff_1 wi_tmrdet_1
+SCHEMATIC_CELLS := wi_tmrdet_1
 # cells whose schematic exists, checked for floating gate-driving nets
 SCHEMATICS := wi_maj3_1 wi_maj3_2 wi_detff_1 wi_detff_2 wi_dlyflt_1
 VIEWS := lef cdl lib verilog
@@ -29,11 +31,11 @@ $(VENV)/installed: pyproject.toml
 
 build: venv
 	rm -rf build/views/lef build/views/cdl build/gds build/netlist build/extracted
-	for cell in $(CELLS); do $(WISTICK) build $$cell --out build || exit 1; done
+	for cell in $(CELLS) $(LAYOUT_ONLY); do $(WISTICK) build $$cell --out build || exit 1; done
 	$(MAKE) --no-print-directory schematics
 
 pex: build
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(LAYOUT_ONLY)
 
 lib: pex
 	rm -rf build/views/lib build/views/verilog build/char

@@ -12,7 +12,7 @@ LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 # family: stick diagram, schematic module and generator
 FAMILIES = {
     "wi_maj3": ("cells/wi_maj3_1.stk", "cells/wi_maj3.py", "wi_maj3"),
-    "wi_detff": (None, "cells/wi_detff.py", "wi_detff"),
+    "wi_detff": ("cells/wi_detff_1.stk", "cells/wi_detff.py", "wi_detff"),
     "wi_dlyflt": ("cells/wi_dlyflt_1.stk", "cells/wi_dlyflt.py", "wi_dlyflt"),
     "wi_tmrdet": (None, "cells/wi_tmrdet.py", "wi_tmrdet"),
 }

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .pins import access, landings
-from ..template import GRID_X
+from ..template import GRID_X, rule
 
 
 def provisional(drawing):
@@ -54,6 +54,26 @@ def strap_end(drawing, index, net, y):
             cx = own[0][0]
             return cx - drawing.m1_width // 2, cx + drawing.m1_width // 2
     return item.x - drawing.contact // 2, item.x + drawing.contact // 2
+
+
+def column_landing(drawing, x, y, net):
+    """Metal1 under a Metal2 via on a diffusion column.
+
+    Where the landing joins no more than a contact's small cover, as on a keeper's dogbone, it is drawn long along
+    the column with the least Metal1 area on its own, moved along the column as far as it must to keep M1.b from
+    the rails.
+    """
+    sizes = access()
+    box = landings(sizes, x, y)[0]
+    joined = db.Region([box] + [s.box for s in drawing.shapes if s.layer == "Metal1" and s.net == net
+                                and s.box.touches(box)]).merged()
+    if joined.area() >= rule("M1.d") * 1000:
+        return box
+    length = max(2 * sizes.m1_long, -(-rule("M1.d") * 1000 // (2 * sizes.m1_short * 10)) * 10)
+    low = drawing.tmpl.rail_half + rule("M1.b")
+    high = drawing.tmpl.height - drawing.tmpl.rail_half - rule("M1.b")
+    bottom = min(max(y - length // 2, low), high - length)
+    return db.Box(x - sizes.m1_short, bottom, x + sizes.m1_short, bottom + length)
 
 
 def in_band(drawing, strap, origin):
@@ -124,7 +144,7 @@ def draw_metal2(drawing, strap, low, high, y, origin):
     for vx, landing in vias:
         drawing.add("Via1", db.Box(vx - half_via, y - half_via, vx + half_via, y + half_via), strap.net, origin)
         if landing:
-            drawing.add("Metal1", landings(access(), vx, y)[0], strap.net, origin)
+            drawing.add("Metal1", column_landing(drawing, vx, y, strap.net), strap.net, origin)
 
 
 def gate_riser(drawing, index, net, y, origin):
