@@ -46,13 +46,15 @@ views: lib
 
 drive2: venv
 	$(WISTICK) build wi_maj3_1 --drive 2 --out build/drive2
+	$(WISTICK) build wi_detff_1 --drive 2 --out build/drive2
 
 check: venv
 	for stk in cells/*.stk; do $(WISTICK) stick $$stk --check || exit 1; done
 	$(WISTICK) floating $(SCHEMATICS)
 
 pinaccess: build
-	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(CELLS),build/views/lef/$(cell).lef) --cells $(CELLS) --out build/pinaccess
+	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(CELLS) $(LAYOUT_ONLY),build/views/lef/$(cell).lef) \
+		--cells $(CELLS) $(LAYOUT_ONLY) --out build/pinaccess
 
 # the schematic's own functional check at the keeper design corners: every stored edge right
 function: venv
@@ -69,9 +71,8 @@ benches: venv
 schematics: venv
 	for cell in $(SCHEMATIC_CELLS); do $(WISTICK) build $$cell --schematic --out build || exit 1; done
 
-# signoff at the corners that CI does not characterise; until wi_detff_1 is drawn, its schematic is held to the
-# hold and write rows there
-corners: schematics
+# signoff at the corners that CI does not characterise, the hold and write rows on the extracted wi_detff_1
+corners: build
 	signoff run $(CORNERS_CONFIG)
 
 # outside CI: the critical charge of every net, stored value and clock phase of wi_detff_1, and a random strike draw

@@ -78,5 +78,5 @@ def test_a_cell_not_drawn_yet_builds_its_schematic_alone(tmp_path):
 
 
 def test_a_cell_not_drawn_yet_has_no_layout_to_build(tmp_path):
-    code, out, _ = run_wistick("build", "wi_detff_1", "--out", tmp_path)
+    code, out, _ = run_wistick("build", "wi_tmrdet_1", "--out", tmp_path)
     assert code == 1 and "no stick diagram yet" in out

@@ -218,10 +218,28 @@ def twins(inside, past):
     ("band_high_inside.stk", "band_high_past.stk", "fit"),
     ("inner_strap_not_pin.stk", "inner_strap_pin.stk", "grid"),
     ("m2_vias.stk", "m2_one_via.stk", "connectivity"),
+    ("m2_dogbone_inside.stk", "m2_dogbone_past.stk", "M1.d"),
 ])
 def test_strap_case_is_clean_inside_and_names_only_its_rule_past(inside, past, rule):
     assert conflicts(inside) == []
     assert rules(conflicts(past)) == [rule]
+
+
+def test_via_landing_on_a_dogbone_grows_along_the_column():
+    from wistick.template import template
+    tmpl = template()
+    sizes = pins.access()
+    built = compiler.build(read(CHECK / "m2_dogbone_inside.stk"))
+    # the landing on the dogbone grows; the one on the column joined in both rows keeps its plain shape
+    landings = sorted(metal(built.shapes, "Metal1", "k", line=9), key=lambda box: box.left)
+    assert len(landings) == 2
+    assert (landings[1].width(), landings[1].height()) == (2 * sizes.m1_long, 2 * sizes.m1_short)
+    for box in landings[:1]:
+        assert box.width() == 2 * sizes.m1_short
+        assert box.width() * box.height() >= compiler.rule("M1.d") * 1000
+        # held clear of the rail, and still covering the via's end by V1.c1
+        assert box.bottom == tmpl.rail_half + compiler.rule("M1.b")
+        assert box.bottom <= 545 - sizes.via // 2 - compiler.rule("V1.c1")
 
 
 def test_inner_strap_beside_a_via_landing():

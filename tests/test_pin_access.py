@@ -119,8 +119,10 @@ def test_report_lines_are_all_accounted_for():
 
 @pytest.mark.views
 def test_signed_off_cells_have_pin_access(tmp_path):
-    cells = re.search(r"^CELLS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    assert cells, "no CELLS in the Makefile"
+    makefile = (ROOT / "Makefile").read_text()
+    cells = [cell for name in ("CELLS", "LAYOUT_ONLY")
+             for cell in re.search(rf"^{name}\s*:=\s*(.*)$", makefile, re.M).group(1).split()]
+    assert cells, "no drawn cells in the Makefile"
     lefs = [VIEWS / f"{cell}.lef" for cell in cells]
     missing = [str(path) for path in lefs if not path.is_file()]
     assert not missing, f"missing {', '.join(missing)}: run make pex"

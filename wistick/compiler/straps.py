@@ -73,6 +73,9 @@ def column_landing(drawing, x, y, net):
     low = drawing.tmpl.rail_half + rule("M1.b")
     high = drawing.tmpl.height - drawing.tmpl.rail_half - rule("M1.b")
     bottom = min(max(y - length // 2, low), high - length)
+    if bottom > y - sizes.m1_long or bottom + length < y + sizes.m1_long:
+        # no room along the column for the via's end cover: the plain landing, which the area check then judges
+        return box
     return db.Box(x - sizes.m1_short, bottom, x + sizes.m1_short, bottom + length)
 
 
