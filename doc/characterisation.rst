@@ -42,7 +42,7 @@ pin capacitance              the charge into the clock over a 0.0966 ns rise and
                              changing
 ============================ ====================================================================================
 
-``sequential.characterise`` runs every table and search of every flip-flop at every corner through the characteriser's one queue: the clock tables, the pins and every first sweep together, then every second sweep, then the clock points that had not settled. Leakage is not measured yet. No wistick flip-flop is characterised yet, because wi_detff_1 has no layout (``plan:characterise:sequential`` in ``signoff/pending``).
+``sequential.characterise`` runs every table and search of every flip-flop at every corner through the characteriser's one queue: the clock tables, the pins and every first sweep together, then every second sweep, then the clock points that had not settled. Leakage is not measured yet. No wistick flip-flop is characterised yet: wi_detff_1 is drawn and extracted, and the characteriser has not been run on it (``plan:characterise:sequential`` in ``signoff/pending``).
 
 Views
 -----

@@ -41,8 +41,9 @@ Each finding of the plan's design review, with the case that fails without its f
      - drive sets the number of output fingers
      - ``tests/cases/check/fit_n_past.stk`` (0.965 um, one step past the 0.96 um n finger) and
        ``fit_p_past.stk`` in ``tests/test_check.py``; the CI stage ``drive2`` runs
-       ``wistick build wi_maj3_1 --drive 2``, and ``tests/test_build.py`` checks its two fingers; the build of
-       wi_detff_2 waits for the wi_detff_1 stick diagram (``plan:cell:wi_detff_2``)
+       ``wistick build wi_maj3_1 --drive 2`` and ``wistick build wi_detff_1 --drive 2``, and
+       ``tests/test_build.py`` checks the two fingers of wi_maj3_2; wi_detff_2 is built but not in sign-off
+       (``plan:cell:wi_detff_2``)
    * - R4
      - characterisation does not fit its time
      - high
@@ -232,12 +233,12 @@ Findings from the first attempt to draw wi_detff_1, after which the template was
      - four or five nets must pass keeper columns where three tracks do
      - inner Metal1 anywhere between the rails, horizontal Metal2 straps, CLK on one horizontal strap
      - the stick format and compiler now draw ``strap m1 y=``, ``gate NET COLUMN y=`` and horizontal
-       ``strap m2`` with a via at each contact of the net (``doc/stick.rst``, ``tests/test_check.py``); the cell is
-       not drawn yet (``plan:cell:wi_detff_1`` and the wi_detff_1 rows of ``signoff/pending``).
-       ``benches/detff_columns.py`` (run of 2026-12-20, ``doc/wi_detff.rst``, Layout) counts three column orders
-       against the Metal1 lines that fit: with the clocked columns together up to 10 nets pass a column where 6
-       fit, and the order that keeps each master's nets in its own region fits the count with a 12.75 um CLK
-       strap
+       ``strap m2`` with a via at each contact of the net (``doc/stick.rst``, ``tests/test_check.py``).
+       ``cells/wi_detff_1.stk`` draws the cell with 17 horizontal Metal2 straps (``doc/wi_detff.rst``, Layout):
+       the signoff run of 2026-12-20 passed drc, lvs (46 devices), abutment, pex, lef and original for it, and
+       ``make pinaccess`` reached every pin with both track sets. wi_block does not hold it yet, because it has no
+       Liberty (``wistick*:routed:wi_detff_1``). Its clocked columns are spread over 17.7 um of CLK strap, a
+       departure listed as ``plan:detff:clk_strap_length``
    * - R21
      - the CLK pin goal is judged on unlike netlists, and nothing holds it
      - high
@@ -247,8 +248,9 @@ Findings from the first attempt to draw wi_detff_1, after which the template was
        (2026-12-20), and on the wi_detff_1 schematic 6.905 fF with the models' default and 4.868 fF with
        ``pre_layout=0`` as the extracted netlists set it; a hand sum of the ten clocked gates gave 4.97 fF
        (``doc/wi_detff.rst``, CLK pin); ``tests/test_clock_pin.py`` checks the measurement on 5 fF and 10 fF
-       stand-ins. The extracted wi_detff_1 and the [[goal]] are not built yet; the column count puts the strap
-       of the order that fits at 12.75 um, over the 7 um that the goal allows
+       stand-ins. The extracted wi_detff_1 gave 12.16 fF, 3.67 times the kit flip-flop, with 7.28 fF of wiring on
+       CLK in its extracted netlist (4.868 fF plus 7.28 fF agrees with the simulation to 0.1 %); the [[goal]] is
+       not written yet and would be missed (``plan:goal:clk_pin``)
    * - R22
      - a Metal2 strap leaves a pin's access places dead
      - medium
@@ -257,8 +259,8 @@ Findings from the first attempt to draw wi_detff_1, after which the template was
      - ``tests/test_check.py``: ``test_places_beside_a_metal2_strap`` (a strap above, below, left and right of
        a pad at Mn.b plus and minus 5 nm, each turn shown to matter on its own),
        ``test_place_one_track_from_a_strap_is_lost`` (the 0.175 um case) and
-       ``test_places_under_metal2_or_beside_a_via_are_lost``; the pin-access test on wi_detff_1 with both track
-       sets waits for the cell
+       ``test_places_under_metal2_or_beside_a_via_are_lost``; the pin-access test
+       (``test_signed_off_cells_have_pin_access``, ``make pinaccess``) covers wi_detff_1 with both track sets
    * - R23
      - the stick check measures strap pitch against straps only
      - medium
@@ -270,7 +272,9 @@ Findings from the first attempt to draw wi_detff_1, after which the template was
        1 um (``wide_space_*.stk``, and ``test_wide_line_rule_limits`` on drawn shapes for Metal1 and Metal2), of
        Mn.b between two Metal2 straps (``m2_space_*.stk``) and of V1.b (``via_space_*.stk``), each limit read
        from the kit's rule file; ``test_new_drawing_cases_are_clean_in_the_kits_drc_deck`` runs the kit's deck
-       on the inside cases
+       on the inside cases. The drawn wi_detff_1, with 17 Metal2 straps and inner Metal1 between them, is clean in
+       the compiler's check and in the kit's deck (signoff run of 2026-12-20); a via landing on a dogbone contact
+       is grown to M1.d, with cases 5 nm either side of the rail clearance (``m2_dogbone_*.stk``)
 
 A routed block that the project has not seen
 --------------------------------------------

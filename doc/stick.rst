@@ -60,7 +60,7 @@ Wiring
 
 ``strap m1 column C NET FROM TO`` draws a vertical Metal1 strap over column C (on the net's own gate contact where C is a gate column) from track FROM to track TO, so that a net can change tracks away from its diffusion columns. It must touch Metal1 of its net.
 
-``strap m2 track T NET FROM TO`` (or ``y=Y``) draws a horizontal Metal2 strap, 0.20 um wide at its vias, from column FROM to column TO. It gets a Via1 wherever it meets a contact of its net: a gate contact of the net on its track, whose Metal1 pad is then drawn large enough for the via's enclosures and for ``M1.d`` on its own, or a contacted diffusion of the net, whose column Metal1 reaches the strap and gets a Metal1 landing under the via. A strap with fewer than two vias is a conflict. A horizontal strap blocks every vertical Metal2 track that it crosses, so it is used only where inner Metal1 runs out, as in sg13g2_sdfbbp_1, whose LEF declares its 4.4 um horizontal Metal2 strap as an obstruction. Every Metal2 shape of a cell is an obstruction in its LEF.
+``strap m2 track T NET FROM TO`` (or ``y=Y``) draws a horizontal Metal2 strap, 0.20 um wide at its vias, from column FROM to column TO. It gets a Via1 wherever it meets a contact of its net: a gate contact of the net on its track, whose Metal1 pad is then drawn large enough for the via's enclosures and for ``M1.d`` on its own, or a contacted diffusion of the net, whose column Metal1 reaches the strap and gets a Metal1 landing under the via. Where that landing joins no more Metal1 than a contact's cover, as on a keeper's dogbone, it is drawn long along the column with the least Metal1 area (``M1.d``) and moved along the column to keep ``M1.b`` from the rail; where the via's end cover leaves no room for that, it stays plain and the area check reports it. A strap with fewer than two vias is a conflict. A horizontal strap blocks every vertical Metal2 track that it crosses, so it is used only where inner Metal1 runs out, as in sg13g2_sdfbbp_1, whose LEF declares its 4.4 um horizontal Metal2 strap as an obstruction. Every Metal2 shape of a cell is an obstruction in its LEF.
 
 ``strap m2 column C NET FROM TO`` draws a vertical Metal2 strap on the 0.48 um routing track nearest column C, from track FROM to track TO, with a Via1 onto Metal1 of the net at each end. Where the routing track is off the column, a Metal1 bridge on each end's track joins the via's landing to the column. It is meant for a cell that cannot be wired in Metal1 alone, for example a net that must cross a horizontal strap of another net. Its Metal2 is an obstruction in the LEF, so it must stay clear of every pin's access places.
 

@@ -1,7 +1,7 @@
 wi_detff
 ========
 
-wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic, the plan of its layout and its CLK pin. The drawn layout and the Liberty views come later.
+wi_detff is a dual-edge D flip-flop. Q takes the value of D at every rising and every falling edge of CLK, so that a register clocked at half the frequency of a single-edge one moves the same data. It follows the single-transistor-clocked TSPC design of A Novel Energy-Efficient Approach for RT-Free TSPC Dual-Edge Triggered Flip-Flops Using STC (Sections 3.1 and 3.2), re-sized for SG13G2 at 1.2 V. Only CLK is used, and no inverted clock is made inside the cell. This page covers the schematic, the drawn layout and its CLK pin. The Liberty and Verilog views come later.
 
 Ports
 -----
@@ -126,28 +126,28 @@ write       2.5 ns phases with D changing in two phases out of three; the worst 
             the phase
 =========== ==========================================================================================
 
-signoff runs the hold and write decks as [[bench]] entries. Until wi_detff_1 is drawn, its [[cell]] has no layout, and signoff holds the schematic (``build/views/cdl/wi_detff_1.cdl``) to the locked rows in the items ``hold/schematic`` and ``write/schematic``; the rows themselves stay open in ``signoff/pending`` until the extracted netlist exists. ``signoff run signoff/wistick.toml`` runs them at the two CI corners, and ``make corners`` runs ``signoff/wistick_corners.toml``, which adds ff at 1.32 V and -40 C, ss at -40 C, tt at 125 C, and mos_sf and mos_fs at 1.08 V, -40 C and 125 C. The locked hold row is run at 25 C and 125 C at every corner, whatever the corner's own temperature, so hold at -40 C is not part of it. The figures below, for the schematic with the clocked widths that the clock-load study chose, are from ``spec/values.csv`` of ``make corners`` on 2026-12-20 from the sources of this commit.
+signoff runs the hold and write decks as [[bench]] entries on the netlist that ``signoff extract`` writes from the drawn cell (Layout, below). ``signoff run signoff/wistick.toml`` runs them at the two CI corners, and ``make corners`` runs ``signoff/wistick_corners.toml``, which adds ff at 1.32 V and -40 C, ss at -40 C, tt at 125 C, and mos_sf and mos_fs at 1.08 V, -40 C and 125 C. The locked hold row is run at 25 C and 125 C at every corner, whatever the corner's own temperature, so hold at -40 C is not part of it. The figures below, for the extracted cell, are from ``spec/values.csv`` of ``make corners`` on 2026-12-20; the schematic gave 0.06 % to 0.44 % of VDD for hold and 5.3 % to 14.4 % of the phase for write at the same points before the layout existed.
 
 ================ ======= ================ ================ ==================
 corner           models  hold at 25 C     hold at 125 C    write (% of phase)
                          (% of VDD)       (% of VDD)
 ================ ======= ================ ================ ==================
-typ_1p20V_25C    mos_tt  0.28             0.13             7.8
-slow_1p08V_125C  mos_ss  0.41             0.41             11.0
-fast_1p32V_m40C  mos_ff  0.06             0.06             5.3
-slow_1p08V_m40C  mos_ss  0.41             0.41             11.7
-typ_1p20V_125C   mos_tt  0.28             0.13             7.7
-sf_1p08V_m40C    mos_sf  0.23             0.27             8.3
-sf_1p08V_125C    mos_sf  0.23             0.27             8.1
-fs_1p08V_m40C    mos_fs  0.44             0.27             14.4
-fs_1p08V_125C    mos_fs  0.44             0.27             10.6
+typ_1p20V_25C    mos_tt  0.27             0.19             10.6
+slow_1p08V_125C  mos_ss  0.46             0.28             16.4
+fast_1p32V_m40C  mos_ff  0.08             0.05             6.9
+slow_1p08V_m40C  mos_ss  0.46             0.28             15.8
+typ_1p20V_125C   mos_tt  0.27             0.19             11.0
+sf_1p08V_m40C    mos_sf  0.28             0.08             12.0
+sf_1p08V_125C    mos_sf  0.28             0.08             12.9
+fs_1p08V_m40C    mos_fs  0.35             0.24             16.9
+fs_1p08V_125C    mos_fs  0.35             0.24             14.6
 ================ ======= ================ ================ ==================
 
 The limits are 10 % of VDD for hold and 50 % of the phase for write. The write figure is taken at the corner's own temperature.
 
 The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up to 2 us, and at its default of 1e-3 a driven node drifts: at mos_ss, 1.08 V and 25 C the figure was 5.63 % of VDD at 1e-3, 0.28 % at 1e-4, 0.011 % at 1e-5 and 0.0019 % at 1e-6, and at 1e-3 MIDb, an inverter output, sat 54 mV above VDD. These four runs were made on 2026-12-20 from signoff's deck of that point, on the schematic before the clock-load study changed its clocked widths, with only the reltol option changed. 1e-4 is the characteriser's tolerance; the figure it leaves is at most 0.3 % of VDD of numerical drift against a limit of 10 %.
 
-``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and once the layout exists signoff's logic check holds the cell. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
+``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and signoff's logic check will hold the cell once its Verilog view exists. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
 
 The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. It is a [[fault]] entry of ``signoff/wistick.toml``, and signoff plants it in a copy of the project, rebuilds the CDL and expects ``spec:hold/schematic`` to fail. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level. On 2026-12-20, ``signoff sim signoff/wistick.toml hold --schematic`` on a patched copy gave a hold figure of 47.5 % to 100.8 % of VDD at the four points (both CI corners at 25 C and 125 C), against 0.13 % to 0.41 % unpatched.
 
@@ -183,12 +183,13 @@ if 1 fC flips Q, if no case flips at 1000 fC, or if a run fails. Q, CLK, D and t
 transient is restored by the output inverter within the phase and is the voter's concern in wi_tmrdet_1, and the
 others are ideal sources in the bench.
 
-signoff runs it as a command bench on the schematic until the layout exists. In CI the cases run in step, sixteen
-strikes to a transient, and a case is dropped once its bracket's lower end reaches the least charge found so far, so
-that CI pays for the least charge only; it prints ``qcrit.least_fc`` for the stretch row qcrit (at least 10 fC).
-The signoff run of 2026-12-20 gave 6.66 fC at typ_1p20V_25C and 5.55 fC at slow_1p08V_125C, both on MID with 0
-stored in the high phase, below the stretch row's 10 fC; the row gates nothing, and ``plan:stretch:qcrit`` stands
-in ``signoff/pending`` with the figure. The extracted cell adds wiring capacitance to every net.
+signoff runs it as a command bench on the extracted cell. In CI the cases run in step, sixteen strikes to a
+transient, and a case is dropped once its bracket's lower end reaches the least charge found so far, so that CI pays
+for the least charge only; it prints ``qcrit.least_fc`` for the stretch row qcrit (at least 10 fC). The signoff run
+of 2026-12-20 on the extracted cell gave 9.65 fC at both CI corners, on MID with 0 stored in the high phase, below
+the stretch row's 10 fC; the row gates nothing, and ``plan:stretch:qcrit`` stands in ``signoff/pending`` with the
+figure. On the schematic, before the layout existed, the same bench gave 6.66 fC at typ_1p20V_25C and 5.55 fC at
+slow_1p08V_125C. The table below is of the schematic.
 
 ``make study`` searches every case to the end (``benches/qcrit.py --table``). Its run of 2026-12-20 at
 typ_1p20V_25C on the schematic (11 rounds, 31 transients, 2.3 CPU-minutes) gave these 23 cases that flip Q; the
@@ -309,64 +310,54 @@ activity   wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
 
 The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 6.87 fF for wi_detff_1 and 3.77 fF for sg13g2_dfrbp_1 (the study's own pin deck gave 6.90 fF). One rising edge every two bits at 1.2 V then gives 6.87 fF x 1.44 V2 / 2 = 4.94 fJ per bit for wi_detff_1, against 5.43 fJ measured at the clock buffer, and one edge every bit gives 5.42 fJ for sg13g2_dfrbp_1, against 5.89 fJ. Both agree within 10 %, the buffer's own switching being the rest. At 5 % activity the clock is 5.43 of wi_detff_1's 11.1 fJ per bit, now less than the kit flip-flop's 5.89 fJ.
 
-These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the layout exists.
+These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the energy bench runs on it.
 
 Layout
 ------
 
-The layout is not drawn yet. The cell template now allows inner Metal1 anywhere between the rails at the kit's width and spacing (``strap m1 y=``, ``gate NET COLUMN y=``) and horizontal Metal2 straps (``strap m2 track``), and CLK is planned on one horizontal Metal2 strap with a Via1 on a 0.29 um by 0.32 um pad at each clocked gate. What is still open is a column order whose nets fit the Metal1 lines across the cell.
+The layout is ``cells/wi_detff_1.stk``. The stick compiler draws its 77 columns into a cell of 52 sites, 24.96 um by 3.78 um (94.35 um2, signoff's ``wi_detff_1.area_um2``). That is 1.79 times sg13g2_dfrbp_1 (52.6 um2, 34 devices) and 1.93 times sg13g2_dfrbpq_1 (49.0 um2). ``wistick build wi_detff_1 --drive 2`` draws wi_detff_2 from the same diagram with a two-finger output stage; CI builds it (``make drive2``), and it is not in sign-off.
 
-The 46 devices pair into 23 gate columns with a p device above an n device on one gate net, or on a split gate. ``benches/detff_columns.py`` holds three such orders, checks that each holds exactly the schematic's 46 devices, and counts, for every column, the signal nets that must pass it (nets with a terminal on both sides and none in the column) against the Metal1 lines that fit. Six lines fit at the 0.34 um pitch between an n contact and a p contact that each keep one contact at the rail side of their row (1.02 um to 2.72 um). Four fit at a column whose net is contacted in both rows and reaches its other columns on a line from each row, and none where such a net has no other column, because its Metal1 then joins the rows across the middle. The count leaves out the order in which the nets' own column Metal1 must cross the lines, so a column that fits may still need a dogleg.
+Each stage keeps its keepers beside it, so that the stack nodes they hold stay short:
 
-``.venv/bin/python benches/detff_columns.py`` gave, on 2026-12-20:
+======= ================================================== ===============================
+columns block                                              devices
+======= ================================================== ===============================
+0-2     MIDnb inverter                                     PMNB NMNB
+4-10    lower master, second stage, with its MIDn keeper   P10 N10 P17 NKM N5b
+12-20   lower master, first stage, with its keepers        N5 P5 P16 NKX P9 N9
+22-24   input inverter                                     PI NI
+26-34   upper master, first stage, with its keepers        P1 N1 PKX N14 P3 N3
+36-38   MID keepers                                        PKM N15
+40-46   MIDb inverter and upper master, second stage       PMB NMB P3b P2 N2
+48-52   upper slave, first stage, with its Y keepers       P7 N7 PKY NKY
+54-58   lower slave, first stage, with its Yn keepers      P11 N11 PKYN NKYN
+60-64   clocked feet and heads of both slaves' stages      P6 N4 P6b N4b
+66-68   lower slave, second stage                          P12 N12
+70-72   upper slave, second stage                          P8 N8
+74-76   output inverter                                    PO NO
+======= ================================================== ===============================
 
-=============== ================================================ ========== =========================================
-order           columns                                          CLK strap  column most short
-=============== ================================================ ========== =========================================
-clock_together  the four clocked buffer blocks side by side,     8.16 um    9 nets over the MIDb diffusion of PMB and
-                each with its clocked column in the middle,                 NMB, where 4 fit; 10 over the clock
-                the master keepers beyond them                              column P5/N3, where 6 fit
-keepers_between the master keepers between the two master blocks 10.71 um   6 nets over the MIDb diffusion of PMB and
-                                                                            NMB, where 4 fit; 7 over P16/N14 and
-                                                                            P5/N3, where 6 fit
-regions         each master with its own keepers, then both      12.75 um   none short: at most 5 nets over a
-                slaves with theirs and the output inverter                  column where 6 fit
-=============== ================================================ ========== =========================================
+A keeper's clocked foot or head has a 0.30 um gate, and a column holds devices of one length, so P5, N3, N5, N5b and P3b sit alone in their columns; with the slave clocks that makes eight clocked columns.
 
-The CLK strap lengths are the distance between the outer clocked gates at the contacted pitch, without the 0.06 um that each dogboned or unequal diffusion adds. In the first two orders every master keeper ties a first-stage node (hx, fxn, X, Xn) to a second-stage node or its inverted copy (MID, MIDn, MIDb, MIDnb), and up to ten of these nets pass the keeper columns. The keeper columns of the ``keepers_between`` order:
+Most stages have their p and n drains in different columns on either side of the stage's input gate, and the Metal1 that joins the two drains runs past that gate. Where the gate's contact would then come within M1.b of the neighbouring column, the diagram widens the column (``widen``) and brings the input down on a Via1 from a Metal2 strap. Metal1 carries the nets inside each block. Metal2 carries these 17 horizontal straps, 15.5 um2 in all, each of them an obstruction in the LEF:
 
-============ ==================== ======== ===== ==============================
-column       devices              pass     fit   nets
-============ ==================== ======== ===== ==============================
-0.77 um      PMNB over NMNB       1        6     Db
-3.83 um      PKX over NKX         3        6     MIDnb X Xn
-4.33 um      PKM over NKM         4        6     MID MIDn X Xn
-5.36 um      P17 over N15         6        6     MID MIDn X Xn fmn hm
-5.87 um      P16 over N14         7        6     MIDb X Xn fmn hm k5 kf
-6.88 um      P5 over N3           7        6     MID MIDb MIDn X Xn fmn hm
-7.39 um      PMB over NMB         6        6     MIDb MIDn X Xn fmn hm
-14.54 um     PKY over NKY         2        6     Y fy
-15.04 um     PKYN over NKYN       2        6     Y fy
-============ ==================== ======== ===== ==============================
+======================================= =========== ====================================================
+straps                                  centre (um) use
+======================================= =========== ====================================================
+CLK (17.73 um)                          1.200       all eight clocked gates
+MIDn (12.93 um)                         2.060       from P16 and NKX to the lower slave's input
+X, Y, MID, QT (4.5 um to 6.8 um)        1.61, 2.52, an input that a stage's drains surround, or a net that
+                                        2.48        crosses an inverter's output column
+MIDnb (2.55 um)                         1.200       from the MIDnb inverter to P17 and NKM
+fmn, fxn, kf, fy, fq (1.6 um to 3.8 um) 0.600       keeper stack nodes of the n row
+k5, hx, hm, hyn, hqn (1.4 um to 2.6 um) 3.050       keeper stack nodes of the p row
+======================================= =========== ====================================================
 
-and of the ``regions`` order, which fits everywhere:
+The stack-node straps land on a keeper's 0.15 um dogbone contact, whose Metal1 alone is under M1.d, so the compiler draws such a landing long along the column with the least Metal1 area and keeps it M1.b from the rail (``tests/cases/check/m2_dogbone_*.stk``). D has a strap on track 6 and CLK a short strap on track 5 over N5 and P5, away from the Metal2 that would take their access places; the compiler counts two places for D and CLK and three for Q.
 
-============ ==================== ======== ===== ==============================
-column       devices              pass     fit   nets
-============ ==================== ======== ===== ==============================
-0.77 um      PMNB over NMNB       1        6     Db
-1.78 um      P17 over NKM         4        6     Db MIDn fmn k5
-3.83 um      P5 over N5           5        6     Db MIDn Xn fxn k5
-4.33 um      P16 over NKX         3        6     Db Xn fxn
-6.38 um      PKX over N14         3        6     MIDn X hx
-6.88 um      P3 over N3           5        6     MID MIDn X hx kf
-7.91 um      PKM over N15         4        6     MID MIDn X hm
-9.95 um      PMB over NMB         2        6     MIDb MIDn
-11.47 um     PKY over NKY         3        6     MIDn Y fy
-16.57 um     PKYN over NKYN       0        6
-============ ==================== ======== ===== ==============================
+The clocked columns are not together. The CLK strap is 17.7 um long, where the clock-load budget of the architecture allows about 7 um, because each master's keepers share its region and the slaves' clocks sit between the slaves. ``plan:detff:clk_strap_length`` in ``signoff/pending`` records the departure. The two planned orders that kept the clocked columns within 8.2 um and 10.7 um could not be wired: ``benches/detff_columns.py`` counts 10 and 7 nets over a column where 6 Metal1 lines fit.
 
-The ``regions`` order keeps every inner net of a master (X, hx, hm, kf, MIDb and their mirrors) inside that master, so only Db, MID, MIDn and QT cross between regions. It spreads the clocked gates over six columns from 3.83 um to 16.57 um, and its CLK strap is 12.75 um long. That conflicts with the clock-load budget. The devices give 4.87 fF (below) and the wiring about 0.2 fF a clocked column and 0.11 fF a um of strap, so the ``regions`` order is expected near 4.87 + 1.2 + 1.4 = 7.5 fF, 2.25 times the extracted sg13g2_dfrbp_1, and even the ``clock_together`` order, which cannot be wired, near 6.8 fF, 2.04 times. Both estimates are from the figures below and the plan's per-column and per-um allowances, not from a drawn cell.
+The signoff run of 2026-12-20 found no violation in the kit's DRC deck, matched 46 devices and 5 ports in LVS, found no violation in abutment with every flip and the kit's cells, and passed lef and original. The extracted netlist has 28.35 fF of wiring capacitance (``wi_detff_1.wiring_fF``). ``make pinaccess`` on 2026-12-20 found every pin of wi_detff_1 reachable by OpenROAD among kit cells with the kit's tracks and with the ORFS platform's make_tracks.
 
 CLK pin
 ~~~~~~~
@@ -382,6 +373,11 @@ wi_detff_1 schematic (``wistick build wi_detff_1          pre_layout=1    6.905
 --schematic``)
 the same netlist with ``pre_layout=0`` added to every     pre_layout=0    4.868
 device
+wi_detff_1 drawn, ``signoff extract signoff/wistick.toml  pre_layout=0    12.160
+wi_detff_1``
 ========================================================= =============== ========
 
-The limit of twice the extracted kit flip-flop is 6.63 fF. The ten clocked gates alone were also computed by hand: each gate's width times the gate charge per um of width that a 0 V to 1.2 V ramp gives a single device of the same length with ``pre_layout=0`` (nmos 1.275 fF/um at 0.13 um and 2.812 fF/um at 0.30 um with source, drain and bulk at 0 V; pmos 0.919 fF/um and 2.475 fF/um with them at VDD, as the clocked heads sit). N4, N4b, N5 and N5b give 1.53 fF, N3 0.42 fF, P3 and P6 1.76 fF, P3b and P6b 0.88 fF and P5 0.37 fF, 4.97 fF in all, 2.1 % above the simulated 4.868 fF. The same product with the oxide capacitance alone (15.4 fF/um2 for the nmos and 17.5 fF/um2 for the pmos, from ``toxo`` and ``epsroxo`` of the kit's ``sg13g2_moslv_parm.lib``) gives 10.5 fF, because the gate stays below inversion for much of the ramp. The extracted wi_detff_1 comes with its layout.
+The limit of twice the extracted kit flip-flop is 6.63 fF. The ten clocked gates alone were also computed by hand: each gate's width times the gate charge per um of width that a 0 V to 1.2 V ramp gives a single device of the same length with ``pre_layout=0`` (nmos 1.275 fF/um at 0.13 um and 2.812 fF/um at 0.30 um with source, drain and bulk at 0 V; pmos 0.919 fF/um and 2.475 fF/um with them at VDD, as the clocked heads sit). N4, N4b, N5 and N5b give 1.53 fF, N3 0.42 fF, P3 and P6 1.76 fF, P3b and P6b 0.88 fF and P5 0.37 fF, 4.97 fF in all, 2.1 % above the simulated 4.868 fF. The same product with the oxide capacitance alone (15.4 fF/um2 for the nmos and 17.5 fF/um2 for the pmos, from ``toxo`` and ``epsroxo`` of the kit's ``sg13g2_moslv_parm.lib``) gives 10.5 fF, because the gate stays below inversion for much of the ramp.
+
+The drawn cell's CLK pin is 12.16 fF, 3.67 times the extracted sg13g2_dfrbp_1, so the goal of at most twice is missed, and ``plan:goal:clk_pin`` stands in ``signoff/pending`` with the figure. The capacitors on CLK in the extracted netlist add up to 7.28 fF: 1.46 fF to X, 1.07 fF to Y, 1.26 fF to VSS, 0.58 fF to VDD, 0.56 fF to MIDn and 2.35 fF to other nets. With the devices' 4.868 fF that gives 12.15 fF, against the simulated 12.16 fF. The plan's allowances, 0.11 fF for each um of strap and 0.2 fF for each clocked column, give 1.95 fF for the 17.73 um strap and 1.6 fF for the eight columns, 3.55 fF, half of the extracted wiring. They were taken for a strap with no neighbour, while the X and Y straps run beside CLK at the least Metal2 space for 10.6 um and add 2.5 fF of their own.
+

@@ -25,10 +25,10 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
 | wi_dlyflt_1 | Y = A with pulses under the window removed: a four-inverter delay chain into a C-element with a keeper, and an output inverter | 8.16 um x 3.78 um (17 sites) | 30.84 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met, `doc/wi_dlyflt.rst` |
-| wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | schematic only | | not drawn; signoff holds the schematic to the hold and write rows, `doc/wi_detff.rst` |
+| wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | 24.96 um x 3.78 um (52 sites) | 94.35 um2 | drc, abutment, lvs, pex, lef, original pass; hold and write rows met on the extracted cell; not characterised yet, `doc/wi_detff.rst` |
 | wi_tmrdet_1 | triple-redundant dual-edge D flip-flop: three wi_detff_1 copies into a wi_maj3_1 voter | schematic only | | not drawn; signoff holds the schematic to the seu rows: no 500 fC strike on any net of any copy flips Q at either CI corner, `doc/wi_tmrdet.rst` |
 
-The areas are the figures `wi_maj3_1.area_um2` (2026-12-19) and `wi_dlyflt_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. wi_detff_1 is not drawn: `doc/wi_detff.rst` (Layout) gives the column orders tried, the Metal1 lines each needs against those that fit, and the CLK strap each would take. `wistick build wi_maj3_1 --drive 2` writes wi_maj3_2 from the same sources; it is built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
+The areas are the figures `wi_maj3_1.area_um2` (2026-12-19), `wi_dlyflt_1.area_um2` and `wi_detff_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. `doc/wi_detff.rst` (Layout) gives wi_detff_1's floor plan and its 17 Metal2 straps. `wistick build wi_maj3_1 --drive 2` and `wistick build wi_detff_1 --drive 2` write wi_maj3_2 and wi_detff_2 from the same sources; both are built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
 Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-20 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
 
@@ -111,7 +111,7 @@ The Liberty files go in the per-corner lists, because on this platform `ADDITION
 | `wistick stick cells/wi_maj3_1.stk --check` | one line for each rule conflict (file, line, column, rule, kit value, stick value); exit 0 clean, 1 conflicts, 2 unreadable |
 | `wistick stick cells/wi_maj3_1.stk --places` | the cell's width and each pin's via access places on the routing grid |
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
-| `wistick build wi_detff_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet; for wi_tmrdet_1 the CDL holds the copies and the voter as subcircuit calls |
+| `wistick build wi_tmrdet_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet; for wi_tmrdet_1 the CDL holds the copies and the voter as subcircuit calls |
 | `make build` | every cell of `signoff/wistick.toml` into `build/`: the drawn cells whole, wi_detff_1 as netlist and CDL |
 | `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows and wi_dlyflt_1 to its window rows; no cell is characterised there yet |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
