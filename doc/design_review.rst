@@ -186,7 +186,9 @@ Findings from measuring the first signed-off cell and the first flip-flop schema
      - under a layout fault signoff probes only nets labelled in the top cell
      - every net with Metal1 labelled in the top cell under its schematic name, out of the LEF pins and ports
      - ``tests/test_labels.py`` lists the labels of wi_maj3_1 and checks the LEF pins and the extracted
-       ports; the faults that need the labels are not built yet (``plan:fault:*``)
+       ports; the keeper fault now deletes N15 and PKM from the stick diagram too, and signoff's faults check of
+       2026-12-20 caught it on the extracted wi_detff_1 with the hold deck probing its labelled nets (43.0 % to
+       100.0 % of VDD, ``doc/wi_detff.rst``)
    * - R17
      - the three-copy cell cannot be wired in the template
      - high

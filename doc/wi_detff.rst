@@ -149,7 +149,7 @@ The hold deck sets reltol to 1e-4. Over the 2 ms stop ngspice takes steps of up 
 
 ``make function`` runs the function bench on the schematic at the keeper design corners and fails when a stored edge is wrong; no locked row holds the function bench, and signoff's logic check will hold the cell once its Verilog view exists. ``make benches`` prints the hold and write figures of the schematic at the same corners for studies, and judges none.
 
-The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM. It is a [[fault]] entry of ``signoff/wistick.toml``, and signoff plants it in a copy of the project, rebuilds the CDL and expects ``spec:hold/schematic`` to fail. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level. On 2026-12-20, ``signoff sim signoff/wistick.toml hold --schematic`` on a patched copy gave a hold figure of 47.5 % to 100.8 % of VDD at the four points (both CI corners at 25 C and 125 C), against 0.13 % to 0.41 % unpatched.
+The keeper fault ``tests/faults/detff_no_keeper.patch`` deletes N15 and PKM from the schematic and from the stick diagram, whose MID keeper block it leaves empty, so that the patched copy still passes LVS. It is a [[fault]] entry of ``signoff/wistick.toml``: signoff plants it in a copy of the project, rebuilds the layout and expects ``spec:hold`` to fail on the extracted cell, whose probed nets the compiler labels in the top cell. Its run of 2026-12-20 caught it with a hold figure of 43.0 % to 100.0 % of VDD at the four points (both CI corners at 25 C and 125 C), against 0.19 % to 0.46 % unpatched. ``tests/test_faults.py`` applies it to a copy of the schematic and finds MID floating at switch level.
 
 Keeper size
 -----------
