@@ -109,6 +109,7 @@ def test_unreadable_configuration_raises(config, message):
         block.signed_off_cells(BLOCK / config)
 
 
+@pytest.mark.xfail(strict=True, reason="wi_detff_1 is drawn but has no Liberty, so wi_block cannot take it in yet")
 def test_every_signed_off_cell_is_in_the_block():
     cells = block.signed_off_cells(ROOT / "signoff" / "wistick.toml")
     assert block.absent(cells, block.count(ROOT / "block" / "wi_block.v")) == []
