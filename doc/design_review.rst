@@ -239,7 +239,7 @@ Findings from the first attempt to draw wi_detff_1, after which the template was
        ``cells/wi_detff_1.stk`` draws the cell with 17 horizontal Metal2 straps (``doc/wi_detff.rst``, Layout):
        the signoff run of 2026-12-20 passed drc, lvs (46 devices), abutment, pex, lef and original for it, and
        ``make pinaccess`` reached every pin with both track sets. wi_block does not hold it yet, because it has no
-       Liberty (``wistick*:routed:wi_detff_1``). Its clocked columns are spread over 17.7 um of CLK strap, a
+       Liberty (``wistick*:routed:uses/wi_detff_1``). Its clocked columns are spread over 17.7 um of CLK strap, a
        departure listed as ``plan:detff:clk_strap_length``
    * - R21
      - the CLK pin goal is judged on unlike netlists, and nothing holds it
