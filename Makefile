@@ -106,11 +106,11 @@ block: build
 		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NPROC) > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
 	for suffix in odb gds v def spef sdc; do cp $(BLOCK_RESULTS)/6_final.$$suffix $(BLOCK)/ || exit 1; done
 
-# every wistick cell of the source in the routed netlist, cell by cell, every signed-off row cell in the source,
-# and every wistick supply pin on its net in the final database
+# every wistick cell of the source in the routed netlist, cell by cell, every signed-off row cell in the source
+# or listed as missing in signoff/pending, and every wistick supply pin on its net in the final database
 block-check: venv
 	$(PY) -m wistick.block count --source block/wi_block.v --routed $(BLOCK)/6_final.v
-	$(PY) -m wistick.block cells --source block/wi_block.v --config $(CONFIG)
+	$(PY) -m wistick.block cells --source block/wi_block.v --config $(CONFIG) --pending signoff/pending
 	$(PY) -m wistick.block supplies $(BLOCK)/6_final.odb
 
 # worst setup and hold slack of the routed block through the wistick cells, at each CI corner; a report only

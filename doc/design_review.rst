@@ -23,7 +23,8 @@ Each finding of the plan's design review, with the case that fails without its f
        ``python -m wistick.block count`` (``make block-check`` in CI) compares each wistick cell's instances in
        the routed netlist with the elaborated source, and ``tests/test_block.py`` shows it failing on stand-in
        netlists with one instance missing, one extra, and one exchanged in each direction, and fails when a
-       signed-off row cell has no instance in ``block/wi_block.v``. A flow run of 2026-12-20 without the hooks
+       signed-off row cell has no instance in ``block/wi_block.v``, unless ``signoff/pending`` lists its
+       routed use (wi_detff_1, drawn but not yet characterised). A flow run of 2026-12-20 without the hooks
        (``PRE_FLOORPLAN_TCL=`` on the make line) routed 0 of the 4 wi_dlyflt_1 and the count failed
    * - R2
      - the shortened-chain fault is not caught at the CI corners

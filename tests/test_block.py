@@ -94,6 +94,34 @@ def test_signed_off_cell_missing_from_source_fails(capsys):
                                 "wi_tmrdet_1: no instance in the source", "block cells: FAIL"]
 
 
+def test_a_missing_cell_listed_in_pending_is_a_listed_miss(capsys):
+    code, out = run(capsys, "cells", "--source", SOURCE, "--config", BLOCK / "signoff.toml",
+                    "--pending", BLOCK / "pending_listed")
+    assert code == 0, out
+    assert "wi_tmrdet_1: no instance in the source, listed in" in out and out.endswith("block cells: PASS\n")
+
+
+def test_another_cells_pending_row_leaves_the_miss_failing(capsys):
+    code, out = run(capsys, "cells", "--source", SOURCE, "--config", BLOCK / "signoff.toml",
+                    "--pending", BLOCK / "pending_other")
+    assert code == 1, out
+    assert "wi_tmrdet_1: no instance in the source\n" in out
+
+
+def test_a_pending_row_for_a_cell_in_the_source_fails(capsys):
+    code, out = run(capsys, "cells", "--source", SOURCE, "--config", BLOCK / "signoff.toml",
+                    "--pending", BLOCK / "pending_stale")
+    assert code == 1, out
+    assert "wi_maj3_1: 3 in the source, but still listed in" in out and "remove the row" in out
+
+
+@pytest.mark.parametrize("pending", ["pending_garbled", "absent_pending"])
+def test_a_garbled_or_missing_pending_list_cannot_pass(capsys, pending):
+    code, out = run(capsys, "cells", "--source", SOURCE, "--config", BLOCK / "signoff.toml",
+                    "--pending", BLOCK / pending)
+    assert code == 2 and "cannot run" in out
+
+
 def test_signed_off_cells_in_source_pass():
     assert block.absent(["wi_maj3_1", "wi_dlyflt_1"], block.count(SOURCE)) == []
 

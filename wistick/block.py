@@ -135,6 +135,25 @@ def absent(cells, source):
     return [cell for cell in cells if not source[cell]]
 
 
+def listed_misses(pending):
+    """Cells whose routed use stands in the pending list (a row NAME:routed:uses/CELL with its reason)."""
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise BlockError(f"cannot read {pending}: {err}") from err
+    found = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip() or ":" not in name:
+            raise BlockError(f"{pending}:{number}: no item and reason in '{line}'")
+        _, _, item = name.partition(":")
+        if item.startswith("routed:uses/"):
+            found[item.removeprefix("routed:uses/")] = reason.strip()
+    return found
+
+
 # supply pins
 
 ODB_SCRIPT = """\
@@ -235,9 +254,20 @@ def run_cells(args):
     cells = signed_off_cells(args.config)
     source = count(args.source, args.top, args.lib)
     missing = absent(cells, source)
+    listed = listed_misses(args.pending) if args.pending else {}
+    passed = True
     for cell in cells:
-        print(f"{cell}: no instance in the source" if cell in missing else f"{cell}: {source[cell]} in the source")
-    return not missing
+        if cell in missing and cell in listed:
+            print(f"{cell}: no instance in the source, listed in {args.pending}: {listed[cell]}")
+        elif cell in missing:
+            print(f"{cell}: no instance in the source")
+            passed = False
+        elif cell in listed:
+            print(f"{cell}: {source[cell]} in the source, but still listed in {args.pending}: remove the row")
+            passed = False
+        else:
+            print(f"{cell}: {source[cell]} in the source")
+    return passed
 
 
 def run_supplies(args):
@@ -261,6 +291,8 @@ def main(argv=None):
     cells_parser = commands.add_parser("cells", help="every signed-off cell instanced in the source")
     cells_parser.add_argument("--source", required=True, help="source Verilog of the block")
     cells_parser.add_argument("--config", default="signoff/wistick.toml", help="signoff configuration")
+    cells_parser.add_argument("--pending", help="pending list whose NAME:routed:uses/CELL rows mark a cell's absence "
+                                                "as a listed miss")
 
     for sub in (count_parser, cells_parser):
         sub.add_argument("--top", default=TOP, help="top module")

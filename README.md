@@ -113,7 +113,7 @@ The Liberty files go in the per-corner lists, because on this platform `ADDITION
 | `wistick build wi_maj3_1 [--drive 2] [--out build]` | `netlist/CELL.spice`, `views/cdl/CELL.cdl`, `gds/CELL.gds` and `views/lef/CELL.lef` under the output folder |
 | `wistick build wi_tmrdet_1 --schematic` | the netlist and CDL alone, for a cell that is not drawn yet; for wi_tmrdet_1 the CDL holds the copies and the voter as subcircuit calls |
 | `make build` | every cell of `signoff/wistick.toml` into `build/`: the drawn cells whole, wi_detff_1 as netlist and CDL |
-| `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the wi_detff_1 schematic to the hold and write rows and wi_dlyflt_1 to its window rows; no cell is characterised there yet |
+| `make corners` | `signoff run signoff/wistick_corners.toml`: the corners that CI does not characterise (ff at 1.32 V, -40 C; ss at -40 C; tt at 125 C; sf and fs at 1.08 V, -40 C and 125 C), where signoff holds the extracted wi_detff_1 to the hold and write rows and wi_dlyflt_1 to its window rows; it builds the layouts first, and no cell is characterised there yet |
 | `make views` | `make lib`, then the views copied to `lef/`, `cdl/`, `lib/` and `verilog/` for commit |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract`, the netlists in `build/extracted/` |
