@@ -337,7 +337,7 @@ columns block                                              devices
 74-76   output inverter                                    PO NO
 ======= ================================================== ===============================
 
-A keeper's clocked foot or head has a 0.30 um gate, and a column holds devices of one length, so P5, N3, N5, N5b and P3b sit alone in their columns; with the slave clocks that makes eight clocked columns.
+In this order the masters' clocked devices do not share columns: P3, P3b, P5, N3, N5 and N5b each sit alone in a column whose other row is empty. With the two columns that the slaves' clocked devices share, that makes eight clocked columns.
 
 Most stages have their p and n drains in different columns on either side of the stage's input gate, and the Metal1 that joins the two drains runs past that gate. Where the gate's contact would then come within M1.b of the neighbouring column, the diagram widens the column (``widen``) and brings the input down on a Via1 from a Metal2 strap. Metal1 carries the nets inside each block. Metal2 carries these 17 horizontal straps, 15.5 um2 in all, each of them an obstruction in the LEF:
 
@@ -353,7 +353,7 @@ fmn, fxn, kf, fy, fq (1.6 um to 3.8 um) 0.600       keeper stack nodes of the n 
 k5, hx, hm, hyn, hqn (1.4 um to 2.6 um) 3.050       keeper stack nodes of the p row
 ======================================= =========== ====================================================
 
-The stack-node straps land on a keeper's 0.15 um dogbone contact, whose Metal1 alone is under M1.d, so the compiler draws such a landing long along the column with the least Metal1 area and keeps it M1.b from the rail (``tests/cases/check/m2_dogbone_*.stk``). D has a strap on track 6 and CLK a short strap on track 5 over N5 and P5, away from the Metal2 that would take their access places; the compiler counts two places for D and CLK and three for Q.
+Each stack-node strap lands on at least one keeper's 0.15 um dogbone contact, whose Metal1 alone is under M1.d, so the compiler draws such a landing long along the column with the least Metal1 area and keeps it M1.b from the rail (``tests/cases/check/m2_dogbone_*.stk``). D has a strap on track 6 and CLK a short strap on track 5 over N5 and P5, away from the Metal2 that would take their access places; the compiler counts two places for D and CLK and three for Q.
 
 The clocked columns are not together. The CLK strap is 17.7 um long, where the clock-load budget of the architecture allows about 7 um, because each master's keepers share its region and the slaves' clocks sit between the slaves. ``plan:detff:clk_strap_length`` in ``signoff/pending`` records the departure. The two planned orders that kept the clocked columns within 8.2 um and 10.7 um could not be wired: ``benches/detff_columns.py`` counts 10 and 7 nets over a column where 6 Metal1 lines fit.
 
