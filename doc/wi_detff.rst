@@ -377,7 +377,7 @@ wi_detff_1 drawn, ``signoff extract signoff/wistick.toml  pre_layout=0    12.160
 wi_detff_1``
 ========================================================= =============== ========
 
-The limit of twice the extracted kit flip-flop is 6.63 fF. The ten clocked gates alone were also computed by hand: each gate's width times the gate charge per um of width that a 0 V to 1.2 V ramp gives a single device of the same length with ``pre_layout=0`` (nmos 1.275 fF/um at 0.13 um and 2.812 fF/um at 0.30 um with source, drain and bulk at 0 V; pmos 0.919 fF/um and 2.475 fF/um with them at VDD, as the clocked heads sit). N4, N4b, N5 and N5b give 1.53 fF, N3 0.42 fF, P3 and P6 1.76 fF, P3b and P6b 0.88 fF and P5 0.37 fF, 4.97 fF in all, 2.1 % above the simulated 4.868 fF. The same product with the oxide capacitance alone (15.4 fF/um2 for the nmos and 17.5 fF/um2 for the pmos, from ``toxo`` and ``epsroxo`` of the kit's ``sg13g2_moslv_parm.lib``) gives 10.5 fF, because the gate stays below inversion for much of the ramp.
+The limit of twice the extracted kit flip-flop is 6.63 fF. The ten clocked gates alone were also summed in a hand calculation: each gate's width times the gate charge per um of width that a 0 V to 1.2 V ramp gives a single device of the same length with ``pre_layout=0`` (nmos 1.275 fF/um at 0.13 um and 2.812 fF/um at 0.30 um with source, drain and bulk at 0 V; pmos 0.919 fF/um and 2.475 fF/um with them at VDD, as the clocked heads sit). N4, N4b, N5 and N5b give 1.53 fF, N3 0.42 fF, P3 and P6 1.76 fF, P3b and P6b 0.88 fF and P5 0.37 fF, 4.97 fF in all, 2.1 % above the simulated 4.868 fF. The same product with the oxide capacitance alone (15.4 fF/um2 for the nmos and 17.5 fF/um2 for the pmos, from ``toxo`` and ``epsroxo`` of the kit's ``sg13g2_moslv_parm.lib``) gives 10.5 fF, because the gate stays below inversion for much of the ramp.
 
 The drawn cell's CLK pin is 12.16 fF, 3.67 times the extracted sg13g2_dfrbp_1, so the goal of at most twice is missed, and ``plan:goal:clk_pin`` stands in ``signoff/pending`` with the figure. The capacitors on CLK in the extracted netlist add up to 7.28 fF: 1.46 fF to X, 1.07 fF to Y, 1.26 fF to VSS, 0.58 fF to VDD, 0.56 fF to MIDn and 2.35 fF to other nets. With the devices' 4.868 fF that gives 12.15 fF, against the simulated 12.16 fF. The plan's allowances, 0.11 fF for each um of strap and 0.2 fF for each clocked column, give 1.95 fF for the 17.73 um strap and 1.6 fF for the eight columns, 3.55 fF, half of the extracted wiring. They were taken for a strap with no neighbour, while the X and Y straps run beside CLK at the least Metal2 space for 10.6 um and add 2.5 fF of their own.
 
