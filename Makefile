@@ -9,6 +9,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 CELLS := wi_maj3_1 wi_dlyflt_1
 # drawn cells not characterised yet: layout, LEF and CDL only
 LAYOUT_ONLY := wi_detff_1
+DRAWN := $(CELLS) $(LAYOUT_ONLY)
 # cells in sign-off whose layout is not drawn yet: netlist and CDL only, so that signoff holds the schematic to the rows
 SCHEMATIC_CELLS := wi_tmrdet_1
 # cells whose schematic exists, checked for floating gate-driving nets
@@ -31,11 +32,11 @@ $(VENV)/installed: pyproject.toml
 
 build: venv
 	rm -rf build/views/lef build/views/cdl build/gds build/netlist build/extracted
-	for cell in $(CELLS) $(LAYOUT_ONLY); do $(WISTICK) build $$cell --out build || exit 1; done
+	for cell in $(DRAWN); do $(WISTICK) build $$cell --out build || exit 1; done
 	$(MAKE) --no-print-directory schematics
 
 pex: build
-	signoff extract $(CONFIG) $(CELLS) $(LAYOUT_ONLY)
+	signoff extract $(CONFIG) $(DRAWN)
 
 lib: pex
 	rm -rf build/views/lib build/views/verilog build/char
@@ -53,8 +54,7 @@ check: venv
 	$(WISTICK) floating $(SCHEMATICS)
 
 pinaccess: build
-	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(CELLS) $(LAYOUT_ONLY),build/views/lef/$(cell).lef) \
-		--cells $(CELLS) $(LAYOUT_ONLY) --out build/pinaccess
+	$(PY) -m wistick.pinaccess --lef $(foreach cell,$(DRAWN),build/views/lef/$(cell).lef) --cells $(DRAWN) --out build/pinaccess
 
 # the schematic's own functional check at the keeper design corners: every stored edge right
 function: venv

@@ -233,13 +233,13 @@ def test_via_landing_on_a_dogbone_grows_along_the_column():
     # the landing on the dogbone grows; the one on the column joined in both rows keeps its plain shape
     landings = sorted(metal(built.shapes, "Metal1", "k", line=9), key=lambda box: box.left)
     assert len(landings) == 2
-    assert (landings[1].width(), landings[1].height()) == (2 * sizes.m1_long, 2 * sizes.m1_short)
-    for box in landings[:1]:
-        assert box.width() == 2 * sizes.m1_short
-        assert box.width() * box.height() >= compiler.rule("M1.d") * 1000
-        # held clear of the rail, and still covering the via's end by V1.c1
-        assert box.bottom == tmpl.rail_half + compiler.rule("M1.b")
-        assert box.bottom <= 545 - sizes.via // 2 - compiler.rule("V1.c1")
+    grown, plain = landings
+    assert (plain.width(), plain.height()) == (2 * sizes.m1_long, 2 * sizes.m1_short)
+    assert grown.width() == 2 * sizes.m1_short
+    assert grown.width() * grown.height() >= compiler.rule("M1.d") * 1000
+    # held clear of the rail, and still covering the end of the via at y=0.545 by V1.c1
+    assert grown.bottom == tmpl.rail_half + compiler.rule("M1.b")
+    assert grown.bottom <= 545 - sizes.via // 2 - compiler.rule("V1.c1")
 
 
 def test_inner_strap_beside_a_via_landing():
