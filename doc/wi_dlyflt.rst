@@ -42,7 +42,7 @@ The chain was sized on the extracted cell, because its nodes carry so little gat
 Window
 ------
 
-``benches/window.py`` drives A with single pulses from an ideal source (20 ps edges, width from 50 % to 50 %) with 5 fF on Y. A pulse is blocked when Y stays within 10 % of VDD of its resting rail, and passed when Y comes within 10 % of the other rail. It tries 237.5 ps and 735 ps pulses of both polarities, then bisects each threshold between them in 12 transients, 28 transients a corner in all. A threshold outside that range is searched down to 40 ps or up to 2000 ps instead, after one more transient at that end, so that a cell with a shortened chain still gives a figure. signoff runs it on the extracted cell (``[[bench]]`` window in ``signoff/wistick.toml`` and ``signoff/wistick_corners.toml``). The locked rows take the smaller threshold, and the project's rows ``dlyflt1_threshold_high`` and ``dlyflt1_threshold_low`` hold each polarity to the same limits.
+``benches/window.py`` drives A with single pulses of both polarities, from an ideal source (20 ps edges) and through sg13g2_buf_1 with 3 fF and 30 fF of wire on A, with 5 fF on Y. The width of a pulse is taken at A, from 50 % of its leading edge to 50 % of its trailing edge, and the source pulse through the buffer is corrected until the width at A lies within 1 ps of the width wanted, never below 237.5 ps for the short pulse and never above 735 ps for the long one. A pulse is blocked when Y stays within 10 % of VDD of its resting rail, and passed when Y comes within 10 % of the other rail. For each drive and polarity the bench tries the 237.5 ps and 735 ps pulses, then bisects the threshold between them in 10 transients. A threshold outside that range is searched down to 40 ps or up to 2000 ps instead, after one more transient at that end, so that a cell with a shortened chain still gives a figure. The searches of the drives and polarities run side by side on every core. signoff runs the bench on the extracted cell (``[[bench]]`` window in ``signoff/wistick.toml`` and ``signoff/wistick_corners.toml``). The locked rows take the least threshold over every drive and polarity, and the project's rows ``dlyflt1_threshold_greatest`` and ``dlyflt1_threshold_greatest_typ`` hold the greatest to the tops of the same bands.
 
 ================= =============== ==============
 corner            high pulses     low pulses

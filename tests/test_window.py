@@ -1,10 +1,10 @@
 import os
 import re
 import subprocess
-import sys
+from types import SimpleNamespace
 
 import pytest
-from conftest import CASES, ROOT, run_wistick
+from conftest import CASES, run_wistick
 from wistick import kit
 from wistick.lib import load_module
 
@@ -41,8 +41,8 @@ def test_bisection_finds_a_step_within_its_resolution(step_ps):
         return width >= step_ps
 
     found = window.threshold(passes, window.SHORT_PS, window.LONG_PS, False, True)
-    assert 0 <= found - step_ps <= SPAN / 2 ** 12
-    assert len(calls) <= 12
+    assert 0 <= found - step_ps <= SPAN / 2 ** window.STEPS
+    assert len(calls) <= window.STEPS
 
 
 @pytest.mark.parametrize("step_ps,short_passed,long_passed", [(120.0, True, True), (1200.0, False, False)],
@@ -56,8 +56,8 @@ def test_threshold_outside_the_band_is_still_found(step_ps, short_passed, long_p
 
     found = window.threshold(passes, window.SHORT_PS, window.LONG_PS, short_passed, long_passed)
     span = (window.SHORT_PS - window.FLOOR_PS) if short_passed else (window.CEILING_PS - window.LONG_PS)
-    assert 0 <= found - step_ps <= span / 2 ** 12
-    assert len(calls) <= 13
+    assert 0 <= found - step_ps <= span / 2 ** window.STEPS
+    assert len(calls) <= window.STEPS + 1
 
 
 @pytest.mark.parametrize("short_passed,long_passed,end", [(True, True, 40.0), (False, False, 2000.0)],
@@ -94,10 +94,182 @@ def test_no_transient_past_the_count(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt wi_dlyflt_1 A Y VDD VSS\n.ends\n")
     bench = window.Bench(netlist, tmp_path / "header.spice", VDD, tmp_path, dict(os.environ))
-    bench.transients = 2 + 2 + 2 * (1 + 12)
-    with pytest.raises(window.WindowError, match="more than 30"):
-        bench.run("high", 400.0)
+    bench.transients = window.MOST_TRANSIENTS
+    with pytest.raises(window.WindowError, match=f"more than {window.MOST_TRANSIENTS}"):
+        bench.run("ideal", "high", 400.0)
     assert not list(tmp_path.glob("*.sp"))
+
+
+@pytest.mark.parametrize("first,second", [(412.5, 431.0), (431.0, 412.5)])
+def test_the_greater_threshold_is_taken_in_either_order(first, second):
+    assert window.greater(first, second) == 431.0
+
+
+# waveforms at A: straight ramps whose crossings are known exactly
+def trapezoid(polarity, lead_ps, top_ps, trail_ps, start_ps=2000.0, step_ps=1.0, stop_ps=4000.0, peak=1.0):
+    """A pulse from its rest rail to peak times the other rail, as (times in s, values in V)."""
+    rest, other = (0.0, VDD) if polarity == "high" else (VDD, 0.0)
+    top = rest + peak * (other - rest)
+    corners = [(0.0, rest), (start_ps, rest), (start_ps + lead_ps, top), (start_ps + lead_ps + top_ps, top),
+               (start_ps + lead_ps + top_ps + trail_ps, rest), (stop_ps, rest)]
+    times, values = [], []
+    time = 0.0
+    while time <= stop_ps:
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if t0 <= time <= t1:
+                values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        times.append(time * 1e-12)
+        time += step_ps
+    return times, values
+
+
+@pytest.mark.parametrize("polarity", window.POLARITIES)
+def test_a_straight_pulse_is_read_at_half_and_at_20_and_80_percent(polarity):
+    times, values = trapezoid(polarity, 200.0, 400.0, 100.0)
+    pulse = window.pulse_at_a(times, values, polarity, 2e-9, VDD)
+    # the leading edge is 200 ps from rail to rail and the trailing one 100 ps
+    assert pulse.width == pytest.approx(100.0 + 400.0 + 50.0, abs=1e-6)
+    lead, trail = 0.6 * 200.0, 0.6 * 100.0
+    assert (pulse.rise, pulse.fall) == pytest.approx((lead, trail) if polarity == "high" else (trail, lead),
+                                                     abs=1e-6)
+
+
+def test_a_pulse_that_stops_short_of_80_percent_has_no_edge_time():
+    times, values = trapezoid("high", 200.0, 0.0, 200.0, peak=0.79)
+    pulse = window.pulse_at_a(times, values, "high", 2e-9, VDD)
+    assert pulse.width > 0 and pulse.rise is None and pulse.fall is None
+
+
+@pytest.mark.parametrize("peak,crossed", [(0.49, False), (0.51, True)])
+def test_a_pulse_counts_from_the_half_crossing(peak, crossed):
+    times, values = trapezoid("low", 100.0, 0.0, 100.0, peak=peak)
+    assert (window.pulse_at_a(times, values, "low", 2e-9, VDD).width > 0) is crossed
+
+
+def test_a_pulse_that_never_returns_fails():
+    times, values = trapezoid("high", 100.0, 5000.0, 100.0, stop_ps=3000.0)
+    with pytest.raises(window.WindowError, match="never returns"):
+        window.pulse_at_a(times, values, "high", 2e-9, VDD)
+
+
+def test_a_crossing_before_the_pulse_starts_is_not_counted():
+    times, values = trapezoid("high", 100.0, 200.0, 100.0, start_ps=500.0)
+    assert window.pulse_at_a(times, values, "high", 2e-9, VDD).width == 0.0
+
+
+def test_a_wrdata_file_is_read():
+    times, values = window.waveform(CASES / "window" / "wave_good.a")
+    assert times == [0.0, 1e-12, 2e-12] and values == [0.0, 0.6, 1.2]
+
+
+@pytest.mark.parametrize("case,reason", [
+    ("wave_garbled.a", "line 2: unreadable waveform row"),
+    ("wave_still.a", "time does not increase"),
+    ("wave_missing.a", "no waveform of A"),
+])
+def test_a_bad_waveform_fails(case, reason):
+    with pytest.raises(window.WindowError, match=reason):
+        window.waveform(CASES / "window" / case)
+
+
+# the source width found for a wanted width at A
+class Mapping:
+    """A stand-in run: the pulse at A is mapped from the source width, and every source is kept."""
+
+    def __init__(self, mapping):
+        self.mapping, self.sources = mapping, []
+
+    def __call__(self, source):
+        self.sources.append(source)
+        return window.Run("blocked", window.Pulse(self.mapping(source), None, None))
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("shift", [0.0, 31.7, -12.2])
+def test_a_shifted_source_is_found(side, shift):
+    run = Mapping(lambda source: source + shift)
+    source, result = window.fitted(run, 500.0, side)
+    assert 0 <= side * (result.pulse.width - 500.0) <= window.WIDTH_TOLERANCE_PS
+    assert len(run.sources) <= 2
+
+
+def test_a_source_that_narrows_faster_than_it_shrinks_is_found():
+    run = Mapping(lambda source: 237.5 + 1.45 * (source - 320.0) - 0.004 * (source - 320.0) ** 2)
+    _, result = window.fitted(run, 237.5, +1, offset=-60.0)
+    assert 237.5 <= result.pulse.width <= 237.5 + window.WIDTH_TOLERANCE_PS
+
+
+# the width at A is one-sided: a short pulse never narrower and a long one never wider than its bound
+@pytest.mark.parametrize("side,width,accepted", [
+    (+1, 237.49, False), (+1, 237.5, True), (+1, 238.5, True), (+1, 238.51, False),
+    (-1, 735.01, False), (-1, 735.0, True), (-1, 734.0, True), (-1, 733.99, False),
+])
+def test_the_width_at_a_is_held_on_one_side_of_its_bound(side, width, accepted):
+    wanted = 237.5 if side > 0 else 735.0
+    run = Mapping(lambda source: width)
+    if accepted:
+        assert window.fitted(run, wanted, side, corrections=0)[1].pulse.width == width
+    else:
+        with pytest.raises(window.WindowError, match="after 0 corrections"):
+            window.fitted(run, wanted, side, corrections=0)
+
+
+def test_a_width_that_cannot_be_reached_fails_after_the_corrections():
+    run = Mapping(lambda source: 200.0)
+    with pytest.raises(window.WindowError, match=f"after {window.CORRECTIONS} corrections"):
+        window.fitted(run, 237.5, +1)
+    assert len(run.sources) == 1 + window.CORRECTIONS
+
+
+# the figures over every drive
+class StandIn:
+    """A bench whose cell passes every pulse at least threshold ps wide at A, for each drive and polarity, and
+    whose drives widen the pulse at A by a fixed shift."""
+
+    workers = 2
+
+    def __init__(self, thresholds, shifts):
+        self.thresholds, self.shifts, self.transients = thresholds, shifts, 0
+
+    def run(self, drive, polarity, source):
+        self.transients += 1
+        width = source + self.shifts[drive]
+        verdict = "passed" if width >= self.thresholds[(drive, polarity)] else "blocked"
+        return window.Run(verdict, window.Pulse(width, 40.0, 30.0))
+
+
+def stand_in(thresholds):
+    return StandIn({(drive, polarity): thresholds[drive][index] for drive in window.DRIVES
+                    for index, polarity in enumerate(window.POLARITIES)},
+                   {drive: 7.5 * index for index, drive in enumerate(window.DRIVES)})
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_least_and_greatest_thresholds_over_every_drive(order):
+    values = [(400.0 + 20 * index, 410.0 + 20 * index) for index in range(len(window.DRIVES))][::order]
+    thresholds = dict(zip(window.DRIVES, values))
+    figures = {}
+    window.measure(stand_in(thresholds), figures)
+    flat = [value for pair in values for value in pair]
+    resolution = SPAN / 2 ** window.STEPS + 0.01
+    assert figures["dlyflt1_threshold_ps"] == pytest.approx(min(flat), abs=resolution)
+    assert figures["dlyflt1_threshold_greatest_ps"] == pytest.approx(max(flat), abs=resolution)
+    assert figures["dlyflt1_blocked_237ps"] == 1 and figures["dlyflt1_passed_735ps"] == 1
+    for drive in window.DRIVES:
+        assert f"dlyflt1_threshold_high{window.suffix(drive)}_ps" in figures
+        assert figures[f"dlyflt1_a_rise{window.suffix(drive)}_ps"] == 40.0
+
+
+@pytest.mark.parametrize("last", [True, False], ids=["last drive", "first drive"])
+def test_one_drive_that_passes_past_735_ps_clears_the_passed_figure(last):
+    drives = list(window.DRIVES)
+    slow = drives[-1] if last else drives[0]
+    thresholds = {drive: (800.0, 410.0) if drive == slow else (410.0, 410.0) for drive in drives}
+    figures = {}
+    window.measure(stand_in(thresholds), figures)
+    assert figures["dlyflt1_passed_735ps"] == 0
+    assert figures["dlyflt1_threshold_greatest_ps"] >= 800.0
 
 
 # hand comparison on the schematic at typ
@@ -118,18 +290,15 @@ def chain_deck(folder, netlist):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    """Thresholds from the bench run by hand, and the chain's own delays, in ps."""
+    """Thresholds of the bench from the ideal source, and the chain's own delays, in ps."""
     folder = tmp_path_factory.mktemp("window")
     code, _, error = run_wistick("build", "wi_dlyflt_1", "--schematic", "--out", folder / "build")
     assert code == 0, error
     netlist = folder / "build" / "netlist" / "wi_dlyflt_1.spice"
 
-    done = subprocess.run([sys.executable, ROOT / "benches" / "window.py", "--netlist", netlist, "--corner", "tt",
-                           "--vdd", str(VDD), "--temp", "25", "--dir", folder / "bench"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    assert int(figures["transients"]) <= 30
+    bench = window.by_hand(SimpleNamespace(netlist=netlist, corner="tt", vdd=VDD, temp=25, dir=folder / "bench"))
+    found = {polarity: window.search(bench, "ideal", polarity) for polarity in window.POLARITIES}
+    assert bench.transients <= len(window.POLARITIES) * window.TRANSIENTS_PER_POLARITY
 
     (folder / "bench" / "chain.sp").write_text(chain_deck(folder / "bench", netlist))
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()),
@@ -138,7 +307,7 @@ def typical(tmp_path_factory):
                            env=environment)
     assert chain.returncode == 0 and not window.ERROR.search(chain.stdout), chain.stdout
     rising, falling, pulling, pushing = re.search(r"^chain (\S+) (\S+) (\S+) (\S+)$", chain.stdout, re.M).groups()
-    return ({"high": float(figures["dlyflt1_threshold_high_ps"]), "low": float(figures["dlyflt1_threshold_low_ps"])},
+    return ({polarity: found[polarity][2] for polarity in window.POLARITIES},
             {"high": float(rising) * 1e12, "low": float(falling) * 1e12},
             {"high": float(pulling) * 1e12, "low": float(pushing) * 1e12})
 
@@ -166,3 +335,34 @@ def test_the_slower_chain_edge_has_the_larger_threshold(typical):
     faster = min(window.POLARITIES, key=delays.get)
     assert delays[slower] > delays[faster]
     assert thresholds[slower] > thresholds[faster]
+
+
+# a second reading of the pulse at A: ngspice's own measures of the same run through the kit buffer
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", window.POLARITIES)
+def test_the_pulse_at_a_agrees_with_ngspice_measures(tmp_path, polarity):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(".subckt wi_dlyflt_1 A Y VDD VSS\nca A VSS 2f\nry Y VSS 1k\n.ends\n")
+    bench = window.by_hand(SimpleNamespace(netlist=netlist, corner="tt", vdd=VDD, temp=25, dir=tmp_path))
+    ports = window.subckt_ports(netlist, window.CELL)
+    driver = window.subckt_ports(window.kit_cells(), window.KIT_DRIVER)
+    deck = window.pulse_deck(polarity, 500.0, VDD, tmp_path / "header.spice", netlist, ports, 30.0, driver)
+    lead, trail = ("rise", "fall") if polarity == "high" else ("fall", "rise")
+    low, half, high = 0.2 * VDD, 0.5 * VDD, 0.8 * VDD
+    measures = [f"meas tran width trig v(a) val={half:g} {lead}=1 targ v(a) val={half:g} {trail}=1",
+                f"meas tran rising trig v(a) val={low:g} rise=1 targ v(a) val={high:g} rise=1",
+                f"meas tran falling trig v(a) val={high:g} fall=1 targ v(a) val={low:g} fall=1",
+                'echo "second $&width $&rising $&falling"']
+    (tmp_path / "pulse.sp").write_text(deck.replace(".endc", "\n".join(measures) + "\n.endc"))
+    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=bench.environment)
+    assert done.returncode == 0 and not window.ERROR.search(done.stdout), done.stdout
+    width, rising, falling = (float(value) * 1e12 for value in
+                              re.search(r"^second (\S+) (\S+) (\S+)$", done.stdout, re.M).groups())
+
+    times, values = window.waveform(tmp_path / "a.txt")
+    pulse = window.pulse_at_a(times, values, polarity, window.SETTLE_NS * 1e-9, VDD)
+    assert pulse.width == pytest.approx(width, abs=0.1)
+    assert (pulse.rise, pulse.fall) == pytest.approx((rising, falling), abs=0.1)
+    # the kit buffer's rising edge into 30 fF is the slower one
+    assert 100.0 < falling < rising < 200.0
