@@ -12,16 +12,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wistick import characterise, kit  # noqa: E402
+from wistick import characterise, kit, lib  # noqa: E402
 from wistick.characterise import NUMBER, PROCESS_SECTIONS, CharacteriseError  # noqa: E402
 
 CELL = "wi_dlyflt_1"
 NODES = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
 POLARITIES = ("high", "low")
 
-# drives of A: the ideal source itself, or the kit's weakest buffer fed by it, through a wire capacitance
+# drives of A: the ideal source itself, or the kit's weakest buffer fed by it, through a wire capacitance; for
+# buf1_max the wire is found at each corner so that the slower edge at A is the max_transition that the cell's
+# Liberty sets on A
 KIT_DRIVER = "sg13g2_buf_1"
-DRIVES = {"ideal": None, "buf1_3f": 3.0, "buf1_30f": 30.0}
+MAX = "max"
+DRIVES = {"ideal": None, "buf1_3f": 3.0, "buf1_30f": 30.0, "buf1_max": MAX}
 
 # stimulus
 EDGE_PS = 20
@@ -46,7 +49,13 @@ STEPS = 10
 WIDTH_TOLERANCE_PS = 1.0
 CORRECTIONS = 4
 TRANSIENTS_PER_POLARITY = 2 * (1 + CORRECTIONS) + STEPS + 1
-MOST_TRANSIENTS = len(DRIVES) * len(POLARITIES) * TRANSIENTS_PER_POLARITY
+# the wire for buf1_max: two first loads, then a step along the line through the two runs nearest the aim, until
+# the slower edge is the max_transition or at most this much slower
+FIRST_LOADS_FF = (3.0, 30.0)
+SLEW_TOLERANCE_PCT = 2
+LOAD_CORRECTIONS = 3
+LOAD_TRANSIENTS = len(FIRST_LOADS_FF) + 1 + LOAD_CORRECTIONS
+MOST_TRANSIENTS = len(DRIVES) * len(POLARITIES) * TRANSIENTS_PER_POLARITY + LOAD_TRANSIENTS
 
 TAG = "window_y"
 ERROR = re.compile(r"\berror\b|failed|no such variable|not found|timestep too small|aborted", re.I)
@@ -274,9 +283,14 @@ class Bench:
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.transients = 0
         self.lock = threading.Lock()
+        self.loads = {drive: wire for drive, wire in DRIVES.items() if wire != MAX}
 
-    def run(self, drive, polarity, width_ps):
-        wire_ff = DRIVES[drive]
+    def run(self, drive, polarity, width_ps, wire_ff=None):
+        """One pulse through the drive's wire, or through wire_ff where given."""
+        if wire_ff is None:
+            if drive not in self.loads:
+                raise WindowError(f"the wire of drive {drive} is not known yet")
+            wire_ff = self.loads[drive]
         with self.lock:
             if self.transients >= MOST_TRANSIENTS:
                 raise WindowError(f"the bench would run more than {MOST_TRANSIENTS} transients")
@@ -284,6 +298,8 @@ class Bench:
                 self.driver_ports = subckt_ports(kit_cells(), KIT_DRIVER)
             self.transients += 1
             name = f"{self.transients:03d}_{drive}_{polarity}_{width_ps:.4f}ps"
+            if wire_ff is not None:
+                name += f"_{wire_ff:.2f}fF"
         deck = self.folder / f"{name}.sp"
         wave = self.folder / f"{name}.a"
         deck.write_text(pulse_deck(polarity, width_ps, self.vdd, self.header.resolve(), self.netlist.resolve(),
@@ -306,7 +322,7 @@ def fitted(run, wanted, side, offset=0.0, corrections=CORRECTIONS, tolerance=WID
     """The source width whose pulse at A is at most tolerance ps wider than wanted (side +1) or narrower (side -1),
     with its run; run(source) runs one transient. A short pulse is thus never narrower and a long one never wider
     than the bound it stands for. The first source is wanted less offset. A correction steps along the line through
-    the last two runs, because a short pulse through a slow edge narrows by more than its source does."""
+    the two runs nearest the aim, because a short pulse through a slow edge narrows by more than its source does."""
     aim = wanted + side * tolerance / 2
     source, tried = aim - offset, []
     for _ in range(1 + corrections):
@@ -323,6 +339,54 @@ def fitted(run, wanted, side, offset=0.0, corrections=CORRECTIONS, tolerance=WID
         source = tried[-1][0] - (tried[-1][1] - aim) / slope
     raise WindowError(f"the pulse at A is {result.pulse.width:.2f} ps wide after {corrections} corrections, not "
                       f"{wanted:g} ps to {wanted + side * tolerance:g} ps")
+
+
+def slower(pulse):
+    """The 20-80 % time of the slower edge of a pulse at A."""
+    if pulse.rise is None or pulse.fall is None:
+        raise WindowError(f"an edge of the pulse at A stops short of {SLEW_HIGH_PCT} %")
+    return greater(pulse.rise, pulse.fall)
+
+
+def edge_load(run, slew_ps, loads=FIRST_LOADS_FF, corrections=LOAD_CORRECTIONS, tolerance_pct=SLEW_TOLERANCE_PCT):
+    """The wire, in fF, at which the slower edge at A is slew_ps, at most tolerance_pct slower, with that edge's
+    time; run(wire) runs one long pulse and returns it."""
+    ceiling = slew_ps * (1 + tolerance_pct / 100)
+    aim = (slew_ps + ceiling) / 2
+    tried = [(load, slower(run(load))) for load in loads]
+    for _ in range(1 + corrections):
+        (first_load, first_slew), (last_load, last_slew) = sorted(tried, key=lambda point: abs(point[1] - aim))[:2]
+        if last_slew == first_slew:
+            raise WindowError(f"the edge at A is {last_slew:.1f} ps with {first_load:g} fF and {last_load:g} fF of "
+                              "wire alike")
+        load = last_load + (aim - last_slew) * (last_load - first_load) / (last_slew - first_slew)
+        if load <= 0:
+            raise WindowError(f"a {slew_ps:g} ps edge at A would need {load:.1f} fF of wire")
+        slew = slower(run(load))
+        tried.append((load, slew))
+        if slew_ps <= slew <= ceiling:
+            return load, slew
+    raise WindowError(f"no wire found for a {slew_ps:g} ps edge at A after {corrections} corrections; the last "
+                      f"gave {tried[-1][1]:.1f} ps with {tried[-1][0]:.2f} fF")
+
+
+def max_transition_ps():
+    """The max_transition that the cell's Liberty sets on A, from the cell's source."""
+    limits = getattr(lib.cell(CELL).source, "MAX_TRANSITION_NS", {})
+    if "A" not in limits:
+        raise WindowError(f"{CELL} sets no max_transition on A")
+    return limits["A"] * 1000
+
+
+def find_max_load(bench, drive):
+    """Sets the wire of drive to the one whose slower edge at A is the max_transition, and returns it."""
+    def run(load):
+        return bench.run(drive, "high", LONG_PS, load).pulse
+
+    load, _ = edge_load(run, max_transition_ps())
+    with bench.lock:
+        bench.loads[drive] = load
+    return load
 
 
 def search(bench, drive, polarity):
@@ -347,10 +411,28 @@ def suffix(drive):
 
 def measure(bench, figures):
     """Fills figures from every search that ended, so that a failed search leaves what the others found."""
-    tasks = [(drive, polarity) for drive in DRIVES for polarity in POLARITIES]
-    found, failures = {}, []
+    found, failures, loads, futures = {}, [], {}, {}
+
+    def after(load, drive, polarity):
+        load.result()
+        return search(bench, drive, polarity)
+
+    # the wire searches go first, so that a search waiting on one never holds the last free worker
     with ThreadPoolExecutor(max_workers=bench.workers) as pool:
-        futures = {task: pool.submit(search, bench, *task) for task in tasks}
+        for drive, wire in DRIVES.items():
+            if wire == MAX:
+                loads[drive] = pool.submit(find_max_load, bench, drive)
+        for drive in DRIVES:
+            for polarity in POLARITIES:
+                if drive in loads:
+                    futures[(drive, polarity)] = pool.submit(after, loads[drive], drive, polarity)
+                else:
+                    futures[(drive, polarity)] = pool.submit(search, bench, drive, polarity)
+    for drive, future in loads.items():
+        try:
+            figures[f"dlyflt1_wire{suffix(drive)}_ff"] = future.result()
+        except (WindowError, kit.KitError, OSError) as error:
+            failures.append(f"{drive}, wire for the max_transition: {error}")
     for (drive, polarity), future in futures.items():
         try:
             found[(drive, polarity)] = future.result()

@@ -33,8 +33,9 @@ Each finding of the plan's design review, with the case that fails without its f
      - a typical band for the threshold and a fault that removes half the chain's delay
      - signoff's window rows on the extracted wi_dlyflt_1 at both CI corners (``dlyflt1_threshold_typ`` holds the
        typical band), and the ``[[fault]]`` entry ``tests/faults/dlyflt_short_chain.patch``, which removes two of the
-       chain's four inverters: on the patched schematic the threshold fell to 209.87 ps at typ_1p20V_25C
-       (``signoff sim signoff/wistick.toml window --schematic``, 2026-12-20)
+       chain's four inverters: on the patched schematic the least threshold fell to 211.50 ps at typ_1p20V_25C
+       (``signoff sim signoff/wistick.toml window --schematic``, 2026-12-21), and signoff's faults check catches it
+       on the extracted cell
    * - R3
      - a drive-2 width does not fit the template
      - medium
@@ -304,6 +305,26 @@ A routed block that the project has not seen
        supply pins of the 12 wistick instances without a net, and the check failed on its final database;
        signoff's routed LVS of the block passes with the hooks
 
+Findings on the built cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - B1
+     - wi_dlyflt_1's window grows with the slew at A
+     - high
+     - sg13g2_buf_1 through 30 fF: 825.91 ps at slow_1p08V_125C
+     - a sharpened copy of A for chain and C-element; A's max_transition 0.3 ns
+     - the window bench's kit-buffer drives, at every corner
+
 Second review
 -------------
 
@@ -339,9 +360,10 @@ Cases found by reading the plan a second time. All four concern parts that are n
      - a filter that blocks high pulses can pass shorter low pulses, since rising and falling delays differ
      - the window bench applies high pulses from 0 and low pulses from 1, and both thresholds are held to the
        same rows
-     - ``benches/window.py`` applies high pulses from 0 and low pulses from 1; the locked rows take the smaller
-       threshold, and the rows ``dlyflt1_threshold_high``, ``dlyflt1_threshold_low`` and their ``_typ`` forms in
-       ``signoff/wistick.toml`` hold each polarity to the same limits; ``tests/test_window.py``
+     - ``benches/window.py`` applies high pulses from 0 and low pulses from 1; the locked rows take the least
+       threshold over both polarities and every drive of A, and the rows ``dlyflt1_threshold_greatest`` and
+       ``dlyflt1_threshold_greatest_typ`` in ``signoff/wistick.toml`` hold the greatest to the same limits;
+       ``tests/test_window.py``
    * - S4
      - a dual-edge Verilog model Q = CLK ? IQ1 : IQ2 races in zero-delay simulation of a shift register
      - the Verilog model keeps one state register loaded with a nonblocking assignment on both edges and drives

@@ -322,14 +322,14 @@ library (wistick_slow_1p08V_125C) {
     }
   }
   cell (wi_dlyflt_1) {
-    area : 30.8448;
-    cell_leakage_power : 1017.33;
+    area : 38.1024;
+    cell_leakage_power : 1228.59;
     leakage_power () {
-      value : 1227.92;
+      value : 1439.48;
       when : "!A";
     }
     leakage_power () {
-      value : 806.741;
+      value : 1017.69;
       when : "A";
     }
     pin (Y) {
@@ -344,44 +344,44 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.700489, 0.812616, 0.997985, 1.50748, 2.0374", \
-            "0.725904, 0.838001, 1.02335, 1.53282, 2.06273", \
-            "0.804004, 0.916098, 1.10143, 1.61089, 2.1408", \
-            "0.971039, 1.08366, 1.26896, 1.77846, 2.30841", \
-            "1.13223, 1.25333, 1.441, 1.95254, 2.48307" \
+            "0.810668, 0.924295, 1.11048, 1.62186, 2.15369", \
+            "0.845287, 0.958912, 1.1451, 1.65648, 2.18831", \
+            "0.92474, 1.03837, 1.22455, 1.73593, 2.26776", \
+            "1.08759, 1.20122, 1.38739, 1.89878, 2.4306", \
+            "1.21048, 1.3241, 1.51027, 2.02165, 2.55348" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0581831, 0.187695, 0.442283, 1.15736, 1.90288", \
-            "0.0581882, 0.187695, 0.442281, 1.15736, 1.90288", \
-            "0.058182, 0.187697, 0.44228, 1.15736, 1.90288", \
-            "0.0594468, 0.18804, 0.442321, 1.15746, 1.90298", \
-            "0.0753898, 0.197409, 0.447623, 1.15988, 1.90401" \
+            "0.059653, 0.18907, 0.443722, 1.15943, 1.90559", \
+            "0.0596517, 0.189072, 0.443719, 1.15944, 1.90559", \
+            "0.0596527, 0.189071, 0.443723, 1.15943, 1.90559", \
+            "0.0596426, 0.189069, 0.443722, 1.15943, 1.90559", \
+            "0.0596531, 0.189069, 0.443719, 1.15943, 1.90559" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.703399, 0.817867, 0.996295, 1.48197, 1.98626", \
-            "0.731828, 0.846298, 1.02472, 1.51038, 2.01468", \
-            "0.832545, 0.947012, 1.12542, 1.61108, 2.11538", \
-            "1.11747, 1.23198, 1.41042, 1.8961, 2.40042", \
-            "1.40685, 1.53109, 1.71505, 2.20625, 2.71219" \
+            "0.787423, 0.905477, 1.08765, 1.58234, 2.09572", \
+            "0.821805, 0.939862, 1.12203, 1.61672, 2.13011", \
+            "0.913974, 1.03198, 1.2142, 1.70889, 2.22227", \
+            "1.10895, 1.22699, 1.40915, 1.9039, 2.4173", \
+            "1.26084, 1.37887, 1.56102, 2.0557, 2.56918" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0579711, 0.168929, 0.379381, 0.972093, 1.59039", \
-            "0.0580092, 0.168923, 0.37939, 0.972093, 1.59039", \
-            "0.0579741, 0.168932, 0.37938, 0.972094, 1.59039", \
-            "0.057931, 0.168953, 0.379426, 0.972148, 1.59045", \
-            "0.06794, 0.177341, 0.385764, 0.97509, 1.59113" \
+            "0.0601528, 0.171989, 0.383534, 0.97944, 1.60113", \
+            "0.0601543, 0.171993, 0.383534, 0.97944, 1.60113", \
+            "0.0600863, 0.171988, 0.383527, 0.979436, 1.60114", \
+            "0.0601579, 0.171993, 0.383534, 0.97944, 1.60113", \
+            "0.0601325, 0.171991, 0.383528, 0.979439, 1.60113" \
           );
         }
       }
@@ -391,32 +391,32 @@ library (wistick_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0130428, 0.0137642, 0.0143839, 0.0155638, 0.0167136", \
-            "0.0128177, 0.0135363, 0.0141526, 0.0153294, 0.0164802", \
-            "0.012619, 0.013346, 0.0139601, 0.0151346, 0.0162845", \
-            "0.0128769, 0.0135986, 0.0142055, 0.0153926, 0.0165435", \
-            "0.0134441, 0.0141299, 0.0147825, 0.0160064, 0.0171844" \
+            "0.0194498, 0.0201741, 0.0207785, 0.0219648, 0.0231241", \
+            "0.0192186, 0.0199427, 0.0205471, 0.0217324, 0.0228928", \
+            "0.0191137, 0.0198198, 0.020441, 0.0216262, 0.0227866", \
+            "0.0194493, 0.0201683, 0.0207679, 0.021967, 0.0231263", \
+            "0.020181, 0.0208979, 0.0214949, 0.0226733, 0.0238478" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0194448, 0.0211086, 0.0229631, 0.0275487, 0.032207", \
-            "0.0192973, 0.0209271, 0.0227878, 0.027366, 0.032057", \
-            "0.0191576, 0.020802, 0.0226568, 0.0272382, 0.0319308", \
-            "0.0194208, 0.0210662, 0.0229004, 0.0275018, 0.0321933", \
-            "0.0203331, 0.0220877, 0.024035, 0.0287296, 0.0334868" \
+            "0.0232382, 0.0249078, 0.0267903, 0.031469, 0.0362453", \
+            "0.0230598, 0.0247304, 0.0266032, 0.0312795, 0.0360651", \
+            "0.0229723, 0.024626, 0.0265111, 0.0311872, 0.035973", \
+            "0.0232948, 0.0249564, 0.0268212, 0.0315055, 0.0362894", \
+            "0.0240077, 0.0256682, 0.0275308, 0.032197, 0.0369908" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00455591;
-      rise_capacitance : 0.00457583;
-      fall_capacitance : 0.00453598;
-      max_transition : 2.5074;
+      capacitance : 0.00210622;
+      rise_capacitance : 0.00210382;
+      fall_capacitance : 0.00210862;
+      max_transition : 0.3;
     }
   }
 }

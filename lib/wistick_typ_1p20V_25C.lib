@@ -322,14 +322,14 @@ library (wistick_typ_1p20V_25C) {
     }
   }
   cell (wi_dlyflt_1) {
-    area : 30.8448;
-    cell_leakage_power : 252.472;
+    area : 38.1024;
+    cell_leakage_power : 291.589;
     leakage_power () {
-      value : 249.832;
+      value : 290.999;
       when : "!A";
     }
     leakage_power () {
-      value : 255.111;
+      value : 292.178;
       when : "A";
     }
     pin (Y) {
@@ -344,44 +344,44 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.428319, 0.500068, 0.61877, 0.944777, 1.28381", \
-            "0.452021, 0.52375, 0.642439, 0.96843, 1.30746", \
-            "0.504611, 0.576339, 0.69503, 1.021, 1.36003", \
-            "0.602295, 0.677718, 0.797441, 1.1242, 1.4634", \
-            "0.697569, 0.784482, 0.907026, 1.23748, 1.57942" \
+            "0.496652, 0.569297, 0.688532, 1.01582, 1.35615", \
+            "0.527972, 0.600618, 0.719853, 1.04714, 1.38747", \
+            "0.582818, 0.65546, 0.774696, 1.10198, 1.44231", \
+            "0.684137, 0.75678, 0.87601, 1.20329, 1.54363", \
+            "0.752606, 0.825249, 0.944477, 1.27176, 1.61209" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0376562, 0.121379, 0.286212, 0.749193, 1.23193", \
-            "0.0376897, 0.121397, 0.286205, 0.749189, 1.23194", \
-            "0.0377127, 0.121389, 0.286203, 0.749195, 1.23194", \
-            "0.0449429, 0.125399, 0.288378, 0.750033, 1.23217", \
-            "0.0646512, 0.137464, 0.294507, 0.754646, 1.23635" \
+            "0.038476, 0.122171, 0.287058, 0.750491, 1.23368", \
+            "0.0384198, 0.122149, 0.287055, 0.750489, 1.23368", \
+            "0.0383783, 0.122167, 0.28705, 0.750486, 1.23368", \
+            "0.0384385, 0.122163, 0.287057, 0.75049, 1.23368", \
+            "0.0384322, 0.122153, 0.287057, 0.750489, 1.23368" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.433264, 0.50594, 0.617169, 0.918147, 1.23031", \
-            "0.4633, 0.535974, 0.647197, 0.948171, 1.26034", \
-            "0.556241, 0.628927, 0.740148, 1.04112, 1.35328", \
-            "0.800702, 0.877219, 0.990542, 1.29274, 1.60523", \
-            "1.06114, 1.14839, 1.2694, 1.58427, 1.90474" \
+            "0.487545, 0.563053, 0.677322, 0.98553, 1.30496", \
+            "0.520781, 0.596304, 0.710574, 1.01878, 1.33821", \
+            "0.588789, 0.664309, 0.778578, 1.08678, 1.40622", \
+            "0.722049, 0.797569, 0.911836, 1.22005, 1.53948", \
+            "0.829383, 0.904898, 1.01916, 1.32737, 1.64681" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0381371, 0.106333, 0.23472, 0.596637, 0.974322", \
-            "0.038138, 0.106334, 0.23472, 0.596639, 0.974324", \
-            "0.038192, 0.106325, 0.234733, 0.596643, 0.974326", \
-            "0.0419638, 0.109578, 0.236878, 0.597023, 0.974388", \
-            "0.0514722, 0.118728, 0.245479, 0.606357, 0.982229" \
+            "0.0398756, 0.108766, 0.238064, 0.602531, 0.982937", \
+            "0.0398767, 0.108793, 0.238063, 0.602533, 0.98294", \
+            "0.0398056, 0.108792, 0.238066, 0.60253, 0.982942", \
+            "0.0398302, 0.108794, 0.238065, 0.602532, 0.982943", \
+            "0.0397662, 0.108787, 0.238068, 0.602525, 0.98294" \
           );
         }
       }
@@ -391,32 +391,32 @@ library (wistick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0163448, 0.0173359, 0.0182213, 0.0200004, 0.0217469", \
-            "0.0160081, 0.0169933, 0.0178748, 0.01965, 0.0213965", \
-            "0.0159813, 0.0169687, 0.0178499, 0.0196199, 0.0213652", \
-            "0.0168237, 0.0177567, 0.0186827, 0.0205027, 0.0222685", \
-            "0.0188579, 0.019614, 0.0206056, 0.0225543, 0.0243764" \
+            "0.0243658, 0.0253417, 0.0262217, 0.0280065, 0.0297636", \
+            "0.0240588, 0.0250362, 0.0259145, 0.0276992, 0.0294588", \
+            "0.02411, 0.0250856, 0.0259633, 0.0277471, 0.0295067", \
+            "0.0253705, 0.0263468, 0.0272219, 0.0290031, 0.0307614", \
+            "0.0274823, 0.0284546, 0.0293273, 0.0311061, 0.0328633" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0247781, 0.0271314, 0.0298234, 0.0365311, 0.0434753", \
-            "0.0245387, 0.0268893, 0.0295903, 0.0363279, 0.0432404", \
-            "0.0245347, 0.0268838, 0.0295787, 0.0363201, 0.0432245", \
-            "0.0257953, 0.0282375, 0.0310314, 0.0378598, 0.0447932", \
-            "0.0282901, 0.0309296, 0.0340064, 0.0412373, 0.0484351" \
+            "0.0294561, 0.0318512, 0.034618, 0.0415326, 0.0486272", \
+            "0.0292366, 0.0316331, 0.0344034, 0.0413255, 0.0484108", \
+            "0.0293139, 0.0317101, 0.0344774, 0.0413996, 0.0484818", \
+            "0.0305928, 0.0329836, 0.035747, 0.0426657, 0.0497458", \
+            "0.0327102, 0.0350978, 0.0378596, 0.0447751, 0.0518532" \
           );
         }
       }
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.00470237;
-      rise_capacitance : 0.00472263;
-      fall_capacitance : 0.00468212;
-      max_transition : 2.5074;
+      capacitance : 0.0021651;
+      rise_capacitance : 0.002164;
+      fall_capacitance : 0.0021662;
+      max_transition : 0.3;
     }
   }
 }

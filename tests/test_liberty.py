@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -74,3 +75,11 @@ def test_verilog_takes_its_delays_from_the_tables():
     text = liberty.verilog("wi_test_1", cell, ["A", "B"], "Y", point=(1, 1))
     assert "assign Y = ~(A&B);" in text
     assert "(A -=> Y) = (0.2200, 0.3300);" in text
+
+
+def test_a_pin_with_its_own_max_transition_keeps_it_and_the_others_take_the_kit_end():
+    cell = result()
+    cell.cell.max_transition = {"B": 0.3}
+    text = liberty.library("x", CORNER, [cell], "a test")
+    pins = dict(re.findall(r"pin \((\w)\) \{[^}]*?max_transition : ([\d.]+);", text))
+    assert pins == {"A": f"{ch.KIT_SLEWS_NS[-1]:g}", "B": "0.3"}

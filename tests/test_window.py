@@ -1,10 +1,11 @@
 import os
 import re
 import subprocess
+import threading
 from types import SimpleNamespace
 
 import pytest
-from conftest import CASES, run_wistick
+from conftest import CASES, ROOT, run_wistick
 from wistick import kit
 from wistick.lib import load_module
 
@@ -224,19 +225,23 @@ def test_a_width_that_cannot_be_reached_fails_after_the_corrections():
 
 # the figures over every drive
 class StandIn:
-    """A bench whose cell passes every pulse at least threshold ps wide at A, for each drive and polarity, and
-    whose drives widen the pulse at A by a fixed shift."""
+    """A bench whose cell passes every pulse at least threshold ps wide at A, for each drive and polarity, whose
+    drives widen the pulse at A by a fixed shift, and whose rising edge at A takes 20 ps and 4 ps for each fF of
+    wire."""
 
     workers = 2
 
     def __init__(self, thresholds, shifts):
         self.thresholds, self.shifts, self.transients = thresholds, shifts, 0
+        self.lock = threading.Lock()
+        self.loads = {drive: wire for drive, wire in window.DRIVES.items() if wire != window.MAX}
 
-    def run(self, drive, polarity, source):
+    def run(self, drive, polarity, source, wire_ff=None):
         self.transients += 1
+        wire = self.loads[drive] if wire_ff is None else wire_ff
         width = source + self.shifts[drive]
         verdict = "passed" if width >= self.thresholds[(drive, polarity)] else "blocked"
-        return window.Run(verdict, window.Pulse(width, 40.0, 30.0))
+        return window.Run(verdict, window.Pulse(width, 20.0 + 4.0 * (wire or 0.0), 30.0))
 
 
 def stand_in(thresholds):
@@ -258,7 +263,11 @@ def test_the_least_and_greatest_thresholds_over_every_drive(order):
     assert figures["dlyflt1_blocked_237ps"] == 1 and figures["dlyflt1_passed_735ps"] == 1
     for drive in window.DRIVES:
         assert f"dlyflt1_threshold_high{window.suffix(drive)}_ps" in figures
-        assert figures[f"dlyflt1_a_rise{window.suffix(drive)}_ps"] == 40.0
+    assert figures["dlyflt1_a_rise_buf1_30f_ps"] == 140.0
+    # the wire of buf1_max gives a rising edge of the max_transition, at most 2 % slower
+    slew = window.max_transition_ps()
+    assert slew <= figures["dlyflt1_a_rise_buf1_max_ps"] <= slew * 1.02
+    assert figures["dlyflt1_wire_buf1_max_ff"] == pytest.approx((figures["dlyflt1_a_rise_buf1_max_ps"] - 20) / 4)
 
 
 @pytest.mark.parametrize("last", [True, False], ids=["last drive", "first drive"])
@@ -281,8 +290,8 @@ def chain_deck(folder, netlist):
         ".option reltol=1e-4", f"vsupply vdd 0 {VDD:g}", "vground vss 0 0",
         f"va a 0 pwl(0 0 2n 0 2.02n {VDD:g} 5n {VDD:g} 5.02n 0)", "cy y 0 5f", dut,
         ".control", "set num_threads=1", "tran 1p 8n 0 2p",
-        f"meas tran rising trig v(a) val={half:g} rise=1 targ v(xdut.ad) val={half:g} rise=1",
-        f"meas tran falling trig v(a) val={half:g} fall=1 targ v(xdut.ad) val={half:g} fall=1",
+        f"meas tran rising trig v(xdut.as) val={half:g} rise=1 targ v(xdut.ad) val={half:g} rise=1",
+        f"meas tran falling trig v(xdut.as) val={half:g} fall=1 targ v(xdut.ad) val={half:g} fall=1",
         f"meas tran pulling trig v(xdut.ad) val={half:g} rise=1 targ v(xdut.yb) val={half:g} fall=1",
         f"meas tran pushing trig v(xdut.ad) val={half:g} fall=1 targ v(xdut.yb) val={half:g} rise=1",
         'echo "chain $&rising $&falling $&pulling $&pushing"', ".endc", ".end"]) + "\n"
@@ -328,13 +337,77 @@ def test_threshold_is_the_chain_and_c_element_delay_within_20_percent(typical, p
     assert thresholds[polarity] == pytest.approx(delays[polarity] + responses[polarity], rel=0.20)
 
 
+# a listed miss: the sharpener narrows high pulses and widens low ones by a few picoseconds, which reverses the
+# order on the schematic at typ
 @pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="the sharpener's skew evens out the two polarities' thresholds")
 def test_the_slower_chain_edge_has_the_larger_threshold(typical):
     thresholds, delays, _ = typical
     slower = max(window.POLARITIES, key=delays.get)
     faster = min(window.POLARITIES, key=delays.get)
     assert delays[slower] > delays[faster]
     assert thresholds[slower] > thresholds[faster]
+
+
+# the slower edge and the wire that gives it
+@pytest.mark.parametrize("rise,fall", [(212.5, 170.0), (170.0, 212.5)])
+def test_the_slower_edge_is_taken_in_either_order(rise, fall):
+    assert window.slower(window.Pulse(600.0, rise, fall)) == 212.5
+
+
+@pytest.mark.parametrize("rise,fall", [(None, 170.0), (212.5, None)])
+def test_an_edge_that_stops_short_has_no_slower_edge(rise, fall):
+    with pytest.raises(window.WindowError, match="stops short"):
+        window.slower(window.Pulse(600.0, rise, fall))
+
+
+class Edges:
+    """A stand-in long pulse whose slower edge is slew(wire), and every wire kept."""
+
+    def __init__(self, slew):
+        self.slew, self.loads = slew, []
+
+    def __call__(self, wire):
+        self.loads.append(wire)
+        return window.Pulse(735.0, self.slew(wire), 0.8 * self.slew(wire))
+
+
+@pytest.mark.parametrize("slew", [lambda wire: 28.0 + 4.06 * wire, lambda wire: 15.0 + 3.5 * wire + 0.01 * wire ** 2],
+                         ids=["straight", "bent"])
+def test_the_wire_for_the_slowest_edge_is_found(slew):
+    run = Edges(slew)
+    load, found = window.edge_load(run, 300.0)
+    assert 300.0 <= found <= 306.0 and found == slew(load)
+    assert len(run.loads) <= window.LOAD_TRANSIENTS
+
+
+# one step off the line: the edge there is held to 300 ps up to 2 % slower, and nothing past either end
+@pytest.mark.parametrize("there,accepted", [(299.99, False), (300.0, True), (306.0, True), (306.01, False)])
+def test_the_slowest_edge_is_held_to_its_band(there, accepted):
+    run = Edges(lambda wire: 28.0 + 4.0 * wire if wire in window.FIRST_LOADS_FF else there)
+    if accepted:
+        assert window.edge_load(run, 300.0, corrections=0)[1] == there
+    else:
+        with pytest.raises(window.WindowError, match="no wire found"):
+            window.edge_load(run, 300.0, corrections=0)
+
+
+@pytest.mark.parametrize("slew,reason", [(lambda wire: 120.0, "alike"), (lambda wire: 400.0 + wire, "would need")],
+                         ids=["flat", "past the least wire"])
+def test_a_wire_that_cannot_give_the_edge_fails(slew, reason):
+    with pytest.raises(window.WindowError, match=reason):
+        window.edge_load(Edges(slew), 300.0)
+
+
+def test_a_cell_without_a_max_transition_on_a_fails(monkeypatch):
+    monkeypatch.setattr(window.lib, "cell", lambda name: SimpleNamespace(source=SimpleNamespace()))
+    with pytest.raises(window.WindowError, match="sets no max_transition on A"):
+        window.max_transition_ps()
+
+
+def test_the_slowest_edge_is_the_max_transition_of_the_cell():
+    assert window.max_transition_ps() == pytest.approx(
+        1000 * load_module("cells/wi_dlyflt.py").MAX_TRANSITION_NS["A"])
 
 
 # a second reading of the pulse at A: ngspice's own measures of the same run through the kit buffer
@@ -366,3 +439,11 @@ def test_the_pulse_at_a_agrees_with_ngspice_measures(tmp_path, polarity):
     assert (pulse.rise, pulse.fall) == pytest.approx((rising, falling), abs=0.1)
     # the kit buffer's rising edge into 30 fF is the slower one
     assert 100.0 < falling < rising < 200.0
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_the_shipped_liberty_sets_the_bench_max_transition_on_a(corner):
+    text = (ROOT / "lib" / f"wistick_{corner}.lib").read_text()
+    cell = text[text.index("cell (wi_dlyflt_1)"):]
+    found = re.search(r"pin \(A\) \{[^}]*?max_transition : ([\d.]+);", cell)
+    assert found and float(found.group(1)) * 1000 == pytest.approx(window.max_transition_ps())

@@ -7,7 +7,7 @@ module wi_dlyflt_1 (Y, A);
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.5238, 0.5360);
+    (A +=> Y) = (0.6006, 0.5963);
   endspecify
 endmodule
 `endcelldefine

@@ -122,6 +122,8 @@ class CellSpec:
     area: float
     netlist: Path
     ports: list = field(default_factory=list)
+    # max_transition of each input pin that sets its own, in ns
+    max_transition: dict = field(default_factory=dict)
 
     def tree(self):
         return parse_function(self.function)

@@ -143,6 +143,7 @@ def characterise_library(names, limits, out, workers=None, report=print):
         spec = ch.CellSpec(name, item.inputs(), output, expression,
                            lef_area(out / "views" / "lef" / f"{name}.lef", name), netlist)
         spec.ports = ch.subckt_ports(netlist, name)
+        spec.max_transition = dict(getattr(item.source, "MAX_TRANSITION_NS", {}))
         specs.append(spec)
     corner_list = ch.corners(limits)
     results = ch.characterise(specs, corner_list, out / "char", workers)

@@ -84,7 +84,7 @@ def cell_lines(result):
                   f"      capacitance : {number((cap['rise'] + cap['fall']) / 2, 1e12)};",
                   f"      rise_capacitance : {number(cap['rise'], 1e12)};",
                   f"      fall_capacitance : {number(cap['fall'], 1e12)};",
-                  f"      max_transition : {MAX_TRANSITION_NS:g};", "    }"]
+                  f"      max_transition : {number(spec.max_transition.get(pin, MAX_TRANSITION_NS))};", "    }"]
     lines.append("  }")
     return lines
 

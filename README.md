@@ -24,22 +24,22 @@ Hdl21 installs with the project, so the netlists come from Hdl21 and not from th
 | cell | function | size | area | drawn checks |
 |---|---|---|---|---|
 | wi_maj3_1 | Y = AB + BC + CA, mirror core and output inverter | 4.32 um x 3.78 um (9 sites) | 16.33 um2 | drc, abutment, lvs, pex, lef, original pass |
-| wi_dlyflt_1 | Y = A with pulses under the window removed: a four-inverter delay chain into a C-element with a keeper, and an output inverter | 8.16 um x 3.78 um (17 sites) | 30.84 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met, `doc/wi_dlyflt.rst` |
+| wi_dlyflt_1 | Y = A with pulses under the window removed: two inverters that sharpen A, a four-inverter delay chain into a C-element with a keeper, and an output inverter | 10.08 um x 3.78 um (21 sites) | 38.10 um2 | drc, abutment, lvs, pex, lef, original pass; window rows met from an ideal source and through sg13g2_buf_1 up to A's max_transition of 0.3 ns, `doc/wi_dlyflt.rst` |
 | wi_detff_1 | dual-edge D flip-flop; each buffer keeps one clocked device per stage, where the brief asks for one per buffer (`plan:detff:split_*` in `signoff/pending`) | 24.96 um x 3.78 um (52 sites) | 94.35 um2 | drc, abutment, lvs, pex, lef, original pass; hold and write rows met on the extracted cell; not characterised yet, `doc/wi_detff.rst` |
 | wi_tmrdet_1 | triple-redundant dual-edge D flip-flop: three wi_detff_1 copies into a wi_maj3_1 voter | schematic only | | not drawn; signoff holds the schematic to the seu rows: no 500 fC strike on any net of any copy flips Q at either CI corner, `doc/wi_tmrdet.rst` |
 
-The areas are the figures `wi_maj3_1.area_um2` (2026-12-19), `wi_dlyflt_1.area_um2` and `wi_detff_1.area_um2` (2026-12-20) of `signoff run signoff/wistick.toml`. `doc/wi_detff.rst` (Layout) gives wi_detff_1's floor plan and its 17 Metal2 straps. `wistick build wi_maj3_1 --drive 2` and `wistick build wi_detff_1 --drive 2` write wi_maj3_2 and wi_detff_2 from the same sources; both are built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
+The areas are the figures `wi_maj3_1.area_um2` (2026-12-19), `wi_detff_1.area_um2` (2026-12-20) and `wi_dlyflt_1.area_um2` (2026-12-21) of `signoff run signoff/wistick.toml`. `doc/wi_detff.rst` (Layout) gives wi_detff_1's floor plan and its 17 Metal2 straps. `wistick build wi_maj3_1 --drive 2` and `wistick build wi_detff_1 --drive 2` write wi_maj3_2 and wi_detff_2 from the same sources; both are built in CI but not yet in sign-off. Every other cell of the architecture is still in `signoff/pending`.
 
-Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them on 2026-12-20 from the extracted netlist. signoff's arcs check simulated the tables again in the same run and passed.
+Timing at one table point, 96.6 ps input slew and 23.4 fF load, from `lib/wistick_*.lib` as `make lib` wrote them from the extracted netlist, on 2026-12-20 for wi_maj3_1 and on 2026-12-21 for wi_dlyflt_1. signoff's arcs check simulated the tables again in the same run and passed.
 
 | cell | corner | A to Y rise | A to Y fall | A | B | C |
 |---|---|---|---|---|---|---|
 | wi_maj3_1 | typ_1p20V_25C | 195.6 ps | 195.5 ps | 5.22 fF | 5.14 fF | 2.99 fF |
 | wi_maj3_1 | slow_1p08V_125C | 299.6 ps | 299.2 ps | 5.03 fF | 4.95 fF | 2.89 fF |
-| wi_dlyflt_1 | typ_1p20V_25C | 523.8 ps | 536.0 ps | 4.70 fF | | |
-| wi_dlyflt_1 | slow_1p08V_125C | 838.0 ps | 846.3 ps | 4.56 fF | | |
+| wi_dlyflt_1 | typ_1p20V_25C | 600.6 ps | 596.3 ps | 2.17 fF | | |
+| wi_dlyflt_1 | slow_1p08V_125C | 958.9 ps | 939.9 ps | 2.11 fF | | |
 
-The last three columns are the input pin capacitances. wi_dlyflt_1's delay is its chain's, which sets its window.
+The last three columns are the input pin capacitances. wi_dlyflt_1's delay is mostly its chain's, which also sets its window.
 
 ## CI time
 
@@ -76,12 +76,12 @@ The characteriser prints its transients and CPU time for each cell and corner. O
 
 `wi_block` (`block/wi_block.v`) places the signed-off row cells among the kit's cells: three banks of eight sg13g2_dfrbp_1 voted bit by bit by wi_maj3_1 into a fourth bank, a parity chain of sg13g2_xor2_1 on the voted byte, and a wi_dlyflt_1 on each of four asynchronous inputs before its two-flop synchroniser. `make block` takes it through the OpenROAD flow scripts on the ihp-sg13g2 platform into `build/block/` with the platform's own routing tracks, a 110 um core and fill cells without decap, and signoff's routed check judges `build/block/6_final.odb` and `.gds` (DRC and LVS of the whole block, and every row cell used as now drawn).
 
-On 2026-12-20 the flow took 72 s of wall time with NUM_CORES=4 for 2,537 instances, 12 of them wistick cells, and its detailed router ended with no violation. CI prints the time of its `block` stage: 90 s on 8 cores in the run of commit 915f2c7 below. `make block-timing` runs OpenSTA on the routed netlist and its SPEF with the kit's and the library's Liberty at 10 ns and gave, in ns:
+On 2026-12-20 the flow took 72 s of wall time with NUM_CORES=4 for 2,537 instances, 12 of them wistick cells, and its detailed router ended with no violation. CI prints the time of its `block` stage: 90 s on 8 cores in the run of commit 915f2c7 below. `make block-timing` runs OpenSTA on the routed netlist and its SPEF with the kit's and the library's Liberty at 10 ns and gave, in ns, on 2026-12-21 with the wi_dlyflt_1 of that day:
 
 | corner | worst setup slack | through a wistick cell | worst hold slack | through a wistick cell |
 |---|---|---|---|---|
-| typ_1p20V_25C | 7.341 | 7.341 | 0.210 | 0.337 |
-| slow_1p08V_125C | 6.383 | 6.383 | 0.331 | 0.538 |
+| typ_1p20V_25C | 7.436 | 7.436 | 0.212 | 0.340 |
+| slow_1p08V_125C | 6.531 | 6.531 | 0.335 | 0.542 |
 
 The SPEF is the flow's one extraction, used at both corners. The figures are a report, not a pass mark.
 
@@ -124,7 +124,7 @@ The Liberty files go in the per-corner lists, because on this platform `ADDITION
 | `make function` | the function bench on the wi_detff_1 schematic at the keeper design corners; fails when a stored edge is wrong |
 | `make benches` | the hold and write figures of the wi_detff_1 schematic at the keeper design corners, for studies; they are judged by signoff alone |
 | `.venv/bin/python benches/clock_load_study.py` | the clock-load study of wi_detff_1 (about an hour on 8 cores): each variant's CLK pin, energy, clock-to-Q, setup, hold and benches, and the variant it picks |
-| `.venv/bin/python benches/window.py --netlist build/extracted/wi_dlyflt_1.spice --corner tt --vdd 1.2 --temp 25 --dir DIR` | the window bench of wi_dlyflt_1 by hand at one corner: the 237.5 ps and 735 ps pulses and both thresholds; signoff runs the same script as its window bench |
+| `.venv/bin/python benches/window.py --netlist build/extracted/wi_dlyflt_1.spice --corner tt --vdd 1.2 --temp 25 --dir DIR` | the window bench of wi_dlyflt_1 by hand at one corner: the 237.5 ps and 735 ps pulses and both thresholds from an ideal source and through sg13g2_buf_1 with three wires; signoff runs the same script as its window bench |
 | `make study` | outside CI, at typ_1p20V_25C on the schematic: the critical charge of every net, stored value and clock phase of wi_detff_1 (`build/study/qcrit_table.txt`) and a random strike draw on wi_tmrdet_1, seed 1 and 200 draws (`build/study/draw.txt`) |
 | `signoff sim signoff/wistick.toml seu --schematic` | the strike bench of wi_tmrdet_1 at both CI corners: strikes planned and made, flips of Q, upsets of the struck copy, and the voter strikes that a second register stores |
 | `make energy` | the energy bench, wi_detff_1 against sg13g2_dfrbp_1 at typ_1p20V_25C, figures only |
