@@ -235,35 +235,35 @@ least 1.7.
 Clock load
 ----------
 
-The dual-edge cell is meant to cut clock power, and the schematic's CLK pin ate the saving: 10.24 fF against 3.77 fF for sg13g2_dfrbp_1. ``benches/clock_load_study.py`` sized the clocked devices before the layout. Its run of 2026-12-20 on the schematic before this change (about 70 minutes on 8 cores, every ngspice session with one thread) tried, each on its own: every clocked head or foot of the data path at half width, the second stage of each buffer apart from the first; the keepers' clocked N3 and P5 0.50 um long; and each buffer with one clocked device shared by its two stages, its keepers acting on the buffer's nets themselves at 0.15/0.30 um and at 0.30/0.13 um. Then it put together the changes that passed and drew less energy at 5 % than the present schematic: those within the clock-to-Q bound (``together``), all of them (``together_any_delay``), and every clocked device at half width (``together_all_half``).
+The dual-edge cell is meant to cut clock power, and the schematic's CLK pin ate the saving: 10.24 fF against 3.77 fF for sg13g2_dfrbp_1. ``benches/clock_load_study.py`` sized the clocked devices before the layout. Its run of 2026-12-20 on the schematic before this change (about 70 minutes on 8 cores, every ngspice session with one thread) tried, each on its own: every clocked head or foot of the data path at half width, the second stage of each buffer apart from the first; the keepers' clocked N3 and P5 0.50 um long; and each buffer with one clocked device shared by its two stages, its keepers acting on the buffer's nets themselves at 0.15/0.30 um and at 0.30/0.13 um. Then it put together the changes that passed and drew less energy with the sequence drawn at 5 % than the present schematic: those within the clock-to-Q bound (``together``), all of them (``together_any_delay``), and every clocked device at half width (``together_all_half``).
 
-Each variant's columns: the CLK pin as charge over swing of one rising ramp from an ideal source with D low and no stored value changing, as ``benches/energy.sp`` measures it; energy per bit at 5 %, 15 % and 50 % data activity from ``benches/energy.sp`` (the ratio is over sg13g2_dfrbp_1 with the same drivers, data and load); clock-to-Q of the four arcs at 0.0966 ns on CLK and 23.4 fF on Q, in ps; setup and hold against each clock edge, the larger of D rising and falling, where clock-to-Q has grown by 10 %, in ps; the stored edges the function bench got wrong at the keeper design corners; the nets that float at switch level ("-" where the switch-level walk did not settle); the transistors and their summed width; and the hold and write figures that ``signoff sim --schematic`` printed at the two CI corners and the make-corners corners, with its verdict. All but the last two columns are at typ_1p20V_25C. sg13g2_dfrbp_1 gave 280 ps (CLK rise, Q rise) and 249 ps (Q fall) at the same point.
+Each variant's columns: the CLK pin as charge over swing of one rising ramp from an ideal source with D low and no stored value changing, as ``benches/energy.sp`` measures it; energy per bit from ``benches/energy.sp`` for its sequences drawn at 5 %, 15 % and 50 % data activity, which change D at 11, 14 and 45 of their 99 bit boundaries and name the columns 11/99, 14/99 and 45/99 (the ratio is over sg13g2_dfrbp_1 with the same drivers, data and load); clock-to-Q of the four arcs at 0.0966 ns on CLK and 23.4 fF on Q, in ps; setup and hold against each clock edge, the larger of D rising and falling, where clock-to-Q has grown by 10 %, in ps; the stored edges the function bench got wrong at the keeper design corners; the nets that float at switch level ("-" where the switch-level walk did not settle); the transistors and their summed width; and the hold and write figures that ``signoff sim --schematic`` printed at the two CI corners and the make-corners corners, with its verdict. All but the last two columns are at typ_1p20V_25C. sg13g2_dfrbp_1 gave 280 ps (CLK rise, Q rise) and 249 ps (Q fall) at the same point.
 
-============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
-variant                       CLK (fF) 5 % (fJ/bit) ratio 5 % ratio 15 % ratio 50 % rise, Q rise rise, Q fall fall, Q rise fall, Q fall
-============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
-present                       10.24    13.7         0.46      0.50       0.75       204          258          305          218
-narrow_P3                     9.58     13.3         0.45      0.48       0.75       204          258          324          218
-narrow_P3b                    9.54     13.2         0.44      0.48       0.74       204          259          305          218
-narrow_N4                     9.73     13.2         0.44      0.48       0.73       205          269          305          218
-narrow_N4b                    9.77     13.3         0.45      0.48       0.74       254          258          306          215
-narrow_N5                     9.73     13.5         0.45      0.49       0.76       204          283          305          218
-narrow_N5b                    9.76     13.4         0.45      0.48       0.74       205          259          306          218
-narrow_P6                     9.58     13.3         0.45      0.48       0.74       204          258          422          219
-narrow_P6b                    9.54     13.2         0.44      0.48       0.74       201          259          305          276
-keeper_clock_long             10.79    14.2         0.48      0.51       0.77       205          259          305          218
-shared_upper_master_0.15_0.30 8.93     14.5         0.49      0.52       0.94       204          258          295          218
-shared_upper_master_0.30_0.13 8.93     18.0         0.60      0.64       1.35       204          258          297          218
-shared_upper_slave_0.15_0.30  9.27     19.9         0.67      0.81       1.37       215          257          304          220
-shared_upper_slave_0.30_0.13  9.27     27.1         0.91      1.17       2.06       242          267          308          222
-shared_lower_master_0.15_0.30 9.27     19.1         0.64      0.78       1.33       205          244          303          218
-shared_lower_master_0.30_0.13 9.27     25.8         0.87      1.12       1.99       205          280          300          218
-shared_lower_slave_0.15_0.30  8.93     15.7         0.53      0.56       1.09       205          256          286          223
-shared_lower_slave_0.30_0.13  8.93     19.4         0.65      0.68       1.53       208          256          441          228
-together                      6.90     11.1         0.37      0.41       0.68       248          292          308          271
-together_any_delay            6.25     10.6         0.36      0.39       0.67       248          292          326          271
-together_all_half             5.60     10.1         0.34      0.38       0.66       247          291          436          271
-============================= ======== ============ ========= ========== ========== ============ ============ ============ ============
+============================= ======== ============== =========== =========== =========== ============ ============ ============ ============
+variant                       CLK (fF) 11/99 (fJ/bit) ratio 11/99 ratio 14/99 ratio 45/99 rise, Q rise rise, Q fall fall, Q rise fall, Q fall
+============================= ======== ============== =========== =========== =========== ============ ============ ============ ============
+present                       10.24    13.7           0.46        0.50        0.75        204          258          305          218
+narrow_P3                     9.58     13.3           0.45        0.48        0.75        204          258          324          218
+narrow_P3b                    9.54     13.2           0.44        0.48        0.74        204          259          305          218
+narrow_N4                     9.73     13.2           0.44        0.48        0.73        205          269          305          218
+narrow_N4b                    9.77     13.3           0.45        0.48        0.74        254          258          306          215
+narrow_N5                     9.73     13.5           0.45        0.49        0.76        204          283          305          218
+narrow_N5b                    9.76     13.4           0.45        0.48        0.74        205          259          306          218
+narrow_P6                     9.58     13.3           0.45        0.48        0.74        204          258          422          219
+narrow_P6b                    9.54     13.2           0.44        0.48        0.74        201          259          305          276
+keeper_clock_long             10.79    14.2           0.48        0.51        0.77        205          259          305          218
+shared_upper_master_0.15_0.30 8.93     14.5           0.49        0.52        0.94        204          258          295          218
+shared_upper_master_0.30_0.13 8.93     18.0           0.60        0.64        1.35        204          258          297          218
+shared_upper_slave_0.15_0.30  9.27     19.9           0.67        0.81        1.37        215          257          304          220
+shared_upper_slave_0.30_0.13  9.27     27.1           0.91        1.17        2.06        242          267          308          222
+shared_lower_master_0.15_0.30 9.27     19.1           0.64        0.78        1.33        205          244          303          218
+shared_lower_master_0.30_0.13 9.27     25.8           0.87        1.12        1.99        205          280          300          218
+shared_lower_slave_0.15_0.30  8.93     15.7           0.53        0.56        1.09        205          256          286          223
+shared_lower_slave_0.30_0.13  8.93     19.4           0.65        0.68        1.53        208          256          441          228
+together                      6.90     11.1           0.37        0.41        0.68        248          292          308          271
+together_any_delay            6.25     10.6           0.36        0.39        0.67        248          292          326          271
+together_all_half             5.60     10.1           0.34        0.38        0.66        247          291          436          271
+============================= ======== ============== =========== =========== =========== ============ ============ ============ ============
 
 ============================= ========== ========== ========= ========= =========== ======== === ====== ============ ========= ================
 variant                       setup rise setup fall hold rise hold fall wrong edges floating MOS W (um) hold (% VDD) write (%) hold/write
@@ -293,22 +293,24 @@ together_all_half             216        188        96        124       2       
 
 Every shared form missed the hold row, by 23 % to 53 % of VDD: while the shared device is off, the two stages join through it and their keepers fight. Half-width P6 stored 2 edges wrongly and its write bench found no edge at mos_fs, -40 C; half-width P3 slowed the CLK-fall arc to 324 ps. Longer keeper clock devices added gate area to CLK.
 
-The study picks the variant with the least energy per bit at 5 % among those that pass every bench and whose slowest arc is at most 1.1 times sg13g2_dfrbp_1's slowest (308 ps). It picked ``together``: P3b and P6b at 0.48 um, and N4, N4b, N5 and N5b at 0.30 um, which the schematic now has. Its CLK pin is 6.90 fF, 1.83 times sg13g2_dfrbp_1's 3.77 fF (the goal is at most twice), and it stores a bit at 5 % activity for 0.37 times the kit flip-flop's energy (the goal is at most 0.40). Its slowest arc, CLK falling with Q rising, is 308 ps against 305 ps before; its setup grew to 216 ps on the rising edge and 188 ps on the falling edge. ``tests/test_clock_load_study.py`` runs the study's measurements on plain capacitors (the pin within 5 %) and on sg13g2_dfrbp_1 against the kit's Liberty (clock-to-Q within 6 %, setup and hold within 20 ps), and its choice on made-up variants.
+The study picks the variant with the least energy per bit with the sequence drawn at 5 % (11 of 99 changes) among those that pass every bench and whose slowest arc is at most 1.1 times sg13g2_dfrbp_1's slowest (308 ps). It picked ``together``: P3b and P6b at 0.48 um, and N4, N4b, N5 and N5b at 0.30 um, which the schematic now has. Its CLK pin is 6.90 fF, 1.83 times sg13g2_dfrbp_1's 3.77 fF (the goal is at most twice), and with that sequence it stores a bit for 0.37 times the kit flip-flop's energy (the goal is at most 0.40). Its slowest arc, CLK falling with Q rising, is 308 ps against 305 ps before; its setup grew to 216 ps on the rising edge and 188 ps on the falling edge. ``tests/test_clock_load_study.py`` runs the study's measurements on plain capacitors (the pin within 5 %) and on sg13g2_dfrbp_1 against the kit's Liberty (clock-to-Q within 6 %, setup and hold within 20 ps), and its choice on made-up variants.
 
 Energy
 ------
 
-``benches/energy.sp`` compares wi_detff_1 at a 100 MHz clock with the kit's sg13g2_dfrbp_1 at 200 MHz, so that both store 200 Mb/s. Both take the same fixed-seed sequence of 100 bits at each data activity. CLK and D of each cell come from sg13g2_buf_1 buffers, and Q of each carries 5 fF. The energy per bit counts the cell's supply and the energy that each buffer draws beyond an unloaded twin with the same input. The clock-load study ran it on the chosen schematic at typ_1p20V_25C, 25 C, on 2026-12-20:
+``benches/energy.sp`` compares wi_detff_1 at a 100 MHz clock with the kit's sg13g2_dfrbp_1 at 200 MHz, so that both store 200 Mb/s. Both take the same fixed-seed sequence of 100 bits for each data activity. CLK and D of each cell come from sg13g2_buf_1 buffers, and Q of each carries 5 fF. The energy per bit counts the cell's supply and the energy that each buffer draws beyond an unloaded twin with the same input. The clock-load study ran it on the chosen schematic at typ_1p20V_25C, 25 C, on 2026-12-20:
 
-========== ======================= ======================= ============
-activity   wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
-========== ======================= ======================= ============
-5 %        11.1                    29.8                    0.37
-15 %       12.6                    30.8                    0.41
-50 %       28.3                    41.6                    0.68
-========== ======================= ======================= ============
+=============================== ======================= ======================= ============
+activity                        wi_detff_1 (fJ per bit) sg13g2_dfrbp_1 (fJ/bit) ratio
+=============================== ======================= ======================= ============
+5 % drawn, 11 of 99 changes     11.1                    29.8                    0.37
+15 % drawn, 14 of 99 changes    12.6                    30.8                    0.41
+50 % drawn, 45 of 99 changes    28.3                    41.6                    0.68
+=============================== ======================= ======================= ============
 
-The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 6.87 fF for wi_detff_1 and 3.77 fF for sg13g2_dfrbp_1 (the study's own pin deck gave 6.90 fF). One rising edge every two bits at 1.2 V then gives 6.87 fF x 1.44 V2 / 2 = 4.94 fJ per bit for wi_detff_1, against 5.43 fJ measured at the clock buffer, and one edge every bit gives 5.42 fJ for sg13g2_dfrbp_1, against 5.89 fJ. Both agree within 10 %, the buffer's own switching being the rest. At 5 % activity the clock is 5.43 of wi_detff_1's 11.1 fJ per bit, now less than the kit flip-flop's 5.89 fJ.
+``benches/make_energy.py`` draws each bit from one seeded generator as a change with the activity's probability, so the share of bit boundaries at which a sequence changes D differs from its nominal activity: 11.1 %, 14.1 % and 45.5 % for the three rows. Both cells take the same sequences, so each row compares them at that share.
+
+The same run measures each cell's CLK pin charge over one rising ramp from an ideal source: 6.87 fF for wi_detff_1 and 3.77 fF for sg13g2_dfrbp_1 (the study's own pin deck gave 6.90 fF). One rising edge every two bits at 1.2 V then gives 6.87 fF x 1.44 V2 / 2 = 4.94 fJ per bit for wi_detff_1, against 5.43 fJ measured at the clock buffer, and one edge every bit gives 5.42 fJ for sg13g2_dfrbp_1, against 5.89 fJ. Both agree within 10 %, the buffer's own switching being the rest. With the sequence drawn at 5 % the clock is 5.43 of wi_detff_1's 11.1 fJ per bit, now less than the kit flip-flop's 5.89 fJ.
 
 These figures are from the schematic. signoff's stretch rows energy_ratio_a05, energy_ratio_a15 and energy_ratio_a50 will measure the extracted cell once the energy bench runs on it.
 
