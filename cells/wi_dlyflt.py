@@ -18,6 +18,8 @@ KEEP_W, KEEP_L = 0.15, 0.60
 OUT_N, OUT_P = 0.74, 1.12
 # the slowest edge at A for which the window rows hold, written into the Liberty
 MAX_TRANSITION_NS = {"A": 0.3}
+# the extracted cell's thresholds at typ_1p20V_25C from an ideal source, which the Verilog view filters at
+WINDOW_NS = {"high": 0.403, "low": 0.410}
 
 
 def wi_dlyflt(drive=1):

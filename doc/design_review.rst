@@ -324,6 +324,12 @@ Findings on the built cells
      - sg13g2_buf_1 through 30 fF: 825.91 ps at slow_1p08V_125C
      - a sharpened copy of A for chain and C-element; A's max_transition 0.3 ns
      - the window bench's kit-buffer drives, at every corner
+   * - B2
+     - wi_dlyflt_1's Verilog view filters at its path delay
+     - medium
+     - Icarus: pulses pass from 601 ps with specify timing, all without
+     - an inertial delay of the typical thresholds before the path
+     - ``tests/test_verilog_window.py``
 
 Second review
 -------------

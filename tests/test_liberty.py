@@ -83,3 +83,35 @@ def test_a_pin_with_its_own_max_transition_keeps_it_and_the_others_take_the_kit_
     text = liberty.library("x", CORNER, [cell], "a test")
     pins = dict(re.findall(r"pin \((\w)\) \{[^}]*?max_transition : ([\d.]+);", text))
     assert pins == {"A": f"{ch.KIT_SLEWS_NS[-1]:g}", "B": "0.3"}
+
+
+def buffer_cell():
+    spec = ch.CellSpec("wi_test_2", ["A"], "Y", "A", 5.4432, "unused.spice")
+    base = result()
+    arcs = {"A": {"sense": "positive_unate", "table": base.arcs["A"]["table"]}}
+    leakage = [({"A": a}, bool(a), 10e-12, -10e-12 / 1.2) for a in (0, 1)]
+    return liberty.read(liberty.library("x", CORNER, [ch.Result(spec, CORNER, arcs, {"A": base.capacitance["A"]},
+                                                                leakage, 50, 1.0)], "a test"))["wi_test_2"]
+
+
+def test_a_window_puts_an_inertial_delay_of_its_thresholds_before_the_path():
+    text = liberty.verilog("wi_test_2", buffer_cell(), ["A"], "Y", window={"high": 0.4031, "low": 0.4104})
+    assert "parameter real HIGH_NS = 0.403;" in text and "parameter real LOW_NS = 0.410;" in text
+    assert "assign #(HIGH_NS, LOW_NS) Y = A;" in text
+    assert re.search(r"\(A \+=> Y\) = \([\d.]+, [\d.]+\);", text)
+
+
+@pytest.mark.parametrize("window,reason", [
+    ({"high": 0.4}, "is not high and low thresholds"),
+    ({"high": 0.4, "low": -0.1}, "is not high and low thresholds"),
+    ({"high": 400.0, "low": 410.0}, "is not high and low thresholds"),
+])
+def test_a_garbled_window_fails(window, reason):
+    with pytest.raises(liberty.LibertyError, match=reason):
+        liberty.verilog("wi_test_2", buffer_cell(), ["A"], "Y", window=window)
+
+
+def test_a_window_on_a_cell_that_is_no_buffer_fails():
+    cell = liberty.read(liberty.library("x", CORNER, [result()], "a test"))["wi_test_1"]
+    with pytest.raises(liberty.LibertyError, match="needs the function"):
+        liberty.verilog("wi_test_1", cell, ["A", "B"], "Y", window={"high": 0.4, "low": 0.4})

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 from conftest import CASES, ROOT
+from wistick import liberty
 from wistick.lib import load_module
 
 window = load_module("benches/window.py")
@@ -70,12 +71,23 @@ def cell(tmp_path_factory):
     return {polarity: future.result()[2] for polarity, future in found.items()}
 
 
-# a listed miss until the view filters at the cell's window: a path delay rejects pulses shorter than itself, and
-# a plain simulation rejects none
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="the view filters at its path delay, not at the cell's window")
 @pytest.mark.parametrize("flags", [["-gspecify"], []], ids=["specify", "plain"])
 def test_the_view_window_is_the_cell_window_at_typ(tmp_path, cell, flags):
     found = simulate(tmp_path, VIEW, *flags)
     for polarity in window.POLARITIES:
         assert found[polarity] == pytest.approx(cell[polarity], abs=TOLERANCE_PS)
+
+
+def test_a_pulse_past_the_window_keeps_the_liberty_delays(tmp_path):
+    binary = tmp_path / "delay.vvp"
+    built = subprocess.run(["iverilog", "-gspecify", "-o", binary, CASES / "verilog_window" / "delay_tb.v", VIEW],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=tmp_path)
+    found = re.search(r"^delay rise (\d+) fall (\d+)$", done.stdout, re.M)
+    assert done.returncode == 0 and found, done.stdout + done.stderr
+    typical = liberty.read((ROOT / "lib" / "wistick_typ_1p20V_25C.lib").read_text())["wi_dlyflt_1"]
+    arc = typical["arcs"][("Y", "A")]
+    assert int(found.group(1)) == round(arc["cell_rise"][1][1] * 1000)
+    assert int(found.group(2)) == round(arc["cell_fall"][1][1] * 1000)

@@ -1,3 +1,4 @@
+// written by wistick lib from the typical Liberty
 `timescale 1ns/1ps
 `celldefine
 module wi_maj3_1 (Y, A, B, C);

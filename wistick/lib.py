@@ -166,6 +166,7 @@ def characterise_library(names, limits, out, workers=None, report=print):
     typical = liberty.read(paths[0].read_text())
     for spec in specs:
         path = out / "views" / "verilog" / f"{spec.name}.v"
-        path.write_text(liberty.verilog(spec.name, typical[spec.name], spec.inputs, spec.output))
+        window = getattr(cell(spec.name).source, "WINDOW_NS", None)
+        path.write_text(liberty.verilog(spec.name, typical[spec.name], spec.inputs, spec.output, window=window))
         paths.append(path)
     return paths

@@ -182,16 +182,29 @@ def read(text, only=None):
     return cells
 
 
-def verilog(name, lib_cell, inputs, output, point=(1, 1)):
-    """Verilog model of a combinational cell, its specify delays from one point of the Liberty tables."""
+def verilog(name, lib_cell, inputs, output, point=(1, 1), window=None):
+    """Verilog model of a combinational cell, its specify delays from one point of the Liberty tables. A filter's
+    window, {"high": ns, "low": ns}, makes the model drive its output through an inertial delay of those thresholds,
+    which removes shorter pulses with or without specify timing."""
     function = lib_cell["pins"][output]["function"]
     if not function:
         raise LibertyError(f"{name}: output {output} has no function")
     expression = re.sub(r"!", "~", function)
     ports = [output] + list(inputs)
-    lines = ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(ports)});",
-             f"  output {output};", f"  input {', '.join(inputs)};", "", f"  assign {output} = {expression};", "",
-             "  specify"]
+    lines = ["// written by wistick lib from the typical Liberty", "`timescale 1ns/1ps", "`celldefine",
+             f"module {name} ({', '.join(ports)});", f"  output {output};", f"  input {', '.join(inputs)};", ""]
+    if window is None:
+        lines.append(f"  assign {output} = {expression};")
+    else:
+        if list(inputs) != [expression]:
+            raise LibertyError(f"{name}: a window needs the function {output} = input, not {function}")
+        if set(window) != {"high", "low"} or not all(0 < window[key] < 10 for key in window):
+            raise LibertyError(f"{name}: window {window} is not high and low thresholds in ns")
+        lines += [f"  // pulses on {expression} shorter than HIGH_NS (from 0) or LOW_NS (from 1) never reach {output}",
+                  f"  parameter real HIGH_NS = {window['high']:.3f};",
+                  f"  parameter real LOW_NS = {window['low']:.3f};", "",
+                  f"  assign #(HIGH_NS, LOW_NS) {output} = {expression};"]
+    lines += ["", "  specify"]
     i, j = point
     for pin in inputs:
         arc = lib_cell["arcs"].get((output, pin))
