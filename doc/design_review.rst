@@ -305,6 +305,67 @@ A routed block that the project has not seen
        supply pins of the 12 wistick instances without a net, and the check failed on its final database;
        signoff's routed LVS of the block passes with the hooks
 
+The flip-flop's first drawing
+-----------------------------
+
+All six findings concern the second drawing of wi_detff_1, its use in wi_tmrdet_1 or its place in wi_block, none of which is built yet, so each names the pending item that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 20 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R25
+     - the CLK budget was taken for a strap with no neighbour
+     - high
+     - extracted CLK pin 12.14 fF, 2.5 fF of it from the X and Y straps beside CLK
+     - no Metal2 beside CLK within two pitches and no Metal1 under it, the budget refitted, a [[goal]] on the pin
+     - ``benches/clock_pin.py`` gives the first drawing 12.16 fF against 3.317 fF for sg13g2_dfrbp_1
+       (``doc/wi_detff.rst``, CLK pin); not built yet: the second drawing (``plan:detff:second_drawing``) and
+       the [[goal]] (``plan:goal:clk_pin``)
+   * - R26
+     - the layout's wiring gives away the dual-edge saving
+     - high
+     - energy per bit 0.43, 0.60 and 0.96 of sg13g2_dfrbp_1's on the extracted cells, 0.37, 0.41 and 0.68 on the
+       schematic
+     - a floor plan by block with shared diffusion and short stack-node straps, the wiring beside the kit cell's
+     - signoff's pex reports ``wi_detff_1.wiring_fF`` for the first drawing; not built yet: the energy bench on
+       the extracted cells in signoff (``plan:bench:energy``) and the second drawing
+       (``plan:detff:second_drawing``)
+   * - R27
+     - the second floor plan, as first written, could not be wired
+     - high
+     - 10 nets must pass a CLK column where 6 Metal1 lines fit
+     - the column order from the column study with the strap's keep-out, one-row breaks and jogged gates
+     - ``benches/detff_columns.py`` counts the Metal1 lines at each keeper column (``tests/test_detff_columns.py``);
+       the keep-out, one-row breaks, jogged gates and full-height poly are not in the study or the stick format
+       yet (``plan:detff:second_drawing``)
+   * - R28
+     - master keepers paired across clocked blocks
+     - medium
+     - every such stack node needs a strap across a clocked column
+     - the master keepers paired by block, with split gates
+     - not built yet (``plan:detff:second_drawing``)
+   * - R29
+     - the three-copy cell cannot cross the flip-flop on Metal2
+     - medium
+     - no horizontal Metal2 track is free across the first drawing between the rails
+     - two horizontal Metal2 tracks kept free across the flip-flop and stated in its datasheet
+     - not built yet: the second drawing (``plan:detff:second_drawing``) and wi_tmrdet_1's layout
+       (``plan:cell:wi_tmrdet_1``)
+   * - R30
+     - dont_touch stops clock-tree synthesis on the flip-flops
+     - high
+     - CTS stops at the first wi_detff_1 with ODB-0370
+     - the shipped Tcl lifts dont_touch on the clocked cells for CTS, and the instance count shows nothing moved
+     - not built yet: wi_block holds no wi_detff_1 until it has a Liberty (``wistick*:routed:uses/wi_detff_1``),
+       and the CTS hook comes with it; ``make block-check`` counts every wistick instance of the routed block
+
 Findings on the built cells
 ---------------------------
 
