@@ -116,7 +116,7 @@ Metal2                              none
 
 The two sharpener inverters share their rail diffusion at the left end of the cell. A enters on track 4, and An leaves its drains on tracks 3 and 5 and meets the second inverter's gate on both, so that the gate's poly joins the two and track 4 stays free for the pin. The chain inverters stand apart, each between diffusion breaks. As runs over them on track 4 to the C-element. Each chain output reaches the next gate on track 3 from its n row and on track 5 from its p row, so that the gate's poly joins the two and track 4 stays free for As. The C-element is drawn as a ``wi_c2inv`` composite and the keeper as a mirrored ``wi_keeper``. The keeper shares the Yb diffusion with the C-element and the rail diffusion with the output inverter.
 
-The Verilog view ``verilog/wi_dlyflt_1.v`` drives Y through an inertial delay of the typical thresholds, the parameters HIGH_NS (0.403 ns) and LOW_NS (0.410 ns), so that it removes every shorter pulse in plain and in specify-timed simulation alike, and with specify timing Y follows A after the Liberty's typical delays (``tests/test_verilog_window.py``, Icarus Verilog against the window bench on the extracted cell). Annotated delays of another corner leave the parameters as they are, and a pulse must then also outlast the annotated delay less the other threshold (549 ps for high and 537 ps for low pulses with the delays of slow_1p08V_125C in Icarus Verilog), so a netlist simulated at another corner sets HIGH_NS and LOW_NS to that corner's thresholds from the window tables (0.664 ns at slow_1p08V_125C).
+The Verilog view ``verilog/wi_dlyflt_1.v`` drives Y through an inertial delay of the typical thresholds, the parameters HIGH_NS (0.403 ns) and LOW_NS (0.410 ns), so that it removes every shorter pulse in plain and in specify-timed simulation alike, and under another corner's annotated delays its window stays at those parameters unless the annotated delay less the other threshold is longer (549 ps for high and 537 ps for low pulses with the delays of slow_1p08V_125C), so a netlist simulated at another corner sets HIGH_NS and LOW_NS to that corner's thresholds from the window tables (0.664 ns at slow_1p08V_125C). With specify timing Y follows A after the Liberty's typical delays, and ``tests/test_verilog_window.py`` holds the view's window in Icarus Verilog to the window bench on the extracted cell.
 
 The block flow takes a cell whose function is Y = A for a buffer, so the routed block must keep every wi_dlyflt_1 instance with set_dont_touch and list the cell in DONT_USE_CELLS (design review R1).
 
