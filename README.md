@@ -43,7 +43,7 @@ The last three columns are the input pin capacitances. wi_dlyflt_1's delay is mo
 
 ## CI time
 
-`.ci/run` on a fresh clone with an empty HOME took 1428 s on 8 cores with wi_detff_1 drawn, built, extracted and held to the hold and write rows (commit d9ab590, 2026-12-20). Before the layout it took 1129 s on 8 cores and 2105 s pinned to two cores with `taskset -c 0,1` (both of commit bc2936f); the two-core run has not been repeated with the layout. Each stage prints its time. wi_maj3_1 and wi_dlyflt_1 are the only characterised cells. The signoff stage, 354 s of the run of d9ab590 and 369 s and 1091 s of the two runs of bc2936f, holds the strike benches of wi_tmrdet_1 with the voter-tie fault and the qcrit search, about 25 CPU-minutes (`doc/wi_tmrdet.rst`, Count).
+`.ci/run` on a fresh clone with an empty HOME took 1826 s on 8 cores with the window bench driving wi_dlyflt_1 from an ideal source and through sg13g2_buf_1 with three wires (commit 8a1cd49, 2026-12-21); its signoff stage took 445 s and its corners stage 345 s, and the window bench runs about 120 transients at each of the nine corners. Before that change it took 1428 s on 8 cores (commit d9ab590, 2026-12-20). Before the layout of wi_detff_1 it took 1129 s on 8 cores and 2105 s pinned to two cores with `taskset -c 0,1` (both of commit bc2936f); the two-core run has not been repeated since. Each stage prints its time. wi_maj3_1 and wi_dlyflt_1 are the only characterised cells. The signoff stage holds the strike benches of wi_tmrdet_1 with the voter-tie fault and the qcrit search, about 25 CPU-minutes (`doc/wi_tmrdet.rst`, Count).
 
 ## Characterisation
 
