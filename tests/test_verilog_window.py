@@ -29,16 +29,21 @@ def view_window(line):
     return {"high": high, "low": low}
 
 
-def simulate(folder, view, *flags):
+def run_testbench(folder, testbench, view, *flags):
+    """What vvp prints for a testbench of tests/cases/verilog_window against a view."""
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog and vvp are needed on PATH")
-    binary = folder / "window.vvp"
-    built = subprocess.run(["iverilog", *flags, "-o", binary, CASES / "verilog_window" / "tb.v", view],
+    binary = folder / f"{testbench}.vvp"
+    built = subprocess.run(["iverilog", *flags, "-o", binary, CASES / "verilog_window" / testbench, view],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     done = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=folder)
-    assert done.returncode == 0, done.stderr
-    return view_window(done.stdout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def simulate(folder, view, *flags):
+    return view_window(run_testbench(folder, "tb.v", view, *flags))
 
 
 @pytest.mark.parametrize("text,reason", [
@@ -80,13 +85,9 @@ def test_the_view_window_is_the_cell_window_at_typ(tmp_path, cell, flags):
 
 
 def test_a_pulse_past_the_window_keeps_the_liberty_delays(tmp_path):
-    binary = tmp_path / "delay.vvp"
-    built = subprocess.run(["iverilog", "-gspecify", "-o", binary, CASES / "verilog_window" / "delay_tb.v", VIEW],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    done = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=tmp_path)
-    found = re.search(r"^delay rise (\d+) fall (\d+)$", done.stdout, re.M)
-    assert done.returncode == 0 and found, done.stdout + done.stderr
+    printed = run_testbench(tmp_path, "delay_tb.v", VIEW, "-gspecify")
+    found = re.search(r"^delay rise (\d+) fall (\d+)$", printed, re.M)
+    assert found, printed
     typical = liberty.read((ROOT / "lib" / "wistick_typ_1p20V_25C.lib").read_text())["wi_dlyflt_1"]
     arc = typical["arcs"][("Y", "A")]
     assert int(found.group(1)) == round(arc["cell_rise"][1][1] * 1000)

@@ -132,9 +132,10 @@ def characterise_library(names, limits, out, workers=None, report=print):
     from . import liberty
 
     out = Path(out)
-    specs = []
+    specs, windows = [], {}
     for name in names:
         item = cell(name)
+        windows[name] = getattr(item.source, "WINDOW_NS", None)
         netlist = out / "extracted" / f"{name}.spice"
         if not netlist.is_file():
             raise ch.CharacteriseError(f"{netlist} is missing; run signoff extract first")
@@ -166,7 +167,7 @@ def characterise_library(names, limits, out, workers=None, report=print):
     typical = liberty.read(paths[0].read_text())
     for spec in specs:
         path = out / "views" / "verilog" / f"{spec.name}.v"
-        window = getattr(cell(spec.name).source, "WINDOW_NS", None)
-        path.write_text(liberty.verilog(spec.name, typical[spec.name], spec.inputs, spec.output, window=window))
+        path.write_text(liberty.verilog(spec.name, typical[spec.name], spec.inputs, spec.output,
+                                        window=windows[spec.name]))
         paths.append(path)
     return paths
